@@ -6,9 +6,12 @@ PYTHON ?= python3
 CELLS := opamp vi_stage trim_mirror bias_gen unit_cell switch_cell
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists stimuli clean
 
-all: netlists spice/source_array.spice
+STIMULI := $(foreach name,settle supply function startup,benches/stimulus_$(name).inc) \
+  benches/code_drive.inc benches/decoder_drive.inc
+
+all: netlists spice/source_array.spice stimuli
 
 netlists: $(NETLISTS)
 
@@ -24,6 +27,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # unit array, typed out by its script
 spice/source_array.spice: scripts/gen_source_array.py
 	$(PYTHON) $< > $@.tmp && mv $@.tmp $@
+
+# bench stimuli, typed out by their script
+stimuli: $(STIMULI)
+
+benches/stimulus_%.inc: scripts/gen_stimulus.py
+	$(PYTHON) $< $* > $@.tmp && mv $@.tmp $@
+
+benches/code_drive.inc benches/decoder_drive.inc: benches/%.inc: scripts/gen_stimulus.py
+	$(PYTHON) $< $* > $@.tmp && mv $@.tmp $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,31 @@
+* macro with its supplies, reference and trim drive
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/vtoi.spice
+.include spice/source_array.spice
+.include spice/baysteer.spice
+
+* supply, ramped from 0 where ramp is set, except for the operating point (dcmode = 1)
+.param ramp=0 dcmode=0
+vdd vdd 0 pwl(0 {ramp > 0 ? (dcmode > 0 ? vdd : 0) : vdd} {ramp + 1p} {vdd})
+
+* the dump returns to its own VDD-level source, so the VDD pin carries no full scale
+vdump dump 0 {vdd}
+
+* reference from outside the macro
+vref_source vref_source 0 0.25
+rref vref_source vref 10k
+
+* trim pins through 1 kOhm
+vtrim4 trim4_source 0 {vdd*(floor(trim/16) - 2*floor(trim/32))}
+vtrim3 trim3_source 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
+vtrim2 trim2_source 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
+vtrim1 trim1_source 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
+vtrim0 trim0_source 0 {vdd*(trim - 2*floor(trim/2))}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+
+xdut vdd 0 vref iout dump trim4 trim3 trim2 trim1 trim0
++ t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 baysteer
