@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := opamp vi_stage trim_mirror bias_gen unit_cell switch_cell
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists stimuli clean
+.PHONY: all netlists stimuli test pytest signoff function clean
 
 STIMULI := $(foreach name,settle supply function startup,benches/stimulus_$(name).inc) \
   benches/code_drive.inc benches/decoder_drive.inc
@@ -36,6 +36,22 @@ benches/stimulus_%.inc: scripts/gen_stimulus.py
 
 benches/code_drive.inc benches/decoder_drive.inc: benches/%.inc: scripts/gen_stimulus.py
 	$(PYTHON) $< $* > $@.tmp && mv $@.tmp $@
+
+# tests: the Python product code, then every sign-off configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# the main job: the clocked code sequence at the typical corner
+function: all
+	signoff sim signoff/baysteer.toml function --corner tt
 
 clean:
 	rm -rf build

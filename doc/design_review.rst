@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and calculation against the specification and its locked limits. A second reading of the plan added S1 and S2. Each finding below names the fix taken and the test or run that covers it. Severity is high where a row could pass with the circuit not doing its job, and medium where a budget was wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The supply figure counted the steered current. At codes 127 and 128 IDUMP carries about 51 uA and the load diode about 51 uA, so with either on the VDD source the figure reads 83 to 134 uA against the 80 uA limit.
+     - high
+     - IDUMP is its own pin, and every bench feeds IDUMP and the load diode from their own VDD-level sources. The supply figure reads the VDD pin alone, and the bench prints IOUT plus IDUMP against the full scale.
+     - supply bench (idd_ua, steered_ua, steered_pct)
+   * - R2
+     - The start-up figure could pass a dead or a good start wrongly. On the 1 ms ramp IOUT settles before the ramp ends, so a time after the ramp is negative, and where the reference never starts IOUT's own final value is near zero and the band test passes.
+     - high
+     - Code 255 is loaded before the ramp ends and the run goes 300 us past it. The final value is the mean over the last 50 us, and the time is the last instant outside 1% less the ramp's end, at least 0. A final value under half of the DC value, or more than 1% from it, reports the whole run.
+     - startup bench at both ramps, with tests of its measurement on a good, a late, a dead and a stalled waveform
+   * - R3
+     - The transient benches blew the time budget. The macro has about 1,100 devices, so a 1 ms ramp at a fixed fine step takes hours, and a free-running clock adds thousands of breakpoints.
+     - high
+     - Step plans in every transient bench. A 0.1 ns grid of time points covers only the settling window, the maximum step is 1 ns elsewhere with breakpoints at the clock edges, the start-up step follows the ramp (ramp/500 during it and at most 50 ns after), and the clock stands still once the code is loaded.
+     - recorded CPU-time table (make times)
+   * - R4
+     - The VBN budget was five times too loose. 1 mV on VBN moves every unit by about 2.4% (3 LSB at mid-scale), and VBN's time constant of about 0.45 us leaves a kick undecayed after 300 ns. A decoupling capacitor makes the residual larger up to about 200 pF.
+     - medium
+     - VBN within 0.1 mV and VCAS within 3 mV 300 ns after the 127-to-128 edge, with no capacitor on VBN. The kick is kept small by the cascode and by the charge balance of the 15-to-16 handover.
+     - settle bench (vbn_mv, vcas_mv)
+   * - R5
+     - Matching was computed at 27 C. At -20 C g_m/I_D rises to about 24 /V, so a 15 um2 bottom device gives 2.2 to 2.6% and the 0.35 LSB stretch row fails most of the time.
+     - medium
+     - The bottom device is sized for sigma(I)/I of at most 1.6% at the slow corner (about 34 um2), with the VBN capacitance redone.
+     - linearity bench, 30 samples at the slow corner
+   * - R6
+     - The trim step had no room for mismatch. A step of 1/71 is 1.408%, 0.09% under the limit, and at the carry from 15 to 16 sigma(step) is sqrt(31) sigma_u / 71.
+     - medium
+     - Trim units are matched to sigma(I)/I of at most 0.35%. The trim_step row runs on a fixed-seed mismatch sample at every corner.
+     - trim bench with two samples, and a 30-sample run outside CI (make trim-samples)
+   * - R7
+     - The function bench would have measured the load diode, which carries only leakage at code 0 and recovers slowly, so code 1 after code 0 reads about 1 LSB low 300 ns later at the slow corner.
+     - medium
+     - The function bench reads the current at the IOUT pin through a 0 V source, with the diode and 2 pF kept as the load. The settle bench reads the diode's current, which is what the next stage mirrors.
+     - function bench
+   * - S1
+     - The settling bench had no defined final value. Taken from the last sample, a slow VBN residual of 1.5 LSB at 300 ns reads as 0.3 LSB and passes. A reference that stalls at a fraction of its current also passes start-up against its own final value.
+     - high
+     - The settle bench takes its final value from an operating point at code 128 with the same load, and starts the edge from code 127 held for 3 us. The start-up measurement reports the whole run unless its final value lies within 1% of the DC operating point at code 255.
+     - settle bench (final_ua), startup bench (final_ua, dc_ua) and the stalled-waveform test
+   * - S2
+     - The plan judged the macro's rows only on schematics. A drain wire of one segment coupled to VBN by 150 fF more than the others, moving 0.2 V at the 127-to-128 edge, puts 0.43 mV on VBN and misses settling, while the schematic macro and any array-only run pass.
+     - medium
+     - The extracted source_array is placed inside the transistor macro, and the trim, trimmed, linearity, compliance, settle, loop and supply benches run on it against the same rows.
+     - not built yet: listed in signoff/pending until the array is drawn
