@@ -6,9 +6,9 @@ PYTHON ?= python3
 CELLS := opamp vi_stage trim_mirror bias_gen unit_cell switch_cell
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists cosim clean
 
-all: netlists spice/source_array.spice
+all: netlists spice/source_array.spice cosim
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # unit array, typed out by its script
 spice/source_array.spice: scripts/gen_source_array.py
 	$(PYTHON) $< > $@.tmp && mv $@.tmp $@
+
+# decoder for d_cosim, loaded by ngspice through ivlng
+cosim: build/cosim/decoder
+
+build/cosim/decoder: benches/decoder_cosim.sv rtl/decoder.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s decoder_cosim $^
 
 clean:
 	rm -rf build
