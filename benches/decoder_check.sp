@@ -56,6 +56,7 @@ xbb0 db0 b0 vdd 0 sg13g2_buf_2
 .control
 save vdd dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 db3 db2 db1 db0
 tran 100p 900n 0 1n
+* the samples are indexed on the 100 ps grid that linearize makes from the tran step
 linearize
 
 * sample 40 ns after each clock edge, and 20 ns after the reset before its next edge
@@ -63,6 +64,7 @@ compose sample values 90n 190n 290n 390n 490n 590n 690n 790n 840n 890n
 compose expect values 0 0 1 15 16 127 128 255 0 0
 compose loaded values 0 1 1 1 1 1 1 1 0 0
 
+* compare with gt, lt and ne, because > and < redirect a control line to a file
 let mismatches = 0
 let codes = 0
 let i = 0
