@@ -6,12 +6,12 @@ PYTHON ?= python3
 CELLS := opamp vi_stage trim_mirror bias_gen unit_cell switch_cell
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists stimuli test pytest signoff function clean
+.PHONY: all netlists cosim stimuli test pytest signoff function clean
 
 STIMULI := $(foreach name,settle supply function startup,benches/stimulus_$(name).inc) \
   benches/code_drive.inc benches/decoder_drive.inc
 
-all: netlists spice/source_array.spice stimuli
+all: netlists spice/source_array.spice cosim stimuli
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # unit array, typed out by its script
 spice/source_array.spice: scripts/gen_source_array.py
 	$(PYTHON) $< > $@.tmp && mv $@.tmp $@
+
+# decoder for d_cosim, loaded by ngspice through ivlng
+cosim: build/cosim/decoder
+
+build/cosim/decoder: benches/decoder_cosim.sv rtl/decoder.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s decoder_cosim $^
 
 # bench stimuli, typed out by their script
 stimuli: $(STIMULI)
