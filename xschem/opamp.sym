@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -80 -60 80 {}
+L 4 -60 -80 80 0 {}
+L 4 -60 80 80 0 {}
+L 4 -80 -60 -60 -60 {}
+L 4 -80 60 -60 60 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 20 -60 20 {}
+L 4 80 0 100 0 {}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=VDD dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=VSS dir=inout}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=INP dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=INN dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=VBP dir=in}
+T {VDD} -55 -67 0 0 0.15 0.15 {}
+T {VSS} -55 53 0 0 0.15 0.15 {}
+T {+} -55 -27 0 0 0.2 0.2 {}
+T {-} -55 13 0 0 0.2 0.2 {}
+T {VBP} -55 -47 0 0 0.15 0.15 {}
+T {OUT} 60 -15 0 0 0.15 0.15 {}
+T {@symname} -20 70 0 0 0.2 0.2 {}
+T {@name} -20 -95 0 0 0.2 0.2 {}

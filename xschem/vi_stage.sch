@@ -1,0 +1,46 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {89 trim units, same density as the mirror} 250 -430 0 0 0.2 0.2 {}
+T {follower, weak inversion keeps gate low} 250 -260 0 0 0.2 0.2 {}
+T {r_set 31.2k, 8 uA at 0.25 V} 250 -100 0 0 0.2 0.2 {}
+T {start-up pull-up, 0.1 to 0.2 uA} 600 -430 0 0 0.2 0.2 {}
+T {sense, pulls st low once gate is up} 600 -260 0 0 0.2 0.2 {}
+T {kick, reverse biased once started} 850 -430 0 0 0.2 0.2 {}
+T {the kick lifts gate while the loop carries no current, because the op-amp takes its bias from vbp and cannot start by itself.} 550 -120 0 0 0.2 0.2 {}
+C {iopin.sym} -100 -500 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -100 -470 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -100 -440 0 0 {name=p3 lab=GATE}
+C {opin.sym} -100 -410 0 0 {name=p4 lab=FB}
+C {opin.sym} -100 -380 0 0 {name=p5 lab=VBP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MD l=30u w=267u ng=89 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=VBP}
+C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=VBP}
+C {lab_pin.sym} 220 -400 0 0 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=MF l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -280 0 0 {name=l5 lab=VBP}
+C {lab_pin.sym} 180 -250 0 0 {name=l6 lab=GATE}
+C {lab_pin.sym} 220 -220 0 0 {name=l7 lab=FB}
+C {lab_pin.sym} 220 -250 0 0 {name=l8 lab=VSS}
+C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RSET w=1e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -130 0 0 {name=l9 lab=FB}
+C {lab_pin.sym} 200 -70 0 0 {name=l10 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -400 0 0 {name=MSU l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 570 -430 0 0 {name=l11 lab=VDD}
+C {lab_pin.sym} 530 -400 0 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 570 -370 0 0 {name=l13 lab=ST}
+C {lab_pin.sym} 570 -400 0 0 {name=l14 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 -250 0 0 {name=MSS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 -280 0 0 {name=l15 lab=ST}
+C {lab_pin.sym} 530 -250 0 0 {name=l16 lab=GATE}
+C {lab_pin.sym} 570 -220 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} 570 -250 0 0 {name=l18 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MSK l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 780 -400 0 0 {name=l20 lab=ST}
+C {lab_pin.sym} 820 -370 0 0 {name=l21 lab=GATE}
+C {lab_pin.sym} 820 -400 0 0 {name=l22 lab=VSS}

@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -80 60 -80 60 80 -60 80 -60 -80 {}
+L 4 -80 -60 -60 -60 {}
+L 4 -80 60 -60 60 {}
+L 4 -80 0 -60 0 {}
+L 4 60 -20 80 -20 {}
+L 4 60 20 80 20 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=VDD dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=VSS dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=GATE dir=in}
+B 5 77.5 17.5 82.5 22.5 {name=FB dir=out}
+B 5 77.5 -22.5 82.5 -17.5 {name=VBP dir=out}
+T {VDD} -55 -67 0 0 0.15 0.15 {}
+T {VSS} -55 53 0 0 0.15 0.15 {}
+T {GATE} -55 -7 0 0 0.15 0.15 {}
+T {FB} 30 13 0 0 0.15 0.15 {}
+T {VBP} 25 -27 0 0 0.15 0.15 {}
+T {@symname} -40 85 0 0 0.2 0.2 {}
+T {@name} -40 -100 0 0 0.2 0.2 {}
