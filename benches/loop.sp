@@ -1,0 +1,38 @@
+V-to-I loop gain, broken at the follower gate
+
+vsupply vdd 0 {vdd}
+vrefsrc vrefs 0 0.25
+rrefsrc vrefs vref 10k
+
+xamp vdd 0 vref fb gate vbp opamp
+xstage vdd 0 gatex fb vbp vi_stage
+xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas trim_mirror
+
+* series injection: the follower gate is a far higher impedance than the op-amp output up to the crossover
+vbreak gatex gate dc 0 ac 1
+
+* trim code 16
+vtrimhi trimhi 0 {vdd}
+rtrim4 trimhi trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+* bias generator stand-ins
+xvbn it it 0 0 sg13_lv_nmos w=4u l=2u
+xvcas icas icas 0 0 sg13_lv_nmos w=0.5u l=4u
+
+.control
+op
+ac dec 40 10 1g
+let loopgain = -v(gate)/v(gatex)
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+meas ac ugf_hz when gain_db=0
+meas ac dc_gain_db find gain_db at=10
+meas ac phase_at_ugf find phase_deg at=ugf_hz
+let pm_deg = 180 + phase_at_ugf
+print pm_deg
+.endc
+.end
