@@ -20,7 +20,7 @@ rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
 * bias generator stand-ins
-xvbn it it 0 0 sg13_lv_nmos w=4u l=2u
+xvbn it it 0 0 sg13_lv_nmos w=2u l=2u
 xvcas icas icas 0 0 sg13_lv_nmos w=0.5u l=4u
 
 .control

@@ -12,7 +12,7 @@ T {4 units} 800 -470 0 0 0.2 0.2 {}
 T {8 units} 1000 -470 0 0 0.2 0.2 {}
 T {16 units} 1200 -470 0 0 0.2 0.2 {}
 T {i_cas, 22 units} 1400 -470 0 0 0.2 0.2 {}
-T {switches at 1u per unit, equal drop in every group} 200 -190 0 0 0.2 0.2 {}
+T {switches 1u/1u per unit, equal drop in every group, long against leakage} 200 -190 0 0 0.2 0.2 {}
 T {always on, matches the switched groups} 200 -170 0 0 0.2 0.2 {}
 T {trim inverters, static} 400 -30 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -500 0 0 {name=p1 lab=VDD}
@@ -60,37 +60,37 @@ C {lab_pin.sym} 1420 -430 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1380 -400 0 0 {name=l26 lab=VBP}
 C {lab_pin.sym} 1420 -370 0 0 {name=l27 lab=DC}
 C {lab_pin.sym} 1420 -400 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=SF l=0.13u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=SF l=1u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 0 {name=l29 lab=DF}
 C {lab_pin.sym} 180 -250 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 220 -220 0 0 {name=l31 lab=IT}
 C {lab_pin.sym} 220 -250 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=S1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=S1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l33 lab=D1}
 C {lab_pin.sym} 380 -250 0 0 {name=l34 lab=TB0}
 C {lab_pin.sym} 420 -220 0 0 {name=l35 lab=IT}
 C {lab_pin.sym} 420 -250 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=S2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=S2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 0 {name=l37 lab=D2}
 C {lab_pin.sym} 580 -250 0 0 {name=l38 lab=TB1}
 C {lab_pin.sym} 620 -220 0 0 {name=l39 lab=IT}
 C {lab_pin.sym} 620 -250 0 0 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=S4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=S4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -280 0 0 {name=l41 lab=D4}
 C {lab_pin.sym} 780 -250 0 0 {name=l42 lab=TB2}
 C {lab_pin.sym} 820 -220 0 0 {name=l43 lab=IT}
 C {lab_pin.sym} 820 -250 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=S8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=S8 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 0 {name=l45 lab=D8}
 C {lab_pin.sym} 980 -250 0 0 {name=l46 lab=TB3}
 C {lab_pin.sym} 1020 -220 0 0 {name=l47 lab=IT}
 C {lab_pin.sym} 1020 -250 0 0 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=S16 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=S16 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -280 0 0 {name=l49 lab=D16}
 C {lab_pin.sym} 1180 -250 0 0 {name=l50 lab=TB4}
 C {lab_pin.sym} 1220 -220 0 0 {name=l51 lab=IT}
 C {lab_pin.sym} 1220 -250 0 0 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -250 0 0 {name=SC l=0.13u w=22u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -250 0 0 {name=SC l=1u w=22u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -280 0 0 {name=l53 lab=DC}
 C {lab_pin.sym} 1380 -250 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 1420 -220 0 0 {name=l55 lab=ICAS}

@@ -26,7 +26,7 @@ C {lab_pin.sym} 220 -280 0 0 {name=l5 lab=VBP}
 C {lab_pin.sym} 180 -250 0 0 {name=l6 lab=GATE}
 C {lab_pin.sym} 220 -220 0 0 {name=l7 lab=FB}
 C {lab_pin.sym} 220 -250 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RSET w=1e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RSET w=1e-6 l=121e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -130 0 0 {name=l9 lab=FB}
 C {lab_pin.sym} 200 -70 0 0 {name=l10 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 550 -400 0 0 {name=MSU l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
