@@ -29,7 +29,7 @@ let iref_dc_ua = 1e6*@n.xref.xstage.xmf.nsg13_lv_nmos[ids]
 print iref_dc_ua
 set iref_dc = "$&iref_dc_ua"
 
-* 1 us ramp, then 1 ms ramp; the step follows the ramp
+* 1 us ramp, then 1 ms ramp, each with a step from its ramp
 tran 2n 301u 0 50n
 let iref = 1e6*@n.xref.xstage.xmf.nsg13_lv_nmos[ids]
 * ngspice's meas loses its window after a reset, so the final value is averaged by hand

@@ -9,7 +9,7 @@ T {input pair, weak inversion, 16 um2 for offset} 100 -300 0 0 0.2 0.2 {}
 T {mirror load, low vgs keeps the pair saturated} 100 -50 0 0 0.2 0.2 {}
 T {4x load w/l at 4x current, no systematic offset} 600 -60 0 0 0.2 0.2 {}
 T {8 uA load, vsd sat under 0.15 V} 600 -430 0 0 0.2 0.2 {}
-T {nulling, above 1/gm6} 480 -260 0 0 0.2 0.2 {}
+T {nulling 7.9k, above 1/gm6, zero into the lhp} 480 -260 0 0 0.2 0.2 {}
 T {miller, 0.6 pF for 7 MHz crossover} 730 -260 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -100 -470 0 0 {name=p2 lab=VSS}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 570 -430 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 530 -400 0 0 {name=l26 lab=VBP}
 C {lab_pin.sym} 570 -370 0 0 {name=l27 lab=OUT}
 C {lab_pin.sym} 570 -400 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/rppd.sym} 450 -250 0 0 {name=RZ w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 -250 0 0 {name=RZ w=0.5e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 -280 0 0 {name=l29 lab=X}
 C {lab_pin.sym} 450 -220 0 0 {name=l30 lab=Z}
 C {sg13g2_pr/cap_cmim.sym} 700 -250 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}

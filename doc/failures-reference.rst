@@ -1,0 +1,130 @@
+Design failures of the reference side
+=====================================
+
+The reference side contains the V-to-I converter (``opamp``, ``vi_stage``
+and the ``vtoi`` level) and the trim mirror. The failures below were met
+while it was sized, in the order in which they appeared. Each was found in
+a plain ngspice run of the kit models or in the ``loop``, ``reference`` and
+``refstart`` testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A trim unit of 15 um2 did not reach 0.35 % matching.
+     - At 90 nA a unit of sg13_lv_pmos is only in moderate inversion
+       (g_m/I_D about 9 to 10 per volt even at W/L = 1/15), and the kit
+       draws a width error of 4 nm on every device, which alone is 0.4 %
+       on a 1 um wide unit.
+     - The unit is 3 um by 30 um (90 um2, about 0.3 %). Every group is one
+       device with one finger per unit, and the PMOS diode of the V-to-I
+       stage is 89 such fingers, so that the mirror ratio holds over the
+       corners.
+   * - The first start-up device leaked 0.7 uA at the fast corner.
+     - It was an NMOS with its gate on VBP and its source on the follower
+       gate. At ff, 1.32 V and 85 C the follower needs only 0.17 V of
+       gate drive, so VBP stood 0.51 V above the follower gate and the
+       device stayed on.
+     - The start-up now senses the follower gate. A weak PMOS pull-up
+       (0.15 um by 40 um) holds node ST high while the loop is dead, so the
+       kick device lifts the follower gate. Once the gate is up, a sense
+       NMOS pulls ST to ground and the kick device is reverse biased. The
+       remaining draw is the pull-up current, 0.10 to 0.18 uA.
+   * - At the fast corner the trim law bent to 78.3 % at code 0 and
+       120.4 % at code 31, close to the 120 % limit.
+     - The trim switches had the minimum length of 0.13 um. An off switch
+       sees the full supply across it, and at 85 C its leakage added about
+       50 nA to every code with few groups on.
+     - The switches are 1 um long, 1 um wide per trim unit, and the fixed
+       group and the I_CAS branch get the same always-on switch. The law is
+       then 77.5 % and 121.1 % at every corner.
+   * - The first nulling resistor (2.7 kOhm) was below 1/g_m of the second
+       stage.
+     - The zero of the Miller network stayed in the right half plane and
+       cost phase (75 degrees at tt, 74 degrees at fast).
+     - The nulling resistor is 7.9 kOhm, so the zero moves into the left
+       half plane and the margin is 81 to 85 degrees.
+   * - The first start-up bench read a DC value of zero.
+     - The operating point took the supply at time zero of its ramp.
+     - The supply source carries a separate DC value at the full supply,
+       which the operating point uses and the transient ignores.
+   * - The final current after the second ramp read zero.
+     - After ``reset``, ngspice's ``meas`` clips a window that ends later
+       than the first transient to zero.
+     - The final value is averaged with vector operations over the last
+       50 us of each run.
+
+Results
+-------
+
+Figures of the schematic, trim code 16, from ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - I_REF (uA)
+     - 8.01
+     - 8.96
+     - 7.20
+   * - I_T at codes 0, 16, 31 (uA)
+     - 4.95, 6.39, 7.75
+     - 5.54, 7.15, 8.66
+     - 4.45, 5.75, 6.96
+   * - I_T at code 0 and 31 (% of code 16)
+     - 77.46, 121.14
+     - 77.46, 121.13
+     - 77.49, 121.11
+   * - Largest trim step (%)
+     - 1.409
+     - 1.409
+     - 1.409
+   * - I_CAS (uA)
+     - 1.98
+     - 2.21
+     - 1.78
+   * - Op-amp current (uA)
+     - 12.4
+     - 13.8
+     - 11.2
+   * - Start-up current after start (uA)
+     - 0.14
+     - 0.10
+     - 0.18
+   * - Follower V_DS (V)
+     - 0.47
+     - 0.28
+     - 0.68
+   * - Op-amp output (V)
+     - 0.52
+     - 0.61
+     - 0.42
+   * - Phase margin (degrees)
+     - 83.0
+     - 84.8
+     - 80.7
+   * - Crossover (MHz)
+     - 6.9
+     - 7.7
+     - 6.1
+   * - Start-up after a 1 us ramp (us)
+     - 11.8
+     - 18.1
+     - 7.5
+   * - Start-up after a 1 ms ramp (us)
+     - 0
+     - 0
+     - 0
+
+With two mismatch samples the largest trim step is 1.425 % (tt), 1.425 %
+(slow) and 1.423 % (fast), against the specification's 1.5 %. The slow
+process at 85 C and the fast process at 1.08 V and -20 C were also run on
+all three testbenches, and all of them work there. A rerun of the start-up testbench at slow with a five to twenty times
+finer time step gave the same start-up times within 0.1 us. The crossings of the
+resistor corner against the opposite process corner were not run.
