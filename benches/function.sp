@@ -16,7 +16,7 @@ tran 0.1n $&stop 0 1n
 let currents = vector(edges)
 let codes = vector(edges)
 let k = 0
-while k < edges
+while k lt edges
   let start = edge_$&k + 450n
   let end = edge_$&k + 490n
   meas tran sample avg i(vpin) from=$&start to=$&end

@@ -29,7 +29,7 @@ let edge = edge_1 + 0.1n
 let error = abs(i(vdiode) - $final) - 0.5*$lsb
 meas tran inside when error=0 cross=last from=$&edge
 let t_ns = (inside - edge)*1e9
-if error[length(error) - 1] > 0
+if error[length(error) - 1] gt 0
   let t_ns = (time[length(time) - 1] - edge)*1e9
 end
 

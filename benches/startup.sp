@@ -21,7 +21,7 @@ echo "ramp_end_s $&ramp_end" >> startup.txt
 alterparam dcmode = 0
 reset
 let tmax = ramp_end/500
-if tmax < 50n
+if tmax lt 50n
   let tmax = 50n
 end
 let tstop = ramp_end + 300u
