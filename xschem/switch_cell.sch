@@ -1,0 +1,117 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {input inverter, minimum} -60 -120 0 0 0.2 0.2 {}
+T {strong pull-up} 240 -60 0 0 0.2 0.2 {}
+T {weak long pull-down, late fall} 240 60 0 0 0.2 0.2 {}
+T {strong pull-up} 440 -60 0 0 0.2 0.2 {}
+T {weak long pull-down, late fall} 440 60 0 0 0.2 0.2 {}
+T {to iout: w/l 7.7, 19 mV at 6.4 uA, ss 1.08 V} 600 -60 0 0 0.2 0.2 {}
+T {to dump: same as iout side} 800 -60 0 0 0.2 0.2 {}
+T {the late falls make each switch gate rise before the other falls,
+so the gates cross above mid-rail and d is never left floating} 180 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP1
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=p1 lab=sel_inv}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=p2 lab=SEL}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=p3 lab=VDD}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=p4 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 30 0 1 {name=p5 lab=sel_inv}
+C {devices/lab_pin.sym} -20 60 0 0 {name=p6 lab=SEL}
+C {devices/lab_pin.sym} 20 90 0 1 {name=p7 lab=VSS}
+C {devices/lab_pin.sym} 20 60 0 1 {name=p8 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MP2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=p9 lab=gate_out}
+C {devices/lab_pin.sym} 180 -60 0 0 {name=p10 lab=sel_inv}
+C {devices/lab_pin.sym} 220 -90 0 1 {name=p11 lab=VDD}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=p12 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MN2
+l=0.4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 30 0 1 {name=p13 lab=gate_out}
+C {devices/lab_pin.sym} 180 60 0 0 {name=p14 lab=sel_inv}
+C {devices/lab_pin.sym} 220 90 0 1 {name=p15 lab=VSS}
+C {devices/lab_pin.sym} 220 60 0 1 {name=p16 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MP3
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=p17 lab=gate_dump}
+C {devices/lab_pin.sym} 380 -60 0 0 {name=p18 lab=SEL}
+C {devices/lab_pin.sym} 420 -90 0 1 {name=p19 lab=VDD}
+C {devices/lab_pin.sym} 420 -60 0 1 {name=p20 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MN3
+l=0.4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 30 0 1 {name=p21 lab=gate_dump}
+C {devices/lab_pin.sym} 380 60 0 0 {name=p22 lab=SEL}
+C {devices/lab_pin.sym} 420 90 0 1 {name=p23 lab=VSS}
+C {devices/lab_pin.sym} 420 60 0 1 {name=p24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MO
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=p25 lab=IOUT}
+C {devices/lab_pin.sym} 580 0 0 0 {name=p26 lab=gate_out}
+C {devices/lab_pin.sym} 620 30 0 1 {name=p27 lab=D}
+C {devices/lab_pin.sym} 620 0 0 1 {name=p28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MU
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=p29 lab=IDUMP}
+C {devices/lab_pin.sym} 780 0 0 0 {name=p30 lab=gate_dump}
+C {devices/lab_pin.sym} 820 30 0 1 {name=p31 lab=D}
+C {devices/lab_pin.sym} 820 0 0 1 {name=p32 lab=VSS}
+C {devices/ipin.sym} -250 -120 0 0 {name=p33 lab=SEL}
+C {devices/iopin.sym} -250 -90 0 0 {name=p34 lab=D}
+C {devices/iopin.sym} -250 -60 0 0 {name=p35 lab=IOUT}
+C {devices/iopin.sym} -250 -30 0 0 {name=p36 lab=IDUMP}
+C {devices/iopin.sym} -250 0 0 0 {name=p37 lab=VDD}
+C {devices/iopin.sym} -250 30 0 0 {name=p38 lab=VSS}
