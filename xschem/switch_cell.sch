@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 180 -60 0 0 {name=p10 lab=sel_inv}
 C {devices/lab_pin.sym} 220 -90 0 1 {name=p11 lab=VDD}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=p12 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MN2
-l=0.4u
+l=0.8u
 w=0.15u
 ng=1
 m=1
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 380 -60 0 0 {name=p18 lab=SEL}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=p19 lab=VDD}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=p20 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MN3
-l=0.4u
+l=0.8u
 w=0.15u
 ng=1
 m=1
