@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {stack cascode: 16 unit copies, 32 fingers of 5 um} 60 -90 0 0 0.2 0.2 {}
+T {stack cascode: 16 unit copies, 32 fingers of 5 um} 110 -90 0 0 0.2 0.2 {}
 T {stack bottom: 16 unit copies, 16 fingers of 5 um
-no cap on vbn, it would slow the kick's decay} 60 90 0 0 0.2 0.2 {}
+no cap on vbn, it would slow the kick's decay} 110 90 0 0 0.2 0.2 {}
 T {cascode gate diode: w/l 0.55, ic 4.5 at 2 uA, 23x the cascode's current density.
 sized for the moderate inversion where the units run. the square-law quarter
 (w/l 3.1) leaves the unit bottom about 25 mV of v_ds at ss -20 C. this size puts
 it at 137 mV, 31 mV over v_dssat (23 mV at trim code 31), and the cascode keeps
-145 mV with iout at 0.3 V} 260 -130 0 0 0.2 0.2 {}
-T {vcas decoupling, 2.4 pF} 340 50 0 0 0.2 0.2 {}
+145 mV with iout at 0.3 V} 310 -130 0 0 0.2 0.2 {}
+T {vcas decoupling, 2.4 pF} 390 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MC
 l=4u
 w=160u

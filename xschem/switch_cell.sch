@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {input inverter, minimum} -60 -120 0 0 0.2 0.2 {}
-T {strong pull-up} 240 -60 0 0 0.2 0.2 {}
-T {weak long pull-down, late fall} 240 60 0 0 0.2 0.2 {}
-T {strong pull-up} 440 -60 0 0 0.2 0.2 {}
-T {weak long pull-down, late fall} 440 60 0 0 0.2 0.2 {}
-T {to iout: w/l 7.7, 19 mV at 6.4 uA, ss 1.08 V} 600 -60 0 0 0.2 0.2 {}
-T {to dump: same as iout side} 800 -60 0 0 0.2 0.2 {}
+T {input inverter, minimum} -10 -120 0 0 0.2 0.2 {}
+T {strong pull-up} 290 -60 0 0 0.2 0.2 {}
+T {weak long pull-down, late fall} 290 60 0 0 0.2 0.2 {}
+T {strong pull-up} 490 -60 0 0 0.2 0.2 {}
+T {weak long pull-down, late fall} 490 60 0 0 0.2 0.2 {}
+T {to iout: w/l 7.7, 19 mV at 6.4 uA, ss 1.08 V} 650 -60 0 0 0.2 0.2 {}
+T {to dump: same as iout side} 850 60 0 0 0.2 0.2 {}
 T {the late falls make each switch gate rise before the other falls,
-so the gates cross above mid-rail and d is never left floating} 180 130 0 0 0.2 0.2 {}
+so the gates cross above mid-rail and d is never left floating} 230 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP1
 l=0.13u
 w=0.6u

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {cascode: ic 0.15, low v_dssat, l 4 um for gain} 60 -60 0 0 0.2 0.2 {}
-T {bottom: ic 0.7, 37.5 um2 for 1.6% at ss -20 C} 60 90 0 0 0.2 0.2 {}
+T {cascode: ic 0.15, low v_dssat, l 4 um for gain} 110 -60 0 0 0.2 0.2 {}
+T {bottom: ic 0.7, 37.5 um2 for 1.6% at ss -20 C} 110 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MC
 l=4u
 w=10u
