@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := opamp vi_stage trim_mirror bias_gen unit_cell switch_cell
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim stimuli test pytest signoff function clean
+.PHONY: all netlists cosim stimuli test pytest signoff function times trim-samples clean
 
 STIMULI := $(foreach name,settle supply function startup,benches/stimulus_$(name).inc) \
   benches/code_drive.inc benches/decoder_drive.inc
@@ -59,6 +59,13 @@ signoff: all
 # the main job: the clocked code sequence at the typical corner
 function: all
 	signoff sim signoff/baysteer.toml function --corner tt
+
+# records kept outside CI: CPU time of every bench, and the trim step over 30 mismatch samples
+times: all
+	$(PYTHON) scripts/bench_times.py signoff/baysteer.toml build/bench_times.rst
+
+trim-samples: all
+	signoff sim signoff/baysteer.toml trim --corner tt --samples 30 | tee build/trim_samples.txt
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 baysteer function: a clocked code sequence through the decoder
-.param trim=16 static_tmask=0 static_bmask=0
+.param trim=16 static_tmask=0 static_bmask=0 static_until=1n
 .include benches/macro.inc
 .include benches/load.inc
 .include benches/code_drive.inc

@@ -4,9 +4,9 @@
 .include spice/source_array.spice
 .include spice/baysteer.spice
 
-* supply, ramped from 0 where ramp is set, except for the operating point (dcmode = 1)
-.param ramp=0 dcmode=0
-vdd vdd 0 pwl(0 {ramp > 0 ? (dcmode > 0 ? vdd : 0) : vdd} {ramp + 1p} {vdd})
+* supply, ramped from 0 where ramp is set
+.param ramp=0
+vdd vdd 0 pwl(0 {ramp > 0 ? 0 : vdd} {ramp + 1p} {vdd})
 
 * the dump returns to its own VDD-level source, so the VDD pin carries no full scale
 vdump dump 0 {vdd}
@@ -26,6 +26,9 @@ rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
+
+* starting guesses near the live state; the start-up bench shows that the reference gets there by itself
+.nodeset v(xdut.vbp)=0.72 v(xdut.xvtoi.gate)=0.52 v(xdut.xvtoi.fb)=0.25 v(xdut.vbn)=0.22 v(xdut.vcas)=0.35
 
 xdut vdd 0 vref iout dump trim4 trim3 trim2 trim1 trim0
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 baysteer

@@ -1,5 +1,5 @@
 baysteer supply: VDD pin current with a 1 MHz clock toggling 127 and 128
-.param trim=16 static_tmask=0 static_bmask=0
+.param trim=16 static_tmask=0 static_bmask=0 static_until=1n
 .include benches/macro.inc
 .include benches/load.inc
 .include benches/code_drive.inc
