@@ -19,9 +19,11 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-* bias generator stand-ins
-xvbn it it 0 0 sg13_lv_nmos w=2u l=2u
-xvcas icas icas 0 0 sg13_lv_nmos w=0.5u l=4u
+* next stage: the unit array with its bias generator, group drains held where IOUT sits
+.include spice/source_array.spice
+vdrain drain 0 0.6
+xarray it icas 0 drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
++ drain drain drain drain drain source_array
 
 .control
 op

@@ -9,8 +9,8 @@ baysteer settle: code 127 to 128 into the next stage's diode and 2 pF
 
 .control
 * the co-simulation runs once a deck, so the transient's own operating point at the
-* static code 128 gives the final value; code 127 then settles for 3 us before the edge
-tran 0.1n 3.4u 0 1n
+* static code 128 gives the final value; code 127 then settles for 1.5 us before the edge
+tran 0.1n 1.85u 0 1n
 let final = i(vdiode)[0]
 let lsb = final/128
 

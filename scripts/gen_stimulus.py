@@ -9,7 +9,7 @@ CODE_HOLD = "20n"
 
 # (edge time, code) pairs; times are ngspice expressions
 SEQUENCES = {
-    "settle": [("3n", 127), ("3u", 128)],
+    "settle": [("3n", 127), ("1.5u", 128)],
     "supply": [("10n", 127), ("1.01u", 128), ("2.01u", 127), ("3.01u", 128)],
     "function": [(f"{10 + 500 * k}n", code) for k, code in enumerate(
         [0, 1, 2, 3, 7, 8, 15, 16, 17, 31, 32, 63, 64, 127, 128, 129, 191, 192, 254, 255])],
@@ -18,7 +18,7 @@ SEQUENCES = {
 RESET_RELEASE = {"startup": "{0.25*ramp}", "settle": "1n"}
 
 # time-point grids: (start, spacing) repeated to the end, or a number of points across the ramp
-GRIDS = {"settle": ("3u", "0.1n")}
+GRIDS = {"settle": ("1.5u", "0.1n")}
 RAMP_POINTS = {"startup": 500}
 
 
