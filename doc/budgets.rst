@@ -1,0 +1,29 @@
+Budgets changed during design
+=============================
+
+The plan's budgets were design targets, not limits. Where a first-cut block showed one to be wrong, the budget below was changed and the reason kept here. Every figure is from the schematic, run with ``signoff sim`` on the block or macro bench named beside it. No limit of the specification was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Budget
+     - Plan
+     - Now
+     - Reason
+   * - Trim unit area
+     - about 15 um2
+     - 90 um2 (3 um by 30 um)
+     - At 90 nA a sg13_lv_pmos unit is only in moderate inversion, and the kit draws a width error of about 4 nm on every device, which alone is 0.4 % on a 1 um wide unit. Reaching sigma(I)/I of 0.35 % took about 90 um2. The largest trim step on two mismatch samples is 1.423 to 1.425 % at the three corners (reference bench). The trim mirror and the V-to-I diode add about 0.018 mm2 of gate area outside the array, and their capacitance on VBP is why the reference takes 7.5 to 18 us to start after a 1 us ramp.
+   * - VBN capacitance
+     - about 70 pF
+     - about 47 pF
+     - The 5 um by 7.5 um bottom device in moderate inversion has less gate capacitance than the plan assumed (margin bench, operating-point Cgg of 256 units plus the stack and 234 fF of wire). VBN's time constant is about 0.30 us at slow and 0.35 us at typical.
+   * - Op-amp output
+     - up to 0.9 V at 1.08 V
+     - 0.42 to 0.61 V in operation
+     - The follower runs near weak inversion, so its gate sits low. The 0.9 V figure is what the output stage can reach, and the loop never needs it (reference bench).
+   * - Unit cascode V_DS at IOUT = 0.3 V
+     - at least 130 mV
+     - 116 mV at the fast corner
+     - At 85 C the bottom device, the cascode and the switch together need close to 0.3 V. The compliance row still holds at the fast corner (0.61 % against 1 %, array bench), so the budget stays open and is printed by the margin bench rather than changed.
