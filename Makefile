@@ -62,7 +62,7 @@ function: all
 
 # records kept outside CI: CPU time of every bench, and the trim step over 30 mismatch samples
 times: all
-	$(PYTHON) scripts/bench_times.py signoff/baysteer.toml build/bench_times.rst
+	$(PYTHON) scripts/bench_times.py signoff/baysteer.toml doc/bench_times_table.rst
 
 trim-samples: all
 	signoff sim signoff/baysteer.toml trim --corner tt --samples 30 | tee build/trim_samples.txt

@@ -1,9 +1,10 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from baysteer import run_folder
 
 SEGMENTS = [f"t{k}" for k in range(15)]
 BITS = [f"b{k}" for k in range(4)]
@@ -83,14 +84,7 @@ def figures(currents):
 def main(argv=None):
     words = sys.argv[1:] if argv is None else argv
     try:
-        if len(words) > 1:
-            raise LinearityError("give at most one folder or file")
-        if words:
-            place = Path(words[0])
-        elif "SIGNOFF_DIR" in os.environ:
-            place = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            raise LinearityError("SIGNOFF_DIR is not set and no folder was given")
+        place = run_folder(words, LinearityError)
         result = figures(read_groups(place / "groups.txt" if place.is_dir() else place))
     except LinearityError as error:
         print(f"linearity: {error}", file=sys.stderr)

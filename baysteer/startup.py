@@ -1,9 +1,10 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from baysteer import run_folder
 
 WINDOW_S = 50e-6
 BAND = 0.01
@@ -117,14 +118,7 @@ def settling(time, current, ramp_end, dc):
 def main(argv=None):
     words = sys.argv[1:] if argv is None else argv
     try:
-        if len(words) > 1:
-            raise StartupError("give at most one folder")
-        if words:
-            folder = Path(words[0])
-        elif "SIGNOFF_DIR" in os.environ:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            raise StartupError("SIGNOFF_DIR is not set and no folder was given")
+        folder = run_folder(words, StartupError)
         settings = read_settings(folder / "startup.txt")
         time, current = read_waveform(folder / "startup.dat")
         seconds, final = settling(time, current, settings["ramp_end_s"], settings["dc_a"])
