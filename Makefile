@@ -62,10 +62,17 @@ function: all
 
 # records kept outside CI: CPU time of every bench, and the trim step over 30 mismatch samples
 times: all
-	$(PYTHON) scripts/bench_times.py signoff/baysteer.toml doc/bench_times_table.rst
+	rm -f build/bench_times.jsonl
+	$(PYTHON) scripts/bench_times.py record signoff/baysteer.toml build/bench_times.jsonl --cpus 0-7
+	$(PYTHON) scripts/bench_times.py record signoff/baysteer.toml build/bench_times.jsonl --cpus 0-1
+	$(PYTHON) scripts/bench_times.py table build/bench_times.jsonl doc/bench_times_table.rst
 
 trim-samples: all
-	signoff sim signoff/baysteer.toml trim --corner tt --samples 30 | tee build/trim_samples.txt
+	for corner in tt slow fast; do \
+	  signoff sim signoff/baysteer.toml trim --corner $$corner --samples 30 --out build/trim-samples-$$corner \
+	    > build/trim-samples-$$corner.txt || exit 1; \
+	  cat build/trim-samples-$$corner.txt; \
+	done
 
 clean:
 	rm -rf build
