@@ -50,7 +50,7 @@ The plan was reviewed before any design work, by reading and calculation against
    * - S1
      - The settling bench had no defined final value. Taken from the last sample, a slow VBN residual of 1.5 LSB at 300 ns reads as 0.3 LSB and passes. A reference that stalls at a fraction of its current also passes start-up against its own final value.
      - high
-     - The settle bench takes its final value from an operating point at code 128 with the same load, and starts the edge from code 127 held for 3 us. The start-up measurement reports the whole run unless its final value lies within 1% of the DC operating point at code 255.
+     - The settle bench takes its final value from an operating point at code 128 with the same load, and starts the edge from code 127 held for about 1.5 us (four to five VBN time constants). The start-up measurement reports the whole run unless its final value lies within 1% of the DC operating point at code 255.
      - settle bench (final_ua), startup bench (final_ua, dc_ua) and the stalled-waveform test
    * - S2
      - The plan judged the macro's rows only on schematics. A drain wire of one segment coupled to VBN by 150 fF more than the others, moving 0.2 V at the 127-to-128 edge, puts 0.43 mV on VBN and misses settling, while the schematic macro and any array-only run pass.
