@@ -63,7 +63,7 @@ Two commands do all the set-up on a fresh machine:
 | `make function` | builds the netlists, the stimuli and the decoder for d_cosim, then runs the function bench at the typical corner, which prints IOUT for each code of the clocked sequence |
 | `bash .ci/run` | installs what CI uses, builds everything from source, runs the Python tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending (its test command is `make test`) |
 
-Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, in doc/records.rst) and `make trim-samples` (the trim bench on 30 mismatch samples).
+Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI) and `make trim-samples` (the trim bench on 30 mismatch samples).
 
 ## Layout of the project
 
