@@ -28,7 +28,7 @@ The SPICE level `baysteer` (spice/baysteer.spice) takes the decoder's registered
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one whole run of `signoff run signoff/baysteer.toml` over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
+Every figure below is from the schematic (no layout is drawn yet), from the whole run of `signoff run signoff/baysteer.toml` that `.ci/run` made on a clean clone on 2026-12-25, over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below is from the schematic (no layout is drawn yet), from one whol
 
 The rows model_agreement, logic_bench, logic_vectors, logic_reset, flow_violations, flow_slack_slow and flow_slack_fast are not built yet and stand in signoff/pending, so the run ends in SIGNOFF OPEN. The planted fault (a square-law quarter-size cascode gate diode) fails the compliance row, as it must.
 
-The settle bench also prints the bias excursions 300 ns after the edge. They are at most 0.001 mV on VBN and 0.019 mV on VCAS, against 0.1 mV and 3 mV. The margin bench (`signoff sim signoff/baysteer.toml margin --corner slow`, run outside `signoff run` because no row reads it) gives the unit bottom device 33.3 mV of V_DS above its V_DSsat at trim code 16 and 25.1 mV at code 31 at the slow corner, with IOUT at 0.3 V.
+The settle bench of the same run also prints the bias excursions 300 ns after the edge. They are at most 0.001 mV on VBN and 0.019 mV on VCAS, against 0.1 mV and 3 mV. The margin bench (`signoff sim signoff/baysteer.toml margin --corner slow`, run outside `signoff run` because no row reads it, here within `make times` on 2026-12-25) gives the unit bottom device 33.3 mV of V_DS above its V_DSsat at trim code 16 and 25.1 mV at code 31 at the slow corner, with IOUT at 0.3 V.
 
 ## Use
 
@@ -62,6 +62,8 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make function` | builds the netlists, the stimuli and the decoder for d_cosim, then runs the function bench at the typical corner, which prints IOUT for each code of the clocked sequence |
 | `bash .ci/run` | installs what CI uses, builds everything from source, runs the Python tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending (its test command is `make test`) |
+
+`.ci/run` took 706 s of wall time (11.8 minutes) on 8 cores, on a clean clone with an empty HOME on 2026-12-25; `signoff run` was 684 s of it. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
 
 Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI) and `make trim-samples` (the trim bench on 30 mismatch samples).
 
