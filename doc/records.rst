@@ -8,7 +8,7 @@ Bench run times
 
 ``make times`` runs every bench with ``signoff sim`` at each corner, once pinned to 8 cores and once to 2 cores with taskset, and writes the table below. It gives the CPU time (user and system, of all the processes of the run), the wall time, and the longest single run: a bench at one corner is one or more runs (mismatch samples, ramps, supply and temperature points), and the longest is read from its run folder as the time between the first and the last file written. The 2-core figures stand for a smaller machine. The ``minutes`` of each bench in the configuration bound one run, so they are set from the longest run: about four times the longest over both core counts, and at least 15.
 
-The table of this revision comes from one ``make times`` run on 2026-12-25, on the schematic, with the machine otherwise idle: the 8-core rows first, then the 2-core rows. The longest-run column was added after the run and read from the same run folders with the same function that ``make times`` now uses. The function bench exits non-zero at slow and fast, marked "a row missed": ``signoff sim`` judges every row that reads a bench's figures, and function_typical (full scale at trim code 16, at most 105.47 uA) names the typical corner only, where it is met (102.93 uA). At slow the untrimmed full scale is 114.5 uA, as the trim is meant to take out. ``signoff run`` judges it at typical only.
+The table of this revision comes from one ``make times`` run on 2026-12-25, on the schematic, with the machine otherwise idle: the 8-core rows first, then the 2-core rows. The longest-run column, and the names of missed rows, were added after the run and read from the same run folders with the same functions that ``make times`` now uses. The function bench exits non-zero at slow and fast, marked "missed function_typical" as read from the run's own table: ``signoff sim`` judges every row that reads a bench's figures, and function_typical (full scale at trim code 16, at most 105.47 uA) names the typical corner only, where it is met (102.93 uA). At slow the untrimmed full scale is 114.5 uA, as the trim is meant to take out. ``signoff run`` judges it at typical only.
 
 .. include:: bench_times_table.rst
 

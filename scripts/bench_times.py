@@ -36,6 +36,19 @@ def longest_run(out, bench):
     return round(longest, 1)
 
 
+def missed_rows(config, out):
+    """Names of the rows that signoff sim's table under OUT marks as missed."""
+    settings = tomllib.loads(Path(config).read_text())
+    limits = tomllib.loads(Path(settings["include"]).read_text())
+    names = {row["about"]: row["name"] for row in limits["spec"]}
+    missed = []
+    for line in Path(out, "spec", "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells[-1].startswith("missed"):
+            missed.append(names[cells[0]])
+    return missed
+
+
 def measure(config, bench, corner, cpus):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
@@ -45,9 +58,12 @@ def measure(config, bench, corner, cpus):
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    status = "ran" if run.returncode == 0 else f"exit {run.returncode}"
+    missed = missed_rows(config, out) if run.returncode == 1 else []
+    if missed:
+        status = "missed " + ", ".join(missed)
     return {"bench": bench, "corner": corner, "cores": cpu_count(cpus), "cpu_min": round(cpu / 60, 1),
-            "wall_min": round(wall / 60, 1), "longest_run_min": longest_run(out, bench),
-            "status": "ran" if run.returncode == 0 else f"exit {run.returncode}"}
+            "wall_min": round(wall / 60, 1), "longest_run_min": longest_run(out, bench), "status": status}
 
 
 def record(args):
@@ -80,8 +96,8 @@ def table(args):
             run = runs.get(count)
             if run is None:
                 lines += ["     - not run", "     - not run", "     - not run"]
-            elif run["status"] == "exit 1":
-                lines += [f"     - {run['cpu_min']} (a row missed)", f"     - {run['wall_min']}"]
+            elif run["status"].startswith("missed "):
+                lines += [f"     - {run['cpu_min']} ({run['status']})", f"     - {run['wall_min']}"]
             elif run["status"] != "ran":
                 lines += [f"     - {run['cpu_min']} (failed, {run['status']})", f"     - {run['wall_min']}"]
             else:
