@@ -32,3 +32,20 @@ def run_module():
                               capture_output=True, text=True, timeout=60)
 
     return run
+
+
+def draw_gds(path, boxes, labels=(), cell="top"):
+    """Write a GDS of one cell from boxes in um, keyed by (layer, datatype), and (layer, text, x, y) labels."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    for layer, items in boxes.items():
+        index = layout.layer(*layer)
+        for box in items:
+            top.shapes(index).insert(db.DBox(*box))
+    for layer, text, x, y in labels:
+        top.shapes(layout.layer(*layer)).insert(db.DText(text, x, y))
+    layout.write(str(path))
+    return path

@@ -75,7 +75,7 @@ Records that are too long for CI are make targets: `make times` (CPU, wall and l
 | spice/ | vtoi.spice, source_array.spice (typed out by scripts/gen_source_array.py) and baysteer.spice |
 | rtl/ | the decoder |
 | benches/ | ngspice decks, their fixtures, the d_cosim wrapper and the trimmed command bench |
-| baysteer/ | the production trim procedure and the linearity and start-up measurements |
+| baysteer/ | the production trim procedure, the linearity and start-up measurements, and the layout rule and source-drop scripts |
 | scripts/ | generators of the source array and of the bench stimuli, and the bench timer |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
