@@ -110,6 +110,15 @@ def test_missing_gds(tmp_path, run_module):
     assert " = " not in run.stdout
 
 
+def test_garbled_gds(tmp_path, run_module):
+    path = tmp_path / "source_array.gds"
+    path.write_bytes(b"\x00\x06\x00\x02" + b"garbled" * 40)
+    run = run_module("source_drop", str(path))
+    assert run.returncode != 0
+    assert run.stderr
+    assert " = " not in run.stdout
+
+
 def test_no_vss_pin(tmp_path, run_module):
     run = run_module("source_drop", str(rail_case(tmp_path, [60.0], pin=False)))
     assert run.returncode != 0
