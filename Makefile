@@ -6,12 +6,14 @@ PYTHON ?= python3
 CELLS := opamp vi_stage trim_mirror bias_gen unit_cell switch_cell
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim stimuli test pytest signoff function times trim-samples clean
+.PHONY: all netlists layout cosim stimuli test pytest signoff function times trim-samples clean
 
 STIMULI := $(foreach name,settle supply function startup,benches/stimulus_$(name).inc) \
   benches/code_drive.inc benches/decoder_drive.inc
 
-all: netlists spice/source_array.spice cosim stimuli
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+all: netlists spice/source_array.spice layout cosim stimuli
 
 netlists: $(NETLISTS)
 
@@ -24,9 +26,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
-# unit array, typed out by its script
-spice/source_array.spice: scripts/gen_source_array.py
-	$(PYTHON) $< > $@.tmp && mv $@.tmp $@
+# unit array and its drawn map, typed out by one script
+spice/source_array.spice layout/source_array.map &: scripts/gen_source_array.py
+	$(PYTHON) $< spice/source_array.spice layout/source_array.map
+
+# drawn array, from the map
+layout: build/gds/source_array.gds
+
+build/gds/source_array.gds: layout/source_array.tcl layout/source_array.map
+	@mkdir -p $(@D)
+	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/source_array.tcl > gds/source_array.log 2>&1 \
+	  || { tail -20 gds/source_array.log; rm -f $(CURDIR)/$@; exit 1; }
+	@test -s $@
 
 # decoder for d_cosim, loaded by ngspice through ivlng
 cosim: build/cosim/decoder
