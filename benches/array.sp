@@ -34,6 +34,10 @@ vb2 d_b2 0 {vdrain}
 vb3 d_b3 0 {vdrain}
 vdump d_dump 0 {vdrain}
 
+* starting guesses near the live state: without them the operating point falls back to gmin
+* stepping, which takes minutes on the extracted array
+.nodeset v(vbn)=0.22 v(vcas)=0.35
+
 * no switch here, so no group leaks when off and zero is exactly 0
 .control
 op

@@ -185,7 +185,7 @@ foreach col [array names column_groups] {
     set index 0
     foreach net $groups {
         if {$net in $column_groups($col)} {
-            set track($col,$net) [expr {[column_x $col] + 0.6 + 0.5 * $index}]
+            set track($col,$net) [expr {[column_x $col] + 0.6 + 0.8 * $index}]
             incr index
         }
     }
@@ -263,17 +263,20 @@ foreach {net offset} $spine {
     rect m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] $core_top
 }
 
-# drain tracks and the group buses along the switch edge
-foreach net $groups {
-    set y [dict get $bus_y $net]
-    rect m4 0.3 [expr {$y - 0.2}] [expr {$width - 0.3}] [expr {$y + 0.2}]
-}
+# drain tracks and the group buses along the switch edge, each bus as long as its tracks reach
 foreach key [array names track] {
     lassign [split $key ,] col net
     set x $track($key)
     set y [dict get $bus_y $net]
     rect m3 [expr {$x - 0.12}] [expr {$y - 0.15}] [expr {$x + 0.12}] [expr {$reach($key) + 0.15}]
     via 3 $x $y
+    lappend bus_x($net) $x
+}
+foreach net $groups {
+    set y [dict get $bus_y $net]
+    set xs [lsort -real $bus_x($net)]
+    dict set bus_start $net [expr {[lindex $xs 0] - 0.3}]
+    rect m4 [dict get $bus_start $net] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.2}]
 }
 
 # VSS grid on Metal5, strapped to every rail at every column edge
@@ -310,7 +313,8 @@ foreach {net offset} $spine {
 label_port VSS m5 0 0 1.0 1.0
 foreach net $groups {
     set y [dict get $bus_y $net]
-    label_port $net m4 0.3 [expr {$y - 0.2}] 1.3 [expr {$y + 0.2}]
+    set x [dict get $bus_start $net]
+    label_port $net m4 $x [expr {$y - 0.2}] [expr {$x + 0.6}] [expr {$y + 0.2}]
 }
 
 select top cell
