@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := opamp vi_stage trim_mirror bias_gen unit_cell switch_cell
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout cosim stimuli test pytest signoff function times trim-samples clean
+.PHONY: all netlists layout layout-png cosim stimuli test pytest signoff function times trim-samples clean
 
 STIMULI := $(foreach name,settle supply function startup,benches/stimulus_$(name).inc) \
   benches/code_drive.inc benches/decoder_drive.inc
@@ -38,6 +38,10 @@ build/gds/source_array.gds: layout/source_array.tcl layout/source_array.map
 	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/source_array.tcl > gds/source_array.log 2>&1 \
 	  || { tail -20 gds/source_array.log; rm -f $(CURDIR)/$@; exit 1; }
 	@test -s $@
+
+# picture of the drawn array for the documents, kept in the tree
+layout-png: build/gds/source_array.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/source_array_layout.png
 
 # decoder for d_cosim, loaded by ngspice through ivlng
 cosim: build/cosim/decoder

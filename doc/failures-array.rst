@@ -63,3 +63,22 @@ than I_T / 16 and full scale reads 106.4 uA at trim code 16. At the slow
 corner both sit at 137 mV and the error is 0.2 %. The trim absorbs the part
 that is fixed at 27 C and 1.2 V, but the temperature part remains and must
 be checked in the trimmed full-scale bench.
+
+Minimum metal area at the VSS straps
+------------------------------------
+
+The first drawn array failed the kit's DRC with 360 errors each on M2.d,
+M3.d and M4.d (minimum area 0.144 um²). The stacks that strap every Metal1
+rail to the Metal5 grid landed on 0.3 um square pads on Metal2 to Metal4,
+which no wire joins, so each pad was an island of 0.09 um². The pads of
+those stacks became 0.4 um square, and the array is DRC-clean.
+
+Operating point of the extracted array
+--------------------------------------
+
+The first run of the array testbench on the extracted array, with
+resistance, spent more than six minutes in dynamic gmin stepping before its
+operating point, because Newton's method did not converge from every node at
+0 V. The testbench
+now sets VBN to 0.22 V and VCAS to 0.35 V as node sets, as the macro's
+testbenches do, and a sample takes under two minutes.

@@ -73,10 +73,11 @@ Records that are too long for CI are make targets: `make times` (CPU, wall and l
 |---|---|
 | xschem/ | leaf cells: opamp, vi_stage, trim_mirror, bias_gen, unit_cell, switch_cell |
 | spice/ | vtoi.spice, source_array.spice (typed out by scripts/gen_source_array.py) and baysteer.spice |
+| layout/ | the Magic script that draws source_array and the map of drawn positions that it reads |
 | rtl/ | the decoder |
 | benches/ | ngspice decks, their fixtures, the d_cosim wrapper and the trimmed command bench |
 | baysteer/ | the production trim procedure and the linearity and start-up measurements |
-| scripts/ | generators of the source array and of the bench stimuli, and the bench timer |
-| signoff/ | the configuration, the locked limits and the pending list |
+| scripts/ | generators of the source array and its map, of the bench stimuli and of the layout picture, and the bench timer |
+| signoff/ | the configurations of the macro and of the drawn array, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design failures and records |
+| doc/ | design review, design failures, records and the array layout |
