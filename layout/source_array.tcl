@@ -1,14 +1,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set map_file $root/layout/source_array.map
 set gds_file $root/build/gds/source_array.gds
-if {[info exists ::env(SOURCE_ARRAY_GDS)]} {set gds_file $::env(SOURCE_ARRAY_GDS)}
 
-# pitch and rows
+# pitch, and the channel of the cascode gate diode
 set pitch_x 8.0
 set pitch_y 18.0
 set channel 4.0
-set rows 18
-set columns 19
 set groups {D_T0 D_T1 D_T2 D_T3 D_T4 D_T5 D_T6 D_T7 D_T8 D_T9 D_T10 D_T11 D_T12 D_T13 D_T14
             D_B0 D_B1 D_B2 D_B3 D_DUMP}
 
@@ -48,11 +45,10 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent [um $x] [um $y]
 }
 
+# map rows run from -1 (top dummies) down to the bottom dummies
 proc row_y {row} {
-    # map rows run from -1 (top dummies) to 16 (bottom dummies)
-    global pitch_y channel
-    set from_bottom [expr {16 - $row}]
-    expr {$from_bottom * $pitch_y + ($row <= 7 ? $channel : 0)}
+    global pitch_y channel last_row channel_row
+    expr {($last_row - $row) * $pitch_y + ($row <= $channel_row ? $channel : 0)}
 }
 
 proc column_x {col} {
@@ -160,8 +156,21 @@ set handle [open $map_file]
 while {[gets $handle line] >= 0} {
     if {[string match "#*" $line] || [string trim $line] eq ""} continue
     lappend places $line
+    lassign $line kind row col
+    switch $kind {
+        dummy {
+            set last_row [expr {max($row, [info exists last_row] ? $last_row : $row)}]
+            set last_col [expr {max($col, [info exists last_col] ? $last_col : $col)}]
+        }
+        md {
+            set channel_row [expr {int(floor($row))}]
+            set centre $col
+        }
+    }
 }
 close $handle
+set rows [expr {$last_row + 2}]
+set columns [expr {$last_col + 2}]
 
 make_unit
 make_md
@@ -216,20 +225,20 @@ foreach entry $places {
             dummy_wiring $x $y
         }
         md - md_dummy {
-            set rail [expr {[row_y 8] + $pitch_y}]
+            set rail [expr {[row_y [expr {$channel_row + 1}]] + $pitch_y}]
             md_place [expr {$x + 4.0 + 5.18 * $slot}] [expr {$rail + $channel / 2}] $kind $rail
         }
     }
 }
 
 # cascode gate diode to the VCAS spine
-set md_x [expr {[column_x 8] + [dict get $spine VCAS]}]
-set md_gate_y [expr {[row_y 8] + $pitch_y + $channel / 2 + 0.095 + 1.225}]
+set md_x [expr {[column_x $centre] + [dict get $spine VCAS]}]
+set md_gate_y [expr {[row_y [expr {$channel_row + 1}]] + $pitch_y + $channel / 2 + 0.095 + 1.225}]
 stack $md_x $md_gate_y 1 3
 
 # tie rows at both edges of every row
 set tie_rows {}
-for {set row -1} {$row <= 16} {incr row} {
+for {set row -1} {$row <= $last_row} {incr row} {
     foreach y [list [row_y $row] [expr {[row_y $row] + $pitch_y}]] {
         if {$y ni $tie_rows} {lappend tie_rows $y}
     }
@@ -238,28 +247,29 @@ foreach y $tie_rows {tie_row $y $width}
 
 # VBN and VCAS along every unit row, spines at both edges and at the centre
 set core_top [expr {[row_y 0] + $pitch_y}]
-for {set row 0} {$row <= 15} {incr row} {
+set edges [list -1 $last_col]
+for {set row 0} {$row < $last_row} {incr row} {
     set y [row_y $row]
     rect m2 0 [expr {$y + $y_vbn - 0.2}] $width [expr {$y + $y_vbn + 0.2}]
     rect m2 0 [expr {$y + $y_vcas - 0.2}] $width [expr {$y + $y_vcas + 0.2}]
-    foreach col {-1 17} {
+    foreach col $edges {
         foreach {net offset} $edge_spine {
             set y_net [expr {$net eq "VBN" ? $y_vbn : $y_vcas}]
             via 2 [expr {[column_x $col] + $offset}] [expr {$y + $y_net}]
         }
     }
-    via 2 [expr {[column_x 8] + [dict get $spine VBN]}] [expr {$y + $y_vbn}]
-    via 2 [expr {[column_x 8] + [dict get $spine VCAS]}] [expr {$y + $y_vcas}]
+    via 2 [expr {[column_x $centre] + [dict get $spine VBN]}] [expr {$y + $y_vbn}]
+    via 2 [expr {[column_x $centre] + [dict get $spine VCAS]}] [expr {$y + $y_vcas}]
 }
-foreach col {-1 17} {
+foreach col $edges {
     foreach {net offset} $edge_spine {
         set x [expr {[column_x $col] + $offset}]
         rect m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] $core_top
     }
 }
 foreach {net offset} $spine {
-    set x [expr {[column_x 8] + $offset}]
-    set bottom [expr {$net eq "MID" ? [row_y 15] : 0}]
+    set x [expr {[column_x $centre] + $offset}]
+    set bottom [expr {$net eq "MID" ? [row_y [expr {$last_row - 1}]] : 0}]
     rect m3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] $core_top
 }
 
@@ -284,20 +294,20 @@ foreach y $tie_rows {
     set low [expr {max(0, $y - 1.0)}]
     set high [expr {min($height, $y + 1.0)}]
     rect m5 0 $low $width $high
-    for {set col 0} {$col <= 17} {incr col} {
+    for {set col 0} {$col <= $last_col} {incr col} {
         stack [column_x $col] $y 1 5
     }
 }
-for {set col 0} {$col <= 18} {incr col} {
+for {set col 0} {$col <= $columns} {incr col} {
     set x [expr {$col * $pitch_x}]
     rect m5 [expr {max(0, $x - 1.0)}] 0 [expr {min($width, $x + 1.0)}] $height
 }
 
 # VCAS capacitor over the centre, its Metal5 plate part of the VSS grid
 set cap_x [expr {$width / 2}]
-set cap_y [expr {[row_y 8] + $pitch_y + $channel / 2}]
+set cap_y [expr {[row_y [expr {$channel_row + 1}]] + $pitch_y + $channel / 2}]
 place $cap $cap_x $cap_y
-set vcas_x [expr {[column_x 8] + [dict get $spine VCAS]}]
+set vcas_x [expr {[column_x $centre] + [dict get $spine VCAS]}]
 set island_y [expr {$cap_y + 28.0}]
 rect m6 [expr {$vcas_x - 1.0}] [expr {$cap_y + 19.0}] [expr {$vcas_x + 1.0}] [expr {$island_y + 1.5}]
 rect m5 [expr {$vcas_x - 1.0}] [expr {$island_y - 1.5}] [expr {$vcas_x + 1.0}] [expr {$island_y + 1.5}]
@@ -307,7 +317,7 @@ stack $vcas_x $island_y 3 5
 # ports
 foreach {net offset} $spine {
     if {$net eq "MID"} continue
-    set x [expr {[column_x 8] + $offset}]
+    set x [expr {[column_x $centre] + $offset}]
     label_port $net m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
 }
 label_port VSS m5 0 0 1.0 1.0
