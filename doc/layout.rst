@@ -89,7 +89,7 @@ The runs below were made on 2026-12-25 on the layout of this revision. DRC and L
      - at most 0.6 LSB
      - 0.090 and 0.105 LSB
 
-The same testbench prints a full scale of 102.4 to 102.7 uA at tt, 102.1 to 102.4 uA at slow and 105.4 to 105.6 uA at fast. On the schematic at tt (``--schematic``) it gives 0.083 and 0.139 LSB. ``signoff extract`` took 24 s with resistance and 4 s without.
+The same testbench prints a full scale of 102.4 to 102.7 uA at tt, 102.1 to 102.4 uA at slow and 105.4 to 105.6 uA at fast. On the schematic at tt (``--schematic``) it gives 0.083 and 0.139 LSB. A whole ``signoff run signoff/source_array.toml`` ends in SIGNOFF PASS, judging array_dnl at tt. ``signoff extract`` took 24 s with resistance and 4 s without.
 
 In one extracted operating point at tt (sample 1, full scale 102.36 uA), the VSS network inside the array spans 73 uV, read from every VSS node of the extracted netlist, against 0.1 mV allowed between a unit and the reference. The tie-distance and wide-metal rule scripts have not been run on this layout, nor the macro testbenches with the extracted array.
 
@@ -108,12 +108,12 @@ The schematic's former wire loads assumed 0.1 fF/um on an 8 um by 18 um pitch. T
      - Of which to VSS (fF)
    * - VBN
      - 234
-     - 1874
+     - 1875
      - 1508
    * - VCAS
      - 234
-     - 2322
-     - 1493
+     - 2324
+     - 1496
    * - D_T0
      - 193
      - 299
@@ -195,4 +195,4 @@ The schematic's former wire loads assumed 0.1 fF/um on an 8 um by 18 um pitch. T
      - 20
      - 4
 
-Magic counts the gate area of every transistor as poly over the substrate. A lone 5 um by 7.5 um MB extracts with 4.7 fF from its gate to the substrate, so about 1.3 pF of VBN's figure (272 bottom-device gates) and a similar share of VCAS's come from gate area, which the transistor model also holds as gate capacitance. Most of a drain's figure couples to the neighbouring drain tracks and buses.
+Magic counts the gate area of every transistor as poly over the substrate. A lone 5 um by 7.5 um MB extracts with 4.7 fF from its gate to the substrate, so about 1.3 pF of VBN's figure (272 bottom-device gates) and a similar share of VCAS's come from gate area, which the transistor model also holds as gate capacitance. Most of a drain's figure couples to the neighbouring drain tracks and buses. A segment drain couples to VBN by 5.4 to 16.1 fF and to VCAS by 20.0 to 31.2 fF, so the segments differ by at most 11 fF on VBN.
