@@ -28,7 +28,7 @@ The SPICE level `baysteer` (spice/baysteer.spice) takes the decoder's registered
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the whole run of `signoff run signoff/baysteer.toml` that `.ci/run` made on a clean clone on 2026-12-25, over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
+Every figure below is from the schematic, from the whole run of `signoff run signoff/baysteer.toml` that `.ci/run` made on a clean clone on 2026-12-25, over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The worst value and the corner where it falls are given. Mismatch rows use fixed seeds. That run predates the drawn source array: its netlist still carried estimated wire loads on VBN, VCAS and the group drains, which the array's netlist has since dropped. The drawn array has its own configuration (signoff/source_array.toml) and results, given in Source array layout, and is not yet in the macro's runs.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
