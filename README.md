@@ -28,7 +28,7 @@ The SPICE level `baysteer` (spice/baysteer.spice) takes the decoder's registered
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the whole run of `signoff run signoff/baysteer.toml` that `.ci/run` made on a clean clone on 2026-12-25, over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
+Every figure below is from the schematic, from the whole run of `signoff run signoff/baysteer.toml` that `.ci/run` made on a clean clone on 2026-12-25, over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The worst value and the corner where it falls are given. Mismatch rows use fixed seeds. That run predates the drawn source array: its netlist still carried estimated wire loads on VBN, VCAS and the group drains, which the array's netlist has since dropped. The drawn array has its own configuration (signoff/source_array.toml) and results, given in Source array layout, and is not yet in the macro's runs.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -73,10 +73,11 @@ Records that are too long for CI are make targets: `make times` (CPU, wall and l
 |---|---|
 | xschem/ | leaf cells: opamp, vi_stage, trim_mirror, bias_gen, unit_cell, switch_cell |
 | spice/ | vtoi.spice, source_array.spice (typed out by scripts/gen_source_array.py) and baysteer.spice |
+| layout/ | the Magic script that draws source_array and the map of drawn positions that it reads |
 | rtl/ | the decoder |
 | benches/ | ngspice decks, their fixtures, the d_cosim wrapper and the trimmed command bench |
 | baysteer/ | the production trim procedure, the linearity and start-up measurements, and the layout rule and source-drop scripts |
-| scripts/ | generators of the source array and of the bench stimuli, and the bench timer |
-| signoff/ | the configuration, the locked limits and the pending list |
+| scripts/ | generators of the source array and its map, of the bench stimuli and of the layout picture, and the bench timer |
+| signoff/ | the configurations of the macro and of the drawn array, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design failures and records |
+| doc/ | design review, design failures, records and the array layout |
