@@ -20,7 +20,6 @@ rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
 * next stage: the unit array with its bias generator, group drains held where IOUT sits
-.include spice/source_array.spice
 vdrain drain 0 0.6
 xarray it icas 0 drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
 + drain drain drain drain drain source_array

@@ -1,7 +1,6 @@
 * macro with its supplies, reference and trim drive
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/vtoi.spice
-.include spice/source_array.spice
 .include spice/baysteer.spice
 
 * supply, ramped from 0 where ramp is set
