@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := opamp vi_stage trim_mirror bias_gen unit_cell switch_cell
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim stimuli test pytest signoff function times trim-samples clean
+.PHONY: all netlists cosim stimuli test pytest signoff function times trim-samples crossings clean
 
 STIMULI := $(foreach name,settle supply function startup,benches/stimulus_$(name).inc) \
   benches/code_drive.inc benches/decoder_drive.inc
@@ -73,6 +73,11 @@ trim-samples: all
 	    > build/trim-samples-$$corner.txt || exit 1; \
 	  cat build/trim-samples-$$corner.txt; \
 	done
+
+# the short block benches once at each crossing of the ranges, three runs at a time
+crossings: all
+	signoff validate benches/crossings.toml
+	$(PYTHON) scripts/crossings.py benches/crossings.toml doc/crossings_table.rst --runs 3
 
 clean:
 	rm -rf build

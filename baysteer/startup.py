@@ -115,6 +115,18 @@ def settling(time, current, ramp_end, dc):
     return max(0.0, crossing - ramp_end), final
 
 
+def overshoot(time, current, ramp_end, final, dc):
+    """Rise of the current above its final value after the ramp, in percent of the final value.
+
+    A dead reference has no final value to compare with, so its rise is taken in percent of the DC value.
+    """
+    after = time >= ramp_end
+    if not np.any(after):
+        raise StartupError("no sample after the ramp")
+    base = final if final >= DEAD_SHARE * dc else dc
+    return float((np.max(current[after]) - final) / base * 100)
+
+
 def main(argv=None):
     words = sys.argv[1:] if argv is None else argv
     try:
@@ -122,11 +134,13 @@ def main(argv=None):
         settings = read_settings(folder / "startup.txt")
         time, current = read_waveform(folder / "startup.dat")
         seconds, final = settling(time, current, settings["ramp_end_s"], settings["dc_a"])
+        peak = overshoot(time, current, settings["ramp_end_s"], final, settings["dc_a"])
     except StartupError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
 
     print(f"t_us = {seconds * 1e6:.3f}")
+    print(f"peak_pct = {peak:.3f}")
     print(f"final_ua = {final * 1e6:.3f}")
     print(f"dc_ua = {settings['dc_a'] * 1e6:.3f}")
     return 0

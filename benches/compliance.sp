@@ -17,5 +17,16 @@ let fs_low_ua = fs[length(fs)-1]*1e6
 echo "drop_pct = $&drop_pct"
 echo "fs_high_ua = $&fs_high_ua"
 echo "fs_low_ua = $&fs_low_ua"
+
+* output conductance at code 255: a central difference at 0.6 V, a three-point end difference at 0.3 V
+let pin = -i(vout)
+let volts = v(iout)
+let last = length(pin) - 1
+let mid = 40
+let step = volts[mid - 1] - volts[mid]
+let gout_06_ns = (pin[mid - 1] - pin[mid + 1])/(2*step)*1e9
+let gout_03_ns = (4*pin[last - 1] - 3*pin[last] - pin[last - 2])/(2*step)*1e9
+echo "gout_06_ns = $&gout_06_ns"
+echo "gout_03_ns = $&gout_03_ns"
 .endc
 .end

@@ -18,12 +18,14 @@ foreach code 16 31
   let margin_mv = vds_mv - vdsat_mv
   let cascode_vds_mv = 1e3*@n.xdut.xarray.xunit_06_07.xmc.nsg13_lv_nmos[vds]
   let cascode_vdsat_mv = 1e3*@n.xdut.xarray.xunit_06_07.xmc.nsg13_lv_nmos[vdss]
+  let cascode_margin_mv = cascode_vds_mv - cascode_vdsat_mv
   let switch_vds_mv = 1e3*(v(iout) - v(xdut.d_t0))
   echo "vds{$code}_mv = $&vds_mv"
   echo "vdsat{$code}_mv = $&vdsat_mv"
   echo "margin{$code}_mv = $&margin_mv"
   echo "cascode_vds{$code}_mv = $&cascode_vds_mv"
   echo "cascode_vdsat{$code}_mv = $&cascode_vdsat_mv"
+  echo "cascode_margin{$code}_mv = $&cascode_margin_mv"
   echo "switch_vds{$code}_mv = $&switch_vds_mv"
 end
 .endc

@@ -26,4 +26,4 @@ The plan's budgets were design targets, not limits. Where a first-cut block show
    * - Unit cascode V_DS at IOUT = 0.3 V
      - at least 130 mV
      - 116 mV at the fast corner
-     - At 85 C the bottom device, the cascode and the switch together need close to 0.3 V. The compliance row still holds at the fast corner (0.61 % against 1 %, array bench), so the budget stays open and is printed by the margin bench rather than changed.
+     - At 85 C the bottom device, the cascode and the switch together need close to 0.3 V. The compliance row still holds at the fast corner (0.61 % against 1 %, array bench), so the budget stays open and is printed by the margin bench rather than changed. The margin bench also prints the cascode's V_DS less its V_DSsat, which is -9.5 mV at trim code 16 and -4.8 mV at code 31 at the fast corner (``signoff sim signoff/baysteer.toml margin --corner fast``, 2026-12-25). The cascode is then below saturation, so the compliance bench prints the macro's output conductance at IOUT = 0.3 V and 0.6 V for the behavioural model (see Records kept outside CI).

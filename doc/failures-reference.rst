@@ -56,6 +56,22 @@ a plain ngspice run of the kit models or in the ``loop``, ``reference`` and
        than the first transient to zero.
      - The final value is averaged with vector operations over the last
        50 us of each run.
+   * - After a 1 us supply ramp at the slow corner, IOUT rose to 214 uA
+       about 24 us after the ramp, 1.87 times its final 114.0 uA.
+     - VCAS carries about 32 pF (the cascode gates and its capacitor) and
+       is charged by I_CAS alone (2.2 uA), while VBN (47 pF) is charged by
+       I_T (7.1 uA), so VBN got to its working value about three times
+       sooner. With VCAS low the stack cascode was off, I_T kept charging
+       VBN to 362 mV against its working 285 mV, and the units carried
+       twice their current once VCAS came up.
+     - The trim mirror holds VBN low until VCAS is near its working value.
+       A sense NMOS sized as the cascode gate diode (2 um by 4 um, gate on
+       VCAS) pulls node HOLD_B down against a pull-up of 0.1 to 0.2 uA, and
+       HOLD_B drives an NMOS of 1 um by 2 um from VBN to ground. The hold
+       lets go at about half of VCAS's working value, and IOUT then rises
+       without overshoot (at most 0.03 % at the three corners and both
+       ramps). Once released, the hold leaks about 6 nA at the fast corner,
+       0.1 % of I_T, and far less when cooler.
 
 Results
 -------

@@ -40,3 +40,107 @@ Trim step over 30 mismatch samples
      - 19
 
 All 90 samples meet the trim_step limit of 1.5 %, the worst with 0.028 % to spare. The nominal step is 1/71 of the full scale, 1.408 %, so mismatch adds at most about 0.06 %. The margin is thin, and the trim units (90 um2 each, see Budgets changed during design) are not to be made smaller.
+
+Start-up overshoot
+------------------
+
+The start-up bench prints ``startup.peak_pct``, the highest IOUT after the end of the supply ramp less the final value, in percent of the final value. The runs below were made with ``signoff sim signoff/baysteer.toml startup --corner CORNER --at ramp=RAMP`` on 2026-12-25, on the schematic, with the VBN hold in the trim mirror (see the design failures of the reference side). No row reads the figure yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - startup.t_us
+     - startup.peak_pct
+     - startup.final_ua
+   * - tt
+     - 1 us
+     - 17.81
+     - 0.000
+     - 102.49
+   * - tt
+     - 1 ms
+     - 0
+     - 0.006
+     - 102.49
+   * - slow
+     - 1 us
+     - 23.15
+     - 0.028
+     - 114.02
+   * - slow
+     - 1 ms
+     - 0
+     - 0.005
+     - 114.02
+   * - fast
+     - 1 us
+     - 14.78
+     - 0.000
+     - 95.36
+   * - fast
+     - 1 ms
+     - 0
+     - 0.007
+     - 95.36
+
+The highest current over the whole run, ramp included, exceeds the final value by at most 0.03 % in these six runs. Before the hold, the slow corner's 1 us ramp peaked at 213.7 uA against a final 114.02 uA (87 %), 24.2 us after the ramp.
+
+The bench still simulates a second macro on a steady supply for the DC value. An operating point of the same circuit after the transient was tried in its place, with a DC value on the supply and the static code 255 selected. The d_cosim device restarts for every analysis and Icarus does not run a second time, so ngspice reports mismatched co-simulator input and output counts, and ``signoff sim`` voids the run. An operating point ahead of the transient leaves the decoder dead for the transient instead.
+
+Trim range at the fast corner
+-----------------------------
+
+At the fast corner the trim mirror delivers 121.1 % of its code-16 current at code 31, but the full scale reaches only 120.2 %. The range is compressed in the bias generator, not in the trim mirror. The trial decks below ran the trim bench's circuit with plain ngspice on the schematic, at trim codes 0, 16 and 31, on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fast corner, trim code
+     - 0
+     - 16
+     - 31
+   * - I_T (uA)
+     - 4.454
+     - 5.749
+     - 6.963
+   * - Full scale over I_T (ideal 16)
+     - 16.87
+     - 16.64
+     - 16.52
+   * - VBN (mV)
+     - 129
+     - 143
+     - 153
+   * - Unit bottom V_DS (mV)
+     - 188
+     - 179
+     - 173
+   * - Stack bottom V_DS (mV)
+     - 119
+     - 126
+     - 130
+
+VBN is only 143 mV at ff and 85 C, while the unit cascodes hold their bottom devices near 179 mV, so the stack cascode, whose drain is VBN, is left with 11 to 23 mV and works in the linear region. The stack bottom then runs 50 to 70 mV below the unit bottoms, and with their g_ds/I_D of about 0.7 /V the units carry 3 to 5 % more than I_T / 16. As I_T rises, VBN rises and frees the stack cascode while the unit cascodes' V_GS grows, so the gap shrinks from 70 to 43 mV and the excess falls from 5.4 % to 3.2 %. At tt the gain moves by 0.3 % over the codes and at slow by 0.06 %, where the stack cascode is in saturation. The same compression appears at every crossing at 85 C (see Crossings of the ranges).
+
+The attempts that stay within the trim mirror:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Attempt
+     - trim_high at fast
+     - Outcome
+   * - I_CAS following I_T (an ideal current-controlled source, I_CAS = 0.31 I_T)
+     - 120.49 %
+     - The gap between unit and stack bottoms stays at 54 mV over the codes, but the bottom device's g_ds/I_D still falls with current. Not kept, since the switched I_CAS groups would cost about 800 um2 for 0.3 %.
+   * - I_CAS rising as I_T squared and cubed
+     - 121.00 and 121.69 %
+     - At code 31 the unit cascode source goes to 205 and 224 mV, which leaves the cascode 76 and 57 mV at IOUT = 0.3 V. Rejected.
+   * - A larger binary step (smaller fixed group)
+     - 121 % needs a step of 1.46 %
+     - trim_high is 1 + 15 steps at code 16, and the fast corner keeps 0.957 of it. The 30-sample worst step would be about 1.53 %, over the 1.5 % limit.
+
+With the 30-sample worst step held to 1.45 %, mismatch (0.064 % at the carry from 15 to 16) leaves a nominal step of at most 1.386 %, which gives trim_high of at most 120.8 % even where nothing compresses. The aim of trim_high of at least 121 % at every corner together with a worst step of at most 1.45 % is therefore not reached. It needs a stack cascode that stays in saturation at 85 C, a change to the bias generator (for example a follower that sets the stack's cascode drain above VBN, or a VCAS that follows VBN). Once that is made, the step could be won back in the trim mirror with a thermometer-coded TRIM[4:3], which puts 15 units instead of 31 across the worst step. The trim_high row (at least 120 %) is met at every corner and crossing.

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from baysteer.startup import StartupError, read_settings, read_waveform, settling, window_mean
+from baysteer.startup import StartupError, overshoot, read_settings, read_waveform, settling, window_mean
 from conftest import CASES, figures as printed
 
 DC = 102e-6
@@ -73,6 +73,56 @@ def test_last_excursion_counts():
     assert seconds == pytest.approx(41e-6 - RAMP_END, abs=20e-9)
 
 
+def bump(time, start, width, height, final=DC):
+    """A settled current with a triangular excursion of height times the final value, from start over width."""
+    shape = np.clip(1 - np.abs(time - start - width / 2) / (width / 2), 0, None)
+    return final * (1 + height * shape)
+
+
+def test_peak_known():
+    time = grid(301e-6)
+    current = np.where(time > 20e-6, bump(time, 20e-6, 4e-6, 0.07), exponential(time, 0.5e-6, 1e-6))
+    _, final = settling(time, current, RAMP_END, DC)
+    assert overshoot(time, current, RAMP_END, final, DC) == pytest.approx(7.0, abs=0.01)
+
+
+def test_peak_twice_final():
+    # the reference starts late and the units first carry twice their current
+    time = grid(301e-6)
+    current = np.where(time < 22e-6, 1e-9, bump(time, 22e-6, 3e-6, 1.0))
+    seconds, final = settling(time, current, RAMP_END, DC)
+    assert final == pytest.approx(DC, rel=1e-9)
+    assert overshoot(time, current, RAMP_END, final, DC) == pytest.approx(100.0, abs=0.1)
+    assert seconds == pytest.approx(25e-6 - 0.01 * 1.5e-6 - RAMP_END, abs=20e-9)
+
+
+def test_peak_before_ramp_end_ignored():
+    time = grid(301e-6)
+    current = np.where(time < 0.8e-6, 2 * DC, DC)
+    assert overshoot(time, current, RAMP_END, DC, DC) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_peak_of_dead_reference():
+    time = grid(301e-6)
+    current = np.where((time > 1e-6) & (time < 2e-6), 0.04 * DC, 1e-9)
+    _, final = settling(time, current, RAMP_END, DC)
+    assert overshoot(time, current, RAMP_END, final, DC) == pytest.approx(4.0, abs=0.01)
+
+
+def test_peak_no_sample_after_ramp():
+    time = grid(0.9e-6)
+    with pytest.raises(StartupError, match="after the ramp"):
+        overshoot(time, np.full_like(time, DC), RAMP_END, DC, DC)
+
+
+def test_command_overshoot(run_module, tmp_path):
+    time = grid(301e-6)
+    current = np.where(time < 22e-6, 1e-9, bump(time, 22e-6, 3e-6, 1.0))
+    done = run_module("startup", folder=write(tmp_path, time, current))
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout)["peak_pct"] == pytest.approx(100.0, abs=0.1)
+
+
 def test_dead_reference():
     time = grid(301e-6)
     current = np.full_like(time, 1e-9)
@@ -128,7 +178,8 @@ def test_too_short():
 def test_command(run_module, tmp_path, names):
     done = run_module("startup", folder=write(tmp_path, *good(), names=names))
     assert done.returncode == 0, done.stderr
-    assert printed(done.stdout) == pytest.approx({"t_us": 8.710, "final_ua": 102.0, "dc_ua": 102.0}, abs=2e-3)
+    assert printed(done.stdout) == pytest.approx({"t_us": 8.710, "peak_pct": 0.0, "final_ua": 102.0, "dc_ua": 102.0},
+                                                 abs=2e-3)
 
 
 def test_command_dead(run_module, tmp_path):
@@ -185,6 +236,7 @@ def test_bad_settings(run_module, tmp_path, text):
         read_settings(tmp_path / "startup.txt")
     done = run_module("startup", folder=tmp_path)
     assert done.returncode != 0
+    assert done.stdout == ""
     assert done.stderr.startswith("startup: ")
 
 
@@ -194,6 +246,7 @@ def test_missing_file(run_module, tmp_path, name):
     (tmp_path / name).unlink()
     done = run_module("startup", folder=tmp_path)
     assert done.returncode != 0
+    assert done.stdout == ""
     assert "can't read" in done.stderr
 
 
@@ -208,4 +261,4 @@ def test_command_settled_before_ramp_end(run_module, tmp_path):
     time = grid(1301e-6)
     done = run_module("startup", folder=write(tmp_path, time, exponential(time, 100e-6, 20e-6), "startup_1ms.txt"))
     assert done.returncode == 0, done.stderr
-    assert printed(done.stdout) == {"t_us": 0.0, "final_ua": 102.0, "dc_ua": 102.0}
+    assert printed(done.stdout) == {"t_us": 0.0, "peak_pct": 0.0, "final_ua": 102.0, "dc_ua": 102.0}

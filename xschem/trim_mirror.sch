@@ -15,6 +15,10 @@ T {i_cas, 22 units} 1400 -470 0 0 0.2 0.2 {}
 T {switches 1u/1u per unit, equal drop in every group, long against leakage} 200 -190 0 0 0.2 0.2 {}
 T {always on, matches the switched groups} 200 -170 0 0 0.2 0.2 {}
 T {trim inverters, static} 400 -30 0 0 0.2 0.2 {}
+T {hold pull-up, 0.1 to 0.2 uA} 1600 -520 0 0 0.2 0.2 {}
+T {vcas sense, sized as the cascode gate diode} 1600 -370 0 0 0.2 0.2 {}
+T {vbn hold, 2u long: 6 nA leak at ff and 85 C} 1600 -220 0 0 0.2 0.2 {}
+T {vcas slews at about a third of the rate of vbn. left alone, vbn runs ahead while the stack cascode is still off, and the units then carry twice their current. the hold keeps vbn low until vcas is near its working value.} 1600 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -100 -470 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -100 -440 0 0 {name=p3 lab=VBP}
@@ -145,3 +149,18 @@ C {lab_pin.sym} 1220 -10 0 0 {name=l93 lab=TB4}
 C {lab_pin.sym} 1180 20 0 0 {name=l94 lab=TRIM4}
 C {lab_pin.sym} 1220 50 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1220 20 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -470 0 0 {name=MHU l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1670 -500 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} 1630 -470 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 1670 -440 0 0 {name=l99 lab=HOLD_B}
+C {lab_pin.sym} 1670 -470 0 0 {name=l100 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -320 0 0 {name=MHS l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 -350 0 0 {name=l101 lab=HOLD_B}
+C {lab_pin.sym} 1630 -320 0 0 {name=l102 lab=ICAS}
+C {lab_pin.sym} 1670 -290 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 1670 -320 0 0 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -170 0 0 {name=MHD l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 -200 0 0 {name=l105 lab=IT}
+C {lab_pin.sym} 1630 -170 0 0 {name=l106 lab=HOLD_B}
+C {lab_pin.sym} 1670 -140 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 1670 -170 0 0 {name=l108 lab=VSS}
