@@ -63,3 +63,7 @@ than I_T / 16 and full scale reads 106.4 uA at trim code 16. At the slow
 corner both sit at 137 mV and the error is 0.2 %. The trim absorbs the part
 that is fixed at 27 C and 1.2 V, but the temperature part remains and must
 be checked in the trimmed full-scale bench.
+The same mechanism compresses the trim range at 85 C, because the stack
+cascode leaves the linear region as I_T rises (trim_high 120.2 % at ff and
+85 C against 121.1 % from the trim mirror; see Records kept outside CI,
+Trim range at the fast corner).

@@ -41,6 +41,23 @@ Trim step over 30 mismatch samples
 
 All 90 samples meet the trim_step limit of 1.5 %, the worst with 0.028 % to spare. The nominal step is 1/71 of the full scale, 1.408 %, so mismatch adds at most about 0.06 %. The margin is thin, and the trim units (90 um2 each, see Budgets changed during design) are not to be made smaller.
 
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the reference, refstart, loop, compliance, margin, trim and switch benches once at each corner of benches/crossings.toml. That configuration includes the sign-off configuration and adds twelve crossing corners, so CI, which runs only the configurations in signoff/, never meets them. Each run is ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0 -j 1``, three at a time, and the table gives every figure it printed and the judgement of every row that reads those figures. The resistor and capacitor corners are typical where none is named. The table of this revision comes from one ``make crossings`` run on 2026-12-25, on the schematic, with the VBN hold in the trim mirror.
+
+Every bench ran at every crossing, and every row that reads their figures is met. The findings are:
+
+- trim_high falls at 85 C at every process: 120.20 % at ff and 1.08 V (as low as at the fast corner), 120.30 % at ff with bcs resistors, 120.45 % at fs, 120.70 % at sf and 120.80 % at ss. At -20 C and 27 C it is 121.04 to 121.13 %. The cause is given under Trim range at the fast corner.
+- At 85 C the unit cascode is below saturation at IOUT = 0.3 V at every process. Its margin at trim code 16 runs from -13.5 mV (ff, 1.08 V) to -37.0 mV (ss), while the fall of full scale stays at 0.37 to 0.60 %. The output conductance at 0.3 V is then 2.4 to 4.7 uS, against 1.3 to 1.7 uS at -20 C.
+- The unit bottom device has the least margin at ff, 1.08 V and -20 C: 25.1 mV at trim code 16 and 17.5 mV at code 31.
+- The reference starts 6.8 to 19.8 us after a 1 us ramp and before the end of a 1 ms ramp, and the V-to-I loop keeps 79.8 to 85.9 degrees of phase margin.
+- The switch gates cross at 56.8 % of VDD or higher on a rising select (fs, -20 C, the lowest), so both switches are never off together.
+
+Two cases are worth keeping as project rows of the sign-off configuration: trim_high at the fast corner with ``at = {vdd = [1.08]}``, and compliance at the slow corner with ``at = {temp = [85]}``, where the cascode is furthest below saturation.
+
+.. include:: crossings_table.rst
+
 Start-up overshoot
 ------------------
 

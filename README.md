@@ -50,6 +50,8 @@ Every figure below is from the schematic (no layout is drawn yet), from the whol
 
 The rows model_agreement, logic_bench, logic_vectors, logic_reset, flow_violations, flow_slack_slow and flow_slack_fast are not built yet and stand in signoff/pending, so the run ends in SIGNOFF OPEN. The planted fault (a square-law quarter-size cascode gate diode) fails the compliance row, as it must.
 
+The VBN hold in the trim mirror, which keeps IOUT from overshooting after the supply ramp, was added after that run. Its own runs (start-up, trim, crossings) are under Records kept outside CI.
+
 The settle bench of the same run also prints the bias excursions 300 ns after the edge. They are at most 0.001 mV on VBN and 0.019 mV on VCAS, against 0.1 mV and 3 mV. The margin bench (`signoff sim signoff/baysteer.toml margin --corner slow`, run outside `signoff run` because no row reads it, here within `make times` on 2026-12-25) gives the unit bottom device 33.3 mV of V_DS above its V_DSsat at trim code 16 and 25.1 mV at code 31 at the slow corner, with IOUT at 0.3 V.
 
 ## Use
@@ -65,7 +67,7 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` took 706 s of wall time (11.8 minutes) on 8 cores, on a clean clone with an empty HOME on 2026-12-25; `signoff run` was 684 s of it. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
 
-Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI) and `make trim-samples` (the trim bench on 30 mismatch samples).
+Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI), `make trim-samples` (the trim bench on 30 mismatch samples) and `make crossings` (the short block benches at the crossings of the supply, temperature, process and resistor ranges that the three corners leave out).
 
 ## Layout of the project
 
