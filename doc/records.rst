@@ -58,6 +58,39 @@ Two cases are worth keeping as project rows of the sign-off configuration: trim_
 
 .. include:: crossings_table.rst
 
+Output conductance and cascode margin
+-------------------------------------
+
+The compliance bench prints the macro's output conductance at code 255 and trim code 16, from the slope of its DC sweep at IOUT = 0.6 V (central difference) and 0.3 V (three-point end difference), and the margin bench prints the unit cascode's V_DS less its V_DSsat with IOUT at 0.3 V. The figures below come from ``signoff sim signoff/baysteer.toml compliance margin --corner tt,slow,fast`` on 2026-12-25, on the schematic. The crossings are in the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - compliance.gout_06_ns
+     - compliance.gout_03_ns
+     - compliance.drop_pct
+     - margin.cascode_margin16_mv
+     - margin.cascode_margin31_mv
+   * - tt
+     - 662
+     - 1549
+     - 0.42
+     - 25.2
+     - 28.7
+   * - slow
+     - 123
+     - 1494
+     - 0.22
+     - 43.2
+     - 43.6
+   * - fast
+     - 1018
+     - 2301
+     - 0.62
+     - -9.5
+     - -4.8
+
 Start-up overshoot
 ------------------
 
@@ -101,8 +134,18 @@ The start-up bench prints ``startup.peak_pct``, the highest IOUT after the end o
      - 0
      - 0.007
      - 95.36
+   * - ss_hot
+     - 1 us
+     - 19.06
+     - 0.000
+     - 112.90
+   * - ff_cold_low
+     - 1 us
+     - 18.47
+     - 0.000
+     - 93.59
 
-The highest current over the whole run, ramp included, exceeds the final value by at most 0.03 % in these six runs. Before the hold, the slow corner's 1 us ramp peaked at 213.7 uA against a final 114.02 uA (87 %), 24.2 us after the ramp.
+The last two rows are crossings (see Crossings of the ranges), run with ``signoff sim benches/crossings.toml startup --corner CORNER --at ramp=1u``. The highest current over the whole run, ramp included, exceeds the final value by at most 0.03 % in the six runs at the sign-off corners. Before the hold, the slow corner's 1 us ramp peaked at 213.7 uA against a final 114.02 uA (87 %), 24.2 us after the ramp.
 
 The bench still simulates a second macro on a steady supply for the DC value. An operating point of the same circuit after the transient was tried in its place, with a DC value on the supply and the static code 255 selected. The d_cosim device restarts for every analysis and Icarus does not run a second time, so ngspice reports mismatched co-simulator input and output counts, and ``signoff sim`` voids the run. An operating point ahead of the transient leaves the decoder dead for the transient instead.
 
@@ -160,4 +203,4 @@ The attempts that stay within the trim mirror:
      - 121 % needs a step of 1.46 %
      - trim_high is 1 + 15 steps at code 16, and the fast corner keeps 0.957 of it. The 30-sample worst step would be about 1.53 %, over the 1.5 % limit.
 
-With the 30-sample worst step held to 1.45 %, mismatch (0.064 % at the carry from 15 to 16) leaves a nominal step of at most 1.386 %, which gives trim_high of at most 120.8 % even where nothing compresses. The aim of trim_high of at least 121 % at every corner together with a worst step of at most 1.45 % is therefore not reached. It needs a stack cascode that stays in saturation at 85 C, a change to the bias generator (for example a follower that sets the stack's cascode drain above VBN, or a VCAS that follows VBN). Once that is made, the step could be won back in the trim mirror with a thermometer-coded TRIM[4:3], which puts 15 units instead of 31 across the worst step. The trim_high row (at least 120 %) is met at every corner and crossing.
+With the 30-sample worst step held to 1.45 %, mismatch (0.064 % at the carry from 15 to 16) leaves a nominal step of at most 1.386 %, which gives trim_high of at most 120.8 % even where nothing compresses. The aim of trim_high of at least 121 % at every corner together with a worst step of at most 1.45 % is therefore not reached. It needs a stack cascode that stays in saturation at 85 C, which is a change to the bias generator. One such change was tried in a trial deck and is not in the design: I_T enters the stack cascode's drain, a diode-connected NMOS of 1 um by 4 um drops from there to VBN, and a diode of one unit bottom's size sinks VBN's share. The stack cascode's drain then sits 230 to 400 mV above VBN, the stack bottom runs within 5 mV of the unit bottoms at every corner, and trim_high is 121.00 % at fast, 121.03 % at tt and 121.03 % at slow. The diode takes about 1/17 of I_T, so the untrimmed full scale falls by about 6 % (96.1 uA at tt) and would have to be restored in the trim mirror or in R_SET, and the bias generator needs a port for I_T apart from VBN. Once the range is restored, the step could be won back in the trim mirror with a thermometer-coded TRIM[4:3], which puts 15 units instead of 31 across the worst step. The trim_high row (at least 120 %) is met at every corner and crossing.
