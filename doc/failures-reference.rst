@@ -68,7 +68,7 @@ a plain ngspice run of the kit models or in the ``loop``, ``reference`` and
        A sense NMOS sized as the cascode gate diode (2 um by 4 um, gate on
        VCAS) pulls node HOLD_B down against a pull-up of 0.1 to 0.2 uA, and
        HOLD_B drives an NMOS of 1 um by 2 um from VBN to ground. The hold
-       lets go at about half of VCAS's working value, and IOUT then rises
+       lets go at one half to two thirds of VCAS's working value, and IOUT then rises
        without overshoot (at most 0.03 % at the three corners and both
        ramps). Once released, the hold leaks about 6 nA at the fast corner,
        0.1 % of I_T, and far less when cooler.
