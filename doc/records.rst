@@ -17,7 +17,7 @@ In all, one pass over every bench at the three corners took 41 minutes of wall t
 Trim step over 30 mismatch samples
 ----------------------------------
 
-``make trim-samples`` runs the trim bench with ``signoff sim --samples 30`` at tt, slow and fast, on the schematic, and prints the largest step between adjacent trim codes of each sample (the trim_step row's figure). Its run on 2026-12-25, on the circuit of this revision, gave:
+``make trim-samples`` runs the trim bench with ``signoff sim --samples 30`` at tt, slow and fast, on the schematic, and prints the largest step between adjacent trim codes of each sample (the trim_step row's figure). Its run on 2026-12-25 (pinned to two cores with ``taskset -c 0,1 make trim-samples``), on the circuit of this revision with the VBN hold in the trim mirror, gave:
 
 .. list-table::
    :header-rows: 1
@@ -27,19 +27,21 @@ Trim step over 30 mismatch samples
      - Range over the samples
      - Worst sample
    * - tt
-     - 1.4647 %
-     - 1.4028 to 1.4647 %
+     - 1.4684 %
+     - 1.4042 to 1.4684 %
      - 19
    * - slow
-     - 1.4724 %
-     - 1.4078 to 1.4724 %
+     - 1.4777 %
+     - 1.4066 to 1.4777 %
      - 19
    * - fast
-     - 1.4043 %
-     - 1.3484 to 1.4043 %
+     - 1.4075 %
+     - 1.3504 to 1.4075 %
      - 19
 
-All 90 samples meet the trim_step limit of 1.5 %, the worst with 0.028 % to spare. The nominal step is 1/71 of the full scale, 1.408 %, so mismatch adds at most about 0.06 %. The margin is thin, and the trim units (90 um2 each, see Budgets changed during design) are not to be made smaller.
+All 90 samples meet the trim_step limit of 1.5 %, the worst with 0.022 % to spare. The nominal step is 1/71 of the full scale, 1.408 %, so mismatch adds at most about 0.07 %. The margin is thin, and the trim units (90 um2 each, see Budgets changed during design) are not to be made smaller.
+
+The previous run, on the circuit without the hold, gave 1.4647 %, 1.4724 % and 1.4043 % at tt, slow and fast. The three hold devices change the order of the mismatch draws, so the samples differ from those of that run. Slow sample 19 rerun with the hold's sense and gate tied to VSS, the devices left in place, gives the same 1.4777 %, so the hold itself does not move the step.
 
 Crossings of the ranges
 -----------------------
@@ -201,6 +203,6 @@ The attempts that stay within the trim mirror:
      - At code 31 the unit cascode source goes to 205 and 224 mV, which leaves the cascode 76 and 57 mV at IOUT = 0.3 V. Rejected.
    * - A larger binary step (smaller fixed group)
      - 121 % needs a step of 1.46 %
-     - trim_high is 1 + 15 steps at code 16, and the fast corner keeps 0.957 of it. The 30-sample worst step would be about 1.53 %, over the 1.5 % limit.
+     - The range above code 16 is 15 steps, and the fast corner keeps 0.957 of it. The 30-sample worst step would be about 1.53 %, over the 1.5 % limit.
 
-With the 30-sample worst step held to 1.45 %, mismatch (0.064 % at the carry from 15 to 16) leaves a nominal step of at most 1.386 %, which gives trim_high of at most 120.8 % even where nothing compresses. The aim of trim_high of at least 121 % at every corner together with a worst step of at most 1.45 % is therefore not reached. It needs a stack cascode that stays in saturation at 85 C, which is a change to the bias generator. One such change was tried in a trial deck and is not in the design: I_T enters the stack cascode's drain, a diode-connected NMOS of 1 um by 4 um drops from there to VBN, and a diode of one unit bottom's size sinks VBN's share. The stack cascode's drain then sits 230 to 400 mV above VBN, the stack bottom runs within 5 mV of the unit bottoms at every corner, and trim_high is 121.00 % at fast, 121.03 % at tt and 121.03 % at slow. The diode takes about 1/17 of I_T, so the untrimmed full scale falls by about 6 % (96.1 uA at tt) and would have to be restored in the trim mirror or in R_SET, and the bias generator needs a port for I_T apart from VBN. Once the range is restored, the step could be won back in the trim mirror with a thermometer-coded TRIM[4:3], which puts 15 units instead of 31 across the worst step. The trim_high row (at least 120 %) is met at every corner and crossing.
+With the 30-sample worst step held to 1.45 %, mismatch (up to 0.07 % at the carry from 15 to 16 over 30 samples) leaves a nominal step of at most 1.38 %, which gives trim_high of at most 120.7 % even where nothing compresses. The aim of trim_high of at least 121 % at every corner together with a worst step of at most 1.45 % is therefore not reached. It needs a stack cascode that stays in saturation at 85 C, which is a change to the bias generator. One such change was tried in a trial deck and is not in the design: I_T enters the stack cascode's drain, a diode-connected NMOS of 1 um by 4 um drops from there to VBN, and a diode of one unit bottom's size sinks VBN's share. The stack cascode's drain then sits 230 to 400 mV above VBN, the stack bottom runs within 5 mV of the unit bottoms at every corner, and trim_high is 121.00 % at fast, 121.03 % at tt and 121.03 % at slow. The diode takes about 1/17 of I_T, so the untrimmed full scale falls by about 6 % (96.1 uA at tt) and would have to be restored in the trim mirror or in R_SET, and the bias generator needs a port for I_T apart from VBN. Once the range is restored, the step could be won back in the trim mirror with a thermometer-coded TRIM[4:3], which puts 15 units instead of 31 across the worst step. The trim_high row (at least 120 %) is met at every corner and crossing.
