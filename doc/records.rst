@@ -17,7 +17,7 @@ In all, one pass over every bench at the three corners took 41 minutes of wall t
 Trim step over 30 mismatch samples
 ----------------------------------
 
-``make trim-samples`` runs the trim bench with ``signoff sim --samples 30`` at tt, slow and fast, on the schematic, and prints the largest step between adjacent trim codes of each sample (the trim_step row's figure). Its run on 2026-12-25, on the circuit of this revision, gave:
+``make trim-samples`` runs the trim bench with ``signoff sim --samples 30`` at tt, slow and fast, on the schematic, and prints the largest step between adjacent trim codes of each sample (the trim_step row's figure). Its run on 2026-12-25 (pinned to two cores with ``taskset -c 0,1 make trim-samples``), on the circuit of this revision with the VBN hold in the trim mirror, gave:
 
 .. list-table::
    :header-rows: 1
@@ -27,16 +27,182 @@ Trim step over 30 mismatch samples
      - Range over the samples
      - Worst sample
    * - tt
-     - 1.4647 %
-     - 1.4028 to 1.4647 %
+     - 1.4684 %
+     - 1.4042 to 1.4684 %
      - 19
    * - slow
-     - 1.4724 %
-     - 1.4078 to 1.4724 %
+     - 1.4777 %
+     - 1.4066 to 1.4777 %
      - 19
    * - fast
-     - 1.4043 %
-     - 1.3484 to 1.4043 %
+     - 1.4075 %
+     - 1.3504 to 1.4075 %
      - 19
 
-All 90 samples meet the trim_step limit of 1.5 %, the worst with 0.028 % to spare. The nominal step is 1/71 of the full scale, 1.408 %, so mismatch adds at most about 0.06 %. The margin is thin, and the trim units (90 um2 each, see Budgets changed during design) are not to be made smaller.
+All 90 samples meet the trim_step limit of 1.5 %, the worst with 0.022 % to spare. The nominal step is 1/71 of the full scale, 1.408 %, so mismatch adds at most about 0.07 %. The margin is thin, and the trim units (90 um2 each, see Budgets changed during design) are not to be made smaller.
+
+The previous run, on the circuit without the hold, gave 1.4647 %, 1.4724 % and 1.4043 % at tt, slow and fast. The three hold devices change the order of the mismatch draws, so the samples differ from those of that run. Slow sample 19 rerun with the hold's sense and gate tied to VSS, the devices left in place, gives the same 1.4777 %, so the hold itself does not move the step.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the reference, refstart, loop, compliance, margin, trim and switch benches once at each corner of benches/crossings.toml. That configuration includes the sign-off configuration and adds twelve crossing corners, so CI, which runs only the configurations in signoff/, never meets them. Each run is ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0 -j 1``, three at a time, and the table gives every figure it printed and the judgement of every row that reads those figures. The resistor and capacitor corners are typical where none is named. The table of this revision comes from one ``make crossings`` run on 2026-12-25, on the schematic, with the VBN hold in the trim mirror.
+
+Every bench ran at every crossing, and every row that reads their figures is met. The findings are:
+
+- trim_high falls at 85 C at every process: 120.20 % at ff and 1.08 V (as low as at the fast corner), 120.30 % at ff with bcs resistors, 120.45 % at fs, 120.70 % at sf and 120.80 % at ss. At -20 C and 27 C it is 121.04 to 121.13 %. The cause is given under Trim range at the fast corner.
+- At 85 C the unit cascode is below saturation at IOUT = 0.3 V at every process. Its margin at trim code 16 runs from -13.5 mV (ff, 1.08 V) to -37.0 mV (ss), while the fall of full scale stays at 0.37 to 0.60 %. The output conductance at 0.3 V is then 2.4 to 4.7 uS, against 1.3 to 1.7 uS at -20 C.
+- The unit bottom device has the least margin at ff, 1.08 V and -20 C: 25.1 mV at trim code 16 and 17.5 mV at code 31.
+- The reference starts 6.8 to 19.8 us after a 1 us ramp and before the end of a 1 ms ramp, and the V-to-I loop keeps 79.8 to 85.9 degrees of phase margin.
+- The switch gates cross at 56.8 % of VDD or higher on a rising select (fs, -20 C, the lowest), so both switches are never off together.
+
+Two cases are worth keeping as project rows of the sign-off configuration: trim_high at the fast corner with ``at = {vdd = [1.08]}``, and compliance at the slow corner with ``at = {temp = [85]}``, where the cascode is furthest below saturation.
+
+.. include:: crossings_table.rst
+
+Output conductance and cascode margin
+-------------------------------------
+
+The compliance bench prints the macro's output conductance at code 255 and trim code 16, from the slope of its DC sweep at IOUT = 0.6 V (central difference) and 0.3 V (three-point end difference), and the margin bench prints the unit cascode's V_DS less its V_DSsat with IOUT at 0.3 V. The figures below come from ``signoff sim signoff/baysteer.toml compliance margin --corner tt,slow,fast`` on 2026-12-25, on the schematic. The crossings are in the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - compliance.gout_06_ns
+     - compliance.gout_03_ns
+     - compliance.drop_pct
+     - margin.cascode_margin16_mv
+     - margin.cascode_margin31_mv
+   * - tt
+     - 662
+     - 1549
+     - 0.42
+     - 25.2
+     - 28.7
+   * - slow
+     - 123
+     - 1494
+     - 0.22
+     - 43.2
+     - 43.6
+   * - fast
+     - 1018
+     - 2301
+     - 0.62
+     - -9.5
+     - -4.8
+
+Start-up overshoot
+------------------
+
+The start-up bench prints ``startup.peak_pct``, the highest IOUT after the end of the supply ramp less the final value, in percent of the final value. The runs below were made with ``signoff sim signoff/baysteer.toml startup --corner CORNER --at ramp=RAMP`` on 2026-12-25, on the schematic, with the VBN hold in the trim mirror (see the design failures of the reference side). No row reads the figure yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - startup.t_us
+     - startup.peak_pct
+     - startup.final_ua
+   * - tt
+     - 1 us
+     - 17.81
+     - 0.000
+     - 102.49
+   * - tt
+     - 1 ms
+     - 0
+     - 0.006
+     - 102.49
+   * - slow
+     - 1 us
+     - 23.15
+     - 0.028
+     - 114.02
+   * - slow
+     - 1 ms
+     - 0
+     - 0.005
+     - 114.02
+   * - fast
+     - 1 us
+     - 14.78
+     - 0.000
+     - 95.36
+   * - fast
+     - 1 ms
+     - 0
+     - 0.007
+     - 95.36
+   * - ss_hot
+     - 1 us
+     - 19.06
+     - 0.000
+     - 112.90
+   * - ff_cold_low
+     - 1 us
+     - 18.47
+     - 0.000
+     - 93.59
+
+The last two rows are crossings (see Crossings of the ranges), run with ``signoff sim benches/crossings.toml startup --corner CORNER --at ramp=1u``. The highest current over the whole run, ramp included, exceeds the final value by at most 0.03 % in the six runs at the sign-off corners. Before the hold, the slow corner's 1 us ramp peaked at 213.7 uA against a final 114.02 uA (87 %), 24.2 us after the ramp.
+
+The bench still simulates a second macro on a steady supply for the DC value. An operating point of the same circuit after the transient was tried in its place, with a DC value on the supply and the static code 255 selected. The d_cosim device restarts for every analysis and Icarus does not run a second time, so ngspice reports mismatched co-simulator input and output counts, and ``signoff sim`` voids the run. An operating point ahead of the transient leaves the decoder dead for the transient instead.
+
+Trim range at the fast corner
+-----------------------------
+
+At the fast corner the trim mirror delivers 121.1 % of its code-16 current at code 31, but the full scale reaches only 120.2 %. The range is compressed in the bias generator, not in the trim mirror. The trial decks below ran the trim bench's circuit with plain ngspice on the schematic, at trim codes 0, 16 and 31, on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fast corner, trim code
+     - 0
+     - 16
+     - 31
+   * - I_T (uA)
+     - 4.454
+     - 5.749
+     - 6.963
+   * - Full scale over I_T (ideal 16)
+     - 16.87
+     - 16.64
+     - 16.52
+   * - VBN (mV)
+     - 129
+     - 143
+     - 153
+   * - Unit bottom V_DS (mV)
+     - 188
+     - 179
+     - 173
+   * - Stack bottom V_DS (mV)
+     - 119
+     - 126
+     - 130
+
+VBN is only 143 mV at ff and 85 C, while the unit cascodes hold their bottom devices near 179 mV, so the stack cascode, whose drain is VBN, is left with 11 to 23 mV and works in the linear region. The stack bottom then runs 50 to 70 mV below the unit bottoms, and with their g_ds/I_D of about 0.7 /V the units carry 3 to 5 % more than I_T / 16. As I_T rises, VBN rises and frees the stack cascode while the unit cascodes' V_GS grows, so the gap shrinks from 70 to 43 mV and the excess falls from 5.4 % to 3.2 %. At tt the gain moves by 0.3 % over the codes and at slow by 0.06 %, where the stack cascode is in saturation. The same compression appears at every crossing at 85 C (see Crossings of the ranges).
+
+The attempts that stay within the trim mirror:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Attempt
+     - trim_high at fast
+     - Outcome
+   * - I_CAS following I_T (an ideal current-controlled source, I_CAS = 0.31 I_T)
+     - 120.49 %
+     - The gap between unit and stack bottoms stays at 54 mV over the codes, but the bottom device's g_ds/I_D still falls with current. Not kept, since the switched I_CAS groups would cost about 800 um2 for 0.3 %.
+   * - I_CAS rising as I_T squared and cubed
+     - 121.00 and 121.69 %
+     - At code 31 the unit cascode source goes to 205 and 224 mV, which leaves the cascode 76 and 57 mV at IOUT = 0.3 V. Rejected.
+   * - A larger binary step (smaller fixed group)
+     - 121 % needs a step of 1.46 %
+     - The range above code 16 is 15 steps, and the fast corner keeps 0.957 of it. The 30-sample worst step would be about 1.53 %, over the 1.5 % limit.
+
+With the 30-sample worst step held to 1.45 %, mismatch (up to 0.07 % at the carry from 15 to 16 over 30 samples) leaves a nominal step of at most 1.38 %, which gives trim_high of at most 120.7 % even where nothing compresses. The aim of trim_high of at least 121 % at every corner together with a worst step of at most 1.45 % is therefore not reached. It needs a stack cascode that stays in saturation at 85 C, which is a change to the bias generator. One such change was tried in a trial deck and is not in the design: I_T enters the stack cascode's drain, a diode-connected NMOS of 1 um by 4 um drops from there to VBN, and a diode of one unit bottom's size sinks VBN's share. The stack cascode's drain then sits 230 to 400 mV above VBN, the stack bottom runs within 5 mV of the unit bottoms at every corner, and trim_high is 121.00 % at fast, 121.03 % at tt and 121.03 % at slow. The diode takes about 1/17 of I_T, so the untrimmed full scale falls by about 6 % (96.1 uA at tt) and would have to be restored in the trim mirror or in R_SET, and the bias generator needs a port for I_T apart from VBN. Once the range is restored, the step could be won back in the trim mirror with a thermometer-coded TRIM[4:3], which puts 15 units instead of 31 across the worst step. The trim_high row (at least 120 %) is met at every corner and crossing.
