@@ -7,7 +7,8 @@ xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive t
 vout iout 0 0.3
 
 * the probed unit sits in segment T0, whose switch carries a whole 6.4 uA group;
-* V_DSsat is the PSP operating-point value vdss
+* V_DSsat is the PSP operating-point value vdss. The probes name devices of the schematic, which
+* the extracted array renumbers, so run this bench with --schematic
 .control
 foreach code 16 31
   alterparam trim = $code

@@ -53,8 +53,11 @@ def measure(config, bench, corner, cpus):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     out = f"build/times/{bench}-{corner}-{cpus}"
-    run = subprocess.run(["taskset", "-c", cpus, "signoff", "sim", config, bench, "--corner", corner, "--out", out],
-                         capture_output=True, text=True)
+    command = ["taskset", "-c", cpus, "signoff", "sim", config, bench, "--corner", corner, "--out", out]
+    # the margin bench probes devices by their schematic names
+    if bench == "margin":
+        command.append("--schematic")
+    run = subprocess.run(command, capture_output=True, text=True)
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

@@ -10,6 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 BENCHES = ["reference", "refstart", "loop", "compliance", "margin", "trim", "switch"]
+
+# the margin bench reads operating points of devices by their schematic names, which the
+# extracted array renumbers
+SCHEMATIC_ONLY = {"margin"}
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), (met|missed)\b[^:]*: (.*)$")
 
@@ -22,6 +26,8 @@ def crossing_corners(config):
 def run(config, bench, corner, out):
     folder = Path(out, f"{corner}-{bench}")
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
+    if bench in SCHEMATIC_ONLY:
+        command.append("--schematic")
     done = subprocess.run(command, capture_output=True, text=True)
     figures, rows = [], []
     for line in done.stdout.splitlines():
