@@ -1,4 +1,4 @@
-baysteer linearity: current of each segment and binary bit alone
+baysteer linearity: current of each segment and binary bit
 .param trim=16 code=0
 .include benches/macro.inc
 .include benches/code_drive.inc
@@ -6,31 +6,29 @@ baysteer linearity: current of each segment and binary bit alone
 xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive tmask={tmask} bmask={bmask}
 vout iout 0 0.6
 
+* Every group is read from the drain current of its output switch with all groups on, in one
+* operating point. The array sinks the same 256 units at every code and each drain sits where it
+* would alone, so this equals the current of each group alone (to about 1e-6 at slow), while the
+* operating point at -20 C, which needs gmin stepping, is solved twice instead of twenty times.
 .control
-* all groups off, then each group alone; alter keeps the circuit and its mismatch sample
+* all groups off; alter keeps the circuit and its mismatch sample
 alterparam tmask = 0
 alterparam bmask = 0
 reset
 op
-let supply = v(vdd)
-set supply = "$&supply"
-let current = -i(vout)
-echo "zero $&current" > groups.txt
+let zero = -i(vout)
+echo "zero $&zero" > groups.txt
 
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  alter v.xcode.vt$k dc = $supply
-  op
-  let current = -i(vout)
-  echo "t$k $&current" >> groups.txt
-  alter v.xcode.vt$k dc = 0
-end
+* every operating point makes a new plot, so the value travels as a variable
+set zero = "$&zero"
 
-foreach k 0 1 2 3
-  alter v.xcode.vb$k dc = $supply
-  op
-  let current = -i(vout)
-  echo "b$k $&current" >> groups.txt
-  alter v.xcode.vb$k dc = 0
+alterparam tmask = 32767
+alterparam bmask = 15
+reset
+op
+foreach group t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3
+  let current = $zero + @n.xdut.xsw_{$group}.xmo.nsg13_lv_nmos[ids]
+  echo "$group $&current" >> groups.txt
 end
 .endc
 .end
