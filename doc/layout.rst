@@ -91,7 +91,7 @@ The runs below were made on 2026-12-25 on the layout of this revision. DRC and L
 
 The same testbench prints a full scale of 102.4 to 102.7 uA at tt, 102.1 to 102.4 uA at slow and 105.4 to 105.6 uA at fast. On the schematic at tt (``--schematic``) it gives 0.083 and 0.139 LSB. A whole ``signoff run signoff/source_array.toml`` ends in SIGNOFF PASS, judging array_dnl at tt. ``signoff extract`` took 24 s with resistance and 4 s without.
 
-In one extracted operating point at tt (sample 1, full scale 102.36 uA), the VSS network inside the array spans 73 uV, read from every VSS node of the extracted netlist, against 0.1 mV allowed between a unit and the reference. The tie-distance and wide-metal rule scripts have not been run on this layout, nor the macro testbenches with the extracted array.
+In one extracted operating point at tt (sample 1, full scale 102.36 uA), the VSS network inside the array spans 73 uV, read from every VSS node of the extracted netlist, against 0.1 mV allowed between a unit and the reference. The project's own tie-distance, wide-metal spacing and source-drop scripts, and their figures on this layout, are described in Own layout checks of the source array. Every testbench of the macro simulates this array as extracted with capacitance only (see the README, Results).
 
 Wire capacitance
 ----------------
