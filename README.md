@@ -1,6 +1,6 @@
 # baysteer
 
-baysteer is a trimmed 8-bit current-steering DAC hard macro on IHP SG13G2. It sets the LED pulse current of a heart-rate patch, sinking code × 0.4 µA into IOUT with a full scale of 102.4 µA (256 LSB), from one 1.08 to 1.32 V rail over -20 to 85 °C. It is built from sg13_lv devices only. Leaf cells are xschem schematics, the levels above them are SPICE, and the decoder is synthesisable SystemVerilog.
+baysteer is a trimmed 8-bit current-steering DAC hard macro on IHP SG13G2. It sets the LED pulse current of a heart-rate patch, sinking code × 0.4 µA into IOUT with a full scale of 102.4 µA (256 LSB), from one 1.08 to 1.32 V rail over -20 to 85 °C. It is built from sg13_lv devices only. Leaf cells are xschem schematics, the levels above them are SPICE, and the decoder is synthesisable SystemVerilog. The source array (the 256 units, the bias generator's reference stack, cascode gate diode and VCAS capacitor, and a ring of dummies) is drawn in common centroid by a Magic Tcl script, and every testbench of the macro simulates it as extracted from that layout. The other blocks are simulated from their schematics with estimated wire loads.
 
 A V-to-I converter forces the external reference VREF (0.25 V) across an rppd resistor and mirrors the resulting 8 µA into a 5-bit trim mirror. The trimmed current I_T feeds a high-swing cascode bias generator whose VBN and VCAS drive 256 unit sinks. Fifteen thermometer segments of 16 units carry CODE[7:4], groups of 8, 4, 2 and 1 units carry CODE[3:0], and one dump unit is always steered to IDUMP, so IOUT plus IDUMP is the full scale at every code. The cascode gate diode of the bias generator is sized for the moderate inversion where the units run, which keeps the unit's bottom device in saturation at the slow, cold corner where a square-law quarter-size diode does not.
 
@@ -28,31 +28,46 @@ The SPICE level `baysteer` (spice/baysteer.spice) takes the decoder's registered
 
 ## Results
 
-Every figure below is from the schematic, from the whole run of `signoff run signoff/baysteer.toml` that `.ci/run` made on a clean clone on 2026-12-25, over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The worst value and the corner where it falls are given. Mismatch rows use fixed seeds. That run predates the drawn source array: its netlist still carried estimated wire loads on VBN, VCAS and the group drains, which the array's netlist has since dropped. The drawn array has its own configuration (signoff/source_array.toml) and results, given in Source array layout, and is not yet in the macro's runs.
+Every figure below comes from the whole run of `signoff run` on signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-25 (commit 7f8203d), over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The macro's figures are from the schematic with source_array extracted from its layout (capacitance only, see below). The array_dnl row is from source_array alone, extracted with resistance. The geometry rows are measured on the drawn GDS. The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| trim_low, full scale at trim code 0 against code 16 | at most 80 % | 78.54 % | fast |
-| trim_high, full scale at trim code 31 against code 16 | at least 120 % | 120.20 % | fast |
-| trim_step, largest step between trim codes (2 samples) | at most 1.5 % | 1.421 % | slow, sample 2 |
-| trimmed_full_scale, trimmed at 27 °C and 1.2 V, over 1.08 to 1.32 V and -20 to 85 °C | 97.28 to 107.52 µA | 101.56 to 103.64 µA | slow, -20 °C, 1.32 V (highest) |
-| dnl (2 samples a corner) | at most 0.6 LSB | 0.146 LSB | slow, sample 1 |
-| inl (2 samples a corner) | at most 1 LSB | 0.170 LSB | slow, sample 2 |
+| trim_low, full scale at trim code 0 against code 16 | at most 80 % | 78.52 % | fast |
+| trim_high, full scale at trim code 31 against code 16 | at least 120 % | 120.22 % | fast |
+| trim_step, largest step between trim codes (2 samples) | at most 1.5 % | 1.422 % | slow, sample 2 |
+| trimmed_full_scale, trimmed at 27 °C and 1.2 V, over 1.08 to 1.32 V and -20 to 85 °C | 97.28 to 107.52 µA | 101.55 to 103.64 µA | slow, -20 °C, 1.32 V (highest) |
+| dnl (2 samples a corner) | at most 0.6 LSB | 0.127 LSB | slow, sample 1 |
+| inl (2 samples a corner) | at most 1 LSB | 0.229 LSB | slow, sample 2 |
 | linearity_yield (30 samples) | at least 28 of 30 | 30 of 30 | slow |
-| dnl_stretch (30 samples, stretch) | at most 0.35 LSB | 0.245 LSB | slow, sample 27 |
+| dnl_stretch (30 samples, stretch) | at most 0.35 LSB | 0.255 LSB | slow, sample 25 |
 | compliance, fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.62 % | fast |
-| settling, code 127 to 128 to within 0.5 LSB | at most 300 ns | 18.7 ns | fast |
+| settling, code 127 to 128 to within 0.5 LSB | at most 300 ns | 21.2 ns | fast |
 | phase_margin of the V-to-I loop | at least 55° | 80.7° | fast |
-| startup, after a 1 µs and a 1 ms supply ramp | at most 100 µs | 24.2 µs | slow, 1 µs ramp |
-| supply_current, VDD pin alone | at most 80 µA | 29.0 µA | tt |
-| function_typical, full scale through the decoder at trim code 16 | 99.33 to 105.47 µA | 102.93 µA | tt |
-| function, largest error over the clocked sequence | at most 1 LSB | 0.266 LSB | fast |
+| startup, after a 1 µs and a 1 ms supply ramp | at most 100 µs | 23.2 µs | slow, 1 µs ramp |
+| supply_current, VDD pin alone | at most 80 µA | 29.2 µA | tt |
+| function_typical, full scale through the decoder at trim code 16 | 99.33 to 105.47 µA | 102.90 µA | tt |
+| function, largest error over the clocked sequence | at most 1 LSB | 0.485 LSB | fast |
+| array_dnl, source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | 0.125 LSB | tt, sample 2 |
 
-The rows model_agreement, logic_bench, logic_vectors, logic_reset, flow_violations, flow_slack_slow and flow_slack_fast are not built yet and stand in signoff/pending, so the run ends in SIGNOFF OPEN. The planted fault (a square-law quarter-size cascode gate diode) fails the compliance row, as it must.
+The project adds rows of its own, which are not in the locked limits:
 
-The VBN hold in the trim mirror, which keeps IOUT from overshooting after the supply ramp, was added after that run. Its own runs (start-up, trim, crossings) are under Records kept outside CI.
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| trim_high_low_supply, trim_high at ff, 85 °C and 1.08 V | at least 120 % | 120.21 % | fast at 1.08 V |
+| compliance_hot, compliance at ss, 85 °C and 1.08 V | at most 1 % | 0.37 % | slow at 85 °C |
+| startup_peak, peak of IOUT above its final value after the ramp | at most 10 % | 0.81 % | slow, 1 µs ramp |
+| tie_distance, farthest N+ point from a substrate tie (LU.b, point by point) | at most 20 µm | 8.85 µm | drawn GDS |
+| lu_b, N+ areas farther than 20 µm from a tie | 0 | 0 | drawn GDS |
+| wide_space, spaces beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) | 0 | 0 | drawn GDS |
+| source_drop, worst VSS difference between a unit's source and the reference's at full scale | at most 0.1 mV | 0.048 mV | drawn GDS, largest sheet and via resistances at 85 °C |
 
-The settle bench of the same run also prints the bias excursions 300 ns after the edge. They are at most 0.001 mV on VBN and 0.019 mV on VCAS, against 0.1 mV and 3 mV. The margin bench (`signoff sim signoff/baysteer.toml margin --corner slow`, run outside `signoff run` because no row reads it, here within `make times` on 2026-12-25) gives the unit bottom device 33.3 mV of V_DS above its V_DSsat at trim code 16 and 25.1 mV at code 31 at the slow corner, with IOUT at 0.3 V.
+source_array passes the kit's DRC with no error and matches its netlist in LVS, and its area is 49,937 µm² against the 0.05 mm² budget. Its layout, floor plan and extracted capacitances are described in Source array layout, and the own geometry checks in Own layout checks of the source array (both in doc/). The locked array_dnl row runs at the typical corner, as signoff runs a mismatch row without its own corners. Runs of the same bench at the slow and fast corners (`signoff sim signoff/source_array.toml array --corner slow`, and fast, on 2026-12-25) gave 0.144 and 0.105 LSB.
+
+The macro simulates source_array extracted with capacitance only. With resistance, one trim run at tt took over 12 minutes instead of 24 s. The VSS resistance is covered by array_dnl on the resistive extraction and by the source_drop figure. No figure of the macro moved by more than its margin from the earlier run on the schematic array. The largest moves were function (0.266 to 0.485 LSB) and inl (0.170 to 0.229 LSB), and that run was also made before the VBN hold was added to the trim mirror, which changes the order of the mismatch draws.
+
+The rows model_agreement, logic_bench, logic_vectors, logic_reset, flow_violations, flow_slack_slow and flow_slack_fast are not built yet and stand in signoff/pending, so the macro's run ends in SIGNOFF OPEN, while source_array's ends in SIGNOFF PASS. Both planted faults of this revision are caught: the square-law quarter-size cascode gate diode, planted in the schematic and in the layout alike, fails the compliance row, and the missing tie rows of one unit row fail the tie_distance row. The geometry rows sit in signoff/baysteer.toml rather than in the array's own configuration, because signoff takes no figure from a command bench of kind analog that never reads the netlist. That is listed in signoff/pending as a tool item.
+
+The settle bench of the same run also prints the bias excursions 300 ns after the edge. They are at most 0.010 mV on VBN and 0.032 mV on VCAS, against 0.1 mV and 3 mV. The margin bench reads operating points of devices by their schematic names, which the extracted array renumbers, so it runs with `--schematic` and outside `signoff run`, because no row reads it. `signoff sim signoff/baysteer.toml margin --corner tt --schematic` on 2026-12-25 gave the unit bottom device 31.5 mV of V_DS above its V_DSsat at trim code 16 and 22.5 mV at code 31, and the cascode 25.2 and 28.7 mV, with IOUT at 0.3 V. The slow, fast and crossing figures are under Records kept outside CI.
 
 ## Use
 
@@ -65,9 +80,9 @@ Two commands do all the set-up on a fresh machine:
 | `make function` | builds the netlists, the stimuli and the decoder for d_cosim, then runs the function bench at the typical corner, which prints IOUT for each code of the clocked sequence |
 | `bash .ci/run` | installs what CI uses, builds everything from source, runs the Python tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending (its test command is `make test`) |
 
-`.ci/run` took 706 s of wall time (11.8 minutes) on 8 cores, on a clean clone with an empty HOME on 2026-12-25; `signoff run` was 684 s of it. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
+`.ci/run` took 1207 s of wall time (20.1 minutes) on 8 cores, on a clean clone with an empty HOME on 2026-12-25 (the run behind Results), with other simulations on the machine during its first ten minutes; the macro's spec check was 995 s of it. The run before the array was extracted took 706 s by the same measure. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners on the schematic array (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
 
-Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI), `make trim-samples` (the trim bench on 30 mismatch samples) and `make crossings` (the short block benches at the crossings of the supply, temperature, process and resistor ranges that the three corners leave out).
+Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI), `make trim-samples` (the trim bench on 30 mismatch samples), `make crossings` (the short block benches at the crossings of the supply, temperature, process and resistor ranges that the three corners leave out), and `make layout-png` (the picture of the drawn array in doc/, drawn with KLayout's Python module in $PYTHON_EXE).
 
 ## Layout of the project
 
