@@ -70,7 +70,8 @@ a plain ngspice run of the kit models or in the ``loop``, ``reference`` and
        HOLD_B drives an NMOS of 1 um by 2 um from VBN to ground. The hold
        lets go at one half to two thirds of VCAS's working value, and IOUT then rises
        without overshoot (at most 0.03 % at the three corners and both
-       ramps). Once released, the hold leaks about 6 nA at the fast corner,
+       ramps on the schematic array, and 0.81 % at the slow corner after a
+       1 us ramp with the array extracted, in the CI run of 2026-12-25). Once released, the hold leaks about 6 nA at the fast corner,
        0.1 % of I_T, and far less when cooler.
 
 Results
