@@ -12,7 +12,7 @@ The table below comes from one ``make times`` run on 2026-12-25, on the schemati
 
 .. include:: bench_times_table.rst
 
-It has not been run again since every bench simulates the extracted array. Single runs at tt on 2026-12-25, with other work on the machine, took two to four times as long as in the table (settle 293 s, function 227 s, supply 71 s), and one settle run at slow about 11 minutes. The linearity bench now solves two operating points a sample instead of twenty, so its times in the table no longer apply.
+It has not been run again since every bench simulates the extracted array. Single runs on 2026-12-25, with other work on the machine, took about 1.6 to 2 times as long as in the table at tt (settle 293 s, function 227 s, supply 71 s), and one settle run at slow about 11 minutes, four times the table's 2.8. The linearity bench now solves two operating points a sample instead of twenty, so its times in the table no longer apply.
 
 In all, one pass over every bench at the three corners took 41 minutes of wall time on 8 cores and 64 on 2 cores (95 and 96 CPU minutes). The longest bench is linearity at slow: 30 mismatch samples, each of which needs the operating point's gmin stepping at -20 C, at 37 CPU minutes (5.0 wall minutes on 8 cores, 19.0 on 2). The longest single run is the start-up bench's 1 us ramp at about 4 minutes.
 
