@@ -60,6 +60,7 @@ The project adds rows of its own, which are not in the locked limits:
 | lu_b, N+ areas farther than 20 µm from a tie | 0 | 0 | drawn GDS |
 | wide_space, spaces beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) | 0 | 0 | drawn GDS |
 | source_drop, worst VSS difference between a unit's source and the reference's at full scale | at most 0.1 mV | 0.048 mV | drawn GDS, largest sheet and via resistances at 85 °C |
+| source_drop_units and source_drop_reference, units and reference fingers that the drop figure found | exactly 256 and 16 | 256 and 16 | drawn GDS (added after that run, from `signoff sim signoff/baysteer.toml source_drop` on 2026-12-25) |
 
 source_array passes the kit's DRC with no error and matches its netlist in LVS, and its area is 49,937 µm² against the 0.05 mm² budget. Its layout, floor plan and extracted capacitances are described in Source array layout, and the own geometry checks in Own layout checks of the source array (both in doc/). The locked array_dnl row runs at the typical corner, as signoff runs a mismatch row without its own corners. Runs of the same bench at the slow and fast corners (`signoff sim signoff/source_array.toml array --corner slow`, and fast, on 2026-12-25) gave 0.144 and 0.105 LSB.
 
