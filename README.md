@@ -28,7 +28,7 @@ The SPICE level `baysteer` (spice/baysteer.spice) takes the decoder's registered
 
 ## Results
 
-Every figure below comes from the whole run of `signoff run` on signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-25 (commit 7f8203d), over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The macro's figures are from the schematic with source_array extracted from its layout (capacitance only, see below). The array_dnl row is from source_array alone, extracted with resistance. The geometry rows are measured on the drawn GDS. The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
+Every figure below comes from the whole run of `signoff run` on signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-25 (commit bbd3050, the same figures as the run on 7f8203d before it), over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The macro's figures are from the schematic with source_array extracted from its layout (capacitance only, see below). The array_dnl row is from source_array alone, extracted with resistance. The geometry rows are measured on the drawn GDS. The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -60,7 +60,7 @@ The project adds rows of its own, which are not in the locked limits:
 | lu_b, N+ areas farther than 20 µm from a tie | 0 | 0 | drawn GDS |
 | wide_space, spaces beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) | 0 | 0 | drawn GDS |
 | source_drop, worst VSS difference between a unit's source and the reference's at full scale | at most 0.1 mV | 0.048 mV | drawn GDS, largest sheet and via resistances at 85 °C |
-| source_drop_units and source_drop_reference, units and reference fingers that the drop figure found | exactly 256 and 16 | 256 and 16 | drawn GDS (added after that run, from `signoff sim signoff/baysteer.toml source_drop` on 2026-12-25) |
+| source_drop_units and source_drop_reference, units and reference fingers that the drop figure found | exactly 256 and 16 | 256 and 16 | drawn GDS |
 
 source_array passes the kit's DRC with no error and matches its netlist in LVS, and its area is 49,937 µm² against the 0.05 mm² budget. Its layout, floor plan and extracted capacitances are described in Source array layout, and the own geometry checks in Own layout checks of the source array (both in doc/). The locked array_dnl row runs at the typical corner, as signoff runs a mismatch row without its own corners. Runs of the same bench at the slow and fast corners (`signoff sim signoff/source_array.toml array --corner slow`, and fast, on 2026-12-25) gave 0.144 and 0.105 LSB.
 
@@ -81,7 +81,7 @@ Two commands do all the set-up on a fresh machine:
 | `make function` | builds the netlists, the stimuli and the decoder for d_cosim, then runs the function bench at the typical corner, which prints IOUT for each code of the clocked sequence |
 | `bash .ci/run` | installs what CI uses, builds everything from source, runs the Python tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending (its test command is `make test`) |
 
-`.ci/run` took 1207 s of wall time (20.1 minutes) on 8 cores, on a clean clone with an empty HOME on 2026-12-25 (the run behind Results), with other simulations on the machine during its first ten minutes; the macro's spec check was 995 s of it. The run before the array was extracted took 706 s by the same measure. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners on the schematic array (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
+`.ci/run` took 966 s of wall time (16.1 minutes) on 8 cores, on a clean clone with an empty HOME on an otherwise idle machine on 2026-12-25 (the run behind Results); the macro's spec check was 753 s of it. An earlier run of the same day on commit 7f8203d, with other simulations on the machine during its first ten minutes, took 1207 s, and the run before the array was extracted took 706 s. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners on the schematic array (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
 
 Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI), `make trim-samples` (the trim bench on 30 mismatch samples), `make crossings` (the short block benches at the crossings of the supply, temperature, process and resistor ranges that the three corners leave out), and `make layout-png` (the picture of the drawn array in doc/, drawn with KLayout's Python module in $PYTHON_EXE).
 
