@@ -96,3 +96,22 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# decoder: the self-checking testbench, the kit's OpenROAD flow, and the testbench
+# once more on the routed netlist (zero delay, outside CI)
+.PHONY: logic flow logic-routed
+
+ROUTED := build/flow/results/ihp-sg13g2/decoder/base/6_final.v
+
+logic:
+	signoff sim signoff/baysteer.toml logic --corner tt
+
+flow:
+	signoff sim signoff/baysteer.toml flow --corner tt
+
+logic-routed: flow
+	@mkdir -p build/logic-routed
+	iverilog -g2012 -Wno-timescale -o build/logic-routed/decoder_tb.vvp benches/decoder_tb.sv $(ROUTED) \
+	  $(FLOW_HOME)/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v 2> build/logic-routed/compile.log
+	vvp -n build/logic-routed/decoder_tb.vvp > build/logic-routed/decoder_tb.log
+	cat build/logic-routed/decoder_tb.log

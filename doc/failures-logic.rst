@@ -1,7 +1,7 @@
 Failures met on the decoder and the product scripts
 ===================================================
 
-The decoder, its d_cosim testbench and the Python post scripts met the failures below while they were brought up. Each one is listed with its cause and the fix that was made.
+The decoder, its testbenches and flow, and the Python post scripts met the failures below while they were brought up. Each one is listed with its cause and the fix that was made.
 
 Icarus refused a part-select in always_comb
 -------------------------------------------
@@ -27,3 +27,13 @@ Expected settling time of a short run
 -------------------------------------
 
 A start-up test of a run that ends 60 us after the ramp expected the settling time of an ideal exponential with a 2 us time constant, and the script returned a value 41 ns shorter. The final value is the mean over the last 50 us, which then still contains 0.02 % of the exponential tail, so the band moved and the script was right. The test now uses a 1 us time constant, whose tail is negligible within that window.
+
+Power grid of the first floorplan
+---------------------------------
+
+The first flow run asked for 35 % core utilisation, which gave a core 52.92 um wide. The platform's power grid stopped with PDN-0185, because its TopMetal2 straps at a 13.6 um offset need about 54 um. The core utilisation is now 30 %, which gives a core of 59 um, and the grid is the platform's own.
+
+Figures named with the bench
+----------------------------
+
+The first logic bench printed ``logic.failures = 0`` and the like, and signoff found no figure, because it adds the bench name itself. The testbench and the flow script now print bare names (``failures = 0``), which signoff reads as logic.failures and flow.violations.

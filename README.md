@@ -93,6 +93,7 @@ Records that are too long for CI are make targets: `make times` (CPU, wall and l
 | spice/ | vtoi.spice, source_array.spice (typed out by scripts/gen_source_array.py) and baysteer.spice |
 | layout/ | the Magic script that draws source_array and the map of drawn positions that it reads |
 | rtl/ | the decoder |
+| flow/ | the decoder's configuration, constraints and timing report for the kit's OpenROAD flow, and the script that runs them |
 | benches/ | ngspice decks, their fixtures, the d_cosim wrapper and the trimmed command bench |
 | baysteer/ | the production trim procedure, the linearity and start-up measurements, and the layout rule and source-drop scripts |
 | scripts/ | generators of the source array and its map, of the bench stimuli and of the layout picture, and the bench timer |
