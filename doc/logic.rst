@@ -107,13 +107,13 @@ The constraints in flow/decoder.sdc are:
    * - Item
      - Value
    * - clock clk
-     - 303 ns (3.3 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold
+     - 100 ns (10 MHz, three times the fastest code update), uncertainty 0.2 ns for setup and 0.05 ns for hold
    * - derate
      - late 1.05, early 0.95, on cells and nets
    * - inputs (code, rst_n)
-     - driven by sg13g2_buf_4, delay at most 101 ns (a third of the period) and at least 0
+     - driven by sg13g2_buf_4, delay at most 33.3 ns (a third of the period) and at least 0
    * - outputs (therm, bin)
-     - load 2.6 fF (one sg13g2_buf_2 input) plus 5 fF of wire, delay at most 151.5 ns (half the period) and at least 0
+     - load 2.6 fF (one sg13g2_buf_2 input) plus 5 fF of wire, delay at most 50 ns (half the period) and at least 0
    * - fanout
      - at most 8
 
@@ -124,7 +124,7 @@ Once the flow ends, flow/report.tcl is run in a new OpenROAD session for each co
 Results
 -------
 
-The figures below come from ``signoff sim signoff/baysteer.toml logic --corner tt`` and ``signoff sim signoff/baysteer.toml flow --corner tt``, run on 2026-12-25. The logic figures are from the RTL. The flow figures are from the routed decoder with parasitics extracted from its routed wires. The flow run took 45 s of wall time and 52 s of CPU time.
+The figures below come from ``signoff sim signoff/baysteer.toml logic --corner tt`` and ``signoff sim signoff/baysteer.toml flow --corner tt``, run on 2026-12-25 (the flow with the 100 ns clock). The logic figures are from the RTL. The flow figures are from the routed decoder with parasitics extracted from its routed wires. A flow run with the 303 ns clock took 45 s of wall time and 52 s of CPU time, and the run with the 100 ns clock took about a minute.
 
 .. list-table::
    :header-rows: 1
@@ -145,25 +145,25 @@ The figures below come from ``signoff sim signoff/baysteer.toml logic --corner t
      - 0 (routing 0, antenna 0, electrical 0)
      - at most 0
    * - flow.slack_slow_ns
-     - 0.472 ns (hold, code[7] to therm[10]), setup 150.53 ns
+     - 0.336 ns (hold, code[0] to bin[0]), setup 49.01 ns
      - at least 0
    * - flow.slack_fast_ns
-     - 0.169 ns (hold), setup 150.98 ns
+     - 0.112 ns (hold, code[0] to bin[0]), setup 49.47 ns
      - at least 0
    * - cells (fillers left out)
-     - 96
+     - 95
      -
    * - cell area
-     - 1,656.5 um²
+     - 1,640.2 um²
      -
    * - core area
      - 3,483.6 um²
      -
    * - utilisation
-     - 47.6 %
+     - 47.1 %
      -
 
-Synthesis gave 43 cells, 19 of them sg13g2_dfrbpq_1. The flow added 28 port buffers (sg13g2_buf_1), 5 buffers in placement repair, 15 delay cells (sg13g2_dlygate4sd3_1) in hold repair, and a clock tree of five sg13g2_buf_2 with one load inverter, and it removed the sg13g2_buf_8 that synthesis had put on code[5]. The hold slack is the tightest figure at both corners, and the setup slack is about half the period, as the output budget leaves it.
+The routed decoder contains 19 sg13g2_dfrbpq_1, 24 logic gates, 33 sg13g2_buf_1 (port buffers and placement repair), 14 delay cells (sg13g2_dlygate4sd3_1) from hold repair, and a clock tree of five sg13g2_buf_2. The hold slack is the tightest figure at both corners, and the setup slack is about half the period, as the output budget leaves it.
 
 The planted fault thermometer_off_by_one (tests/faults/) makes the comparison greater-or-equal. Applied to a copy of the project, it gave 2,360 failures, and ``signoff run signoff/baysteer.toml --only faults`` on 2026-12-25 reported it caught by spec:logic_bench.
 

@@ -1,8 +1,9 @@
 current_design decoder
 
-# CLK up to 3.3 MHz. The flow takes ABC's clock period from this line by a text
-# match on 'set clk_period', so keep the name and a literal value.
-set clk_period 303.0
+# CLK updates at up to 3.3 MHz and is timed at 10 MHz, three times that. The flow
+# takes ABC's clock period from this line by a text match on 'set clk_period', so
+# keep the name and a literal value.
+set clk_period 100.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
