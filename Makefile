@@ -96,3 +96,33 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# datasheet plots: one signoff sim call a bench, kept in build/plots, then the pictures in doc/
+.PHONY: plots
+
+PLOT_VENV := build/plots/venv
+PLOT_PYTHON := $(PLOT_VENV)/bin/python
+PLOT_BENCHES := linearity trim compliance settle startup
+PLOT_linearity := --corner slow --samples 2
+PLOT_trim := --corner tt,slow,fast --samples 0
+PLOT_compliance := --corner tt,slow,fast
+PLOT_settle := --corner fast
+PLOT_startup := --corner slow
+PLOT_CIRCUIT := $(NETLISTS) spice/source_array.spice build/gds/source_array.gds build/cosim/decoder $(STIMULI) \
+  benches/macro.inc benches/load.inc
+
+plots: $(PLOT_BENCHES:%=build/plots/%.txt) build/gds/source_array.gds scripts/plots.py | $(PLOT_PYTHON)
+	PYTHONPATH=$(CURDIR) $(PLOT_PYTHON) scripts/plots.py build/plots doc
+
+# matplotlib is in neither python3 nor $PYTHON_EXE, and KLayout is only in the latter
+$(PLOT_PYTHON):
+	$(PYTHON_EXE) -m venv --system-site-packages $(PLOT_VENV)
+	$@ -m pip install --quiet matplotlib
+
+# the first two lines of each record name the run for the plot's caption
+build/plots/%.txt: benches/%.sp $(PLOT_CIRCUIT)
+	@mkdir -p $(@D)
+	{ echo "command: signoff sim signoff/baysteer.toml $* $(PLOT_$*) -j 1 --out build/plots/$*"; \
+	  date -u +"date: %F"; \
+	  signoff sim signoff/baysteer.toml $* $(PLOT_$*) -j 1 --out build/plots/$*; } > $@.tmp
+	mv $@.tmp $@

@@ -28,5 +28,10 @@ let gout_06_ns = (pin[mid - 1] - pin[mid + 1])/(2*step)*1e9
 let gout_03_ns = (4*pin[last - 1] - 3*pin[last] - pin[last - 2])/(2*step)*1e9
 echo "gout_06_ns = $&gout_06_ns"
 echo "gout_03_ns = $&gout_03_ns"
+
+* sweep kept for the datasheet plot
+set wr_singlescale
+set wr_vecnames = false
+wrdata compliance.dat i(vout)
 .endc
 .end

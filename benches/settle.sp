@@ -33,5 +33,12 @@ echo "t_ns = $&t_ns"
 echo "final_ua = $&final_ua"
 echo "vbn_mv = $&vbn_mv"
 echo "vcas_mv = $&vcas_mv"
+
+* waveform kept for the datasheet plot
+echo "edge_s $&edge" > settle.txt
+echo "final_a $&final" >> settle.txt
+set wr_singlescale
+set wr_vecnames = false
+wrdata settle.dat i(vdiode)
 .endc
 .end

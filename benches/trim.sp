@@ -20,6 +20,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   op
   let value = -i(vout)*256/255
   set fs_$k = "$&value"
+  echo "$k $&value" >> trim_codes.txt
 end
 
 * every operating point makes a new plot, so the values travel as variables

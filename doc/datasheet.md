@@ -1,0 +1,208 @@
+# baysteer datasheet
+
+## Function
+
+baysteer is a trimmed 8-bit current-steering DAC hard macro on IHP SG13G2, built from sg13_lv devices only. It sinks CODE × 0.4 µA into IOUT from the next stage's PMOS diode input, from one 1.08 to 1.32 V rail over -20 to 85 °C. The full scale is defined as 256 LSB (102.4 µA), so code 255 sinks 102.0 µA. The full scale is set once on the tester with the 5-bit trim code and then holds over supply and temperature.
+
+A V-to-I converter forces the external reference VREF (0.25 V) across an rppd resistor, and the resulting current of about 8 µA is copied into a 5-bit binary-weighted trim mirror. The trimmed current I_T (6.4 µA at trim code 16) feeds a high-swing cascode bias generator, whose gate voltages VBN and VCAS drive 256 unit sinks of 0.4 µA each. Fifteen thermometer segments of 16 units carry CODE[7:4], and binary groups of 8, 4, 2 and 1 units carry CODE[3:0]. One further unit is steered to IDUMP at all times, so the array sinks 256 units at every code and IOUT plus IDUMP is the full scale.
+
+The cascode gate diode of the bias generator is sized for the moderate inversion in which the units run (inversion coefficient about 0.7). This keeps the bottom device of every unit in saturation at IOUT = 0.3 V at the slow, cold corner, where a square-law quarter-size diode leaves it about 95 mV below its V_DSsat.
+
+```
+VREF ─► opamp ─► vi_stage ─ VBP ─► trim_mirror ─ I_T, I_CAS ─► bias_gen ─ VBN, VCAS ─► 256 unit_cell
+                  (rppd)            TRIM[4:0]                  (in source_array)         │ 20 group drains
+CODE[7:0], CLK, RST_N ─► decoder (registered) ─ T[14:0], B[3:0] ─► sg13g2_buf_2 ─► 20 switch_cell ─► IOUT, IDUMP
+```
+
+The decoder registers all 19 lines on the rising edge of CLK, so every line of a new code changes on the same edge. Each switch cell steers its group's drain to IOUT or IDUMP, and its driver crosses the two gates above mid-rail so that both switches are never off together.
+
+## Pins
+
+| Pin | Type | Range | Function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | analog and logic supply |
+| VSS | ground | 0 V | ground, and the return of the full scale |
+| VREF | analog input | 0.25 V, source resistance up to 10 kΩ | reference voltage |
+| IOUT | analog output | 0.3 to 1.0 V | sinks CODE × 0.4 µA |
+| IDUMP | analog | 0.3 V to VDD | sinks (256 − CODE) × 0.4 µA, returned to VDD outside the macro |
+| CLK | digital input | up to 3.3 MHz | decoder clock, rising edge |
+| RST_N | digital input | active low | asynchronous reset of the decoder to code 0 |
+| CODE[7:0] | digital input | set up before the rising edge of CLK | DAC code |
+| TRIM[4:0] | digital input | static | trim code, 16 is nominal |
+
+IDUMP sinks current and must be fed from a node between 0.3 V and VDD outside the macro (the testbenches use a VDD-level source of its own), so the VDD pin carries no part of the full scale. The SPICE level of the macro (cell `baysteer`) has the registered decoder outputs T14 to T0 and B3 to B0 as its code pins, because the decoder is simulated from its SystemVerilog.
+
+## Operating conditions
+
+| Quantity | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | °C |
+| VREF | | 0.25 | | V |
+| VREF source resistance | | | 10 | kΩ |
+| IOUT voltage | 0.3 | | 1.0 | V |
+| IDUMP voltage | 0.3 | | VDD | V |
+| Code update rate | | | 3.3 | MHz |
+
+The figures of this datasheet were simulated at the corners below, which combine process, supply, temperature and rppd sheet resistance.
+
+| Corner | Process | VDD | Temperature | rppd sheet resistance |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 °C | typical |
+| slow | ss | 1.08 V | -20 °C | lowest (highest untrimmed current) |
+| fast | ff | 1.32 V | 85 °C | highest |
+
+The testbenches load IOUT with a sg13_lv_pmos diode (w = 20 µm, l = 0.5 µm, ng = 4) from its own VDD-level source and 2 pF, drive VREF through 10 kΩ and the trim pins through 1 kΩ, and feed IDUMP from its own VDD-level source. The highest code rate is set by the settling limit of 300 ns. The function bench loads a new code every 500 ns.
+
+## Electrical characteristics
+
+The figures below are those of the README's Results. They come from the whole `signoff run` of signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-25 (commit bbd3050) at the tt, slow and fast corners. In the macro's rows, source_array is extracted from its layout with capacitance only and the other blocks are schematics with estimated wire loads. The worst value over the corners is given with the corner where it falls, and mismatch rows use fixed seeds.
+
+| Parameter | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| Full scale at trim code 0, against code 16 | at most 80 % | 78.52 % | fast | schematic, array extracted (C) |
+| Full scale at trim code 31, against code 16 | at least 120 % | 120.22 % | fast | schematic, array extracted (C) |
+| Same at ff, 85 °C and 1.08 V | at least 120 % | 120.21 % | fast at 1.08 V | schematic, array extracted (C) |
+| Largest trim step (2 samples) | at most 1.5 % | 1.422 % | slow, sample 2 | schematic, array extracted (C) |
+| Trimmed full scale over 1.08 to 1.32 V and -20 to 85 °C, trimmed at 27 °C and 1.2 V | 97.28 to 107.52 µA | 101.55 to 103.64 µA | slow, -20 °C, 1.32 V (highest) | schematic, array extracted (C) |
+| DNL, endpoint fit (2 samples a corner) | at most 0.6 LSB | 0.127 LSB | slow, sample 1 | schematic, array extracted (C) |
+| INL, endpoint fit (2 samples a corner) | at most 1 LSB | 0.229 LSB | slow, sample 2 | schematic, array extracted (C) |
+| Linearity yield (30 samples) | at least 28 of 30 | 30 of 30 | slow | schematic, array extracted (C) |
+| DNL over 30 samples (stretch) | at most 0.35 LSB | 0.255 LSB | slow, sample 25 | schematic, array extracted (C) |
+| DNL of source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | 0.125 LSB | tt, sample 2 | source_array alone, extracted with resistance |
+| Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.62 % | fast | schematic, array extracted (C) |
+| Same at ss, 85 °C and 1.08 V | at most 1 % | 0.37 % | slow at 85 °C | schematic, array extracted (C) |
+| Settling of code 127 to 128 to within 0.5 LSB | at most 300 ns | 21.2 ns | fast | schematic, array extracted (C) |
+| Phase margin of the V-to-I loop | at least 55° | 80.7° | fast | schematic, array extracted (C) |
+| Start-up after a 1 µs and a 1 ms supply ramp | at most 100 µs | 23.2 µs | slow, 1 µs ramp | schematic, array extracted (C) |
+| Peak of IOUT above its final value after the ramp | at most 10 % | 0.81 % | slow, 1 µs ramp | schematic, array extracted (C) |
+| Supply current, VDD pin alone | at most 80 µA | 29.2 µA | tt | schematic, array extracted (C) |
+| Full scale through the decoder at trim code 16 | 99.33 to 105.47 µA | 102.90 µA | tt | schematic, array extracted (C) |
+| Largest error over the clocked code sequence | at most 1 LSB | 0.485 LSB | fast | schematic, array extracted (C) |
+
+The limits of the rows at 1.08 V and at 85 °C and of the peak are the project's own, and the stretch row gates nothing. The supply current excludes the full scale, which IOUT and IDUMP carry, and was taken with a 1 MHz clock toggling the code between 127 and 128. The settle bench of the same run gave bias excursions 300 ns after the edge of at most 0.010 mV on VBN and 0.032 mV on VCAS, against 0.1 mV and 3 mV.
+
+Note that at 85 °C the unit cascode runs slightly below saturation with IOUT at 0.3 V. At the fast corner its V_DS lies 9.5 mV under its V_DSsat at trim code 16 and 4.8 mV under at code 31 (margin bench, schematic), while the fall of full scale stays at 0.62 %. The unit bottom device stays in saturation at every corner and crossing that was run, with the least margin at ff, 1.08 V and -20 °C (25.1 mV at trim code 16 and 17.5 mV at code 31, on the schematic, see Records kept outside CI, Crossings of the ranges).
+
+## Trim
+
+Full scale is linear in the trim code. The trim mirror has a fixed group of 55 units and switched groups of 1, 2, 4, 8 and 16 units, so the full scale at code k is (55 + k) / 71 of that at code 16. One step is 1.41 % of the code-16 full scale, and the codes span 77.5 % to 121.1 % in the trim mirror. The bias generator compresses the upper end at 85 °C, to 120.2 % at the fast corner.
+
+The production procedure takes one measurement at 27 °C and VDD = 1.2 V:
+
+1. Set TRIM[4:0] to 16, load code 255 and hold IOUT at 0.6 V.
+2. Measure the current into IOUT and multiply it by 256/255 to get the full scale.
+3. Pass the full scale, with its unit, to the trim procedure:
+
+   ```
+   python3 -m baysteer.trim 98.7uA
+   ```
+
+   It prints the trim code whose predicted full scale lies nearest 102.4 µA (19 in this example), and exits with status 1 and a message when the input is not a positive current with a unit or needs a code outside 0 to 31.
+4. Set TRIM[4:0] to the printed code.
+
+The procedure accepts full scales from about 84.1 to 133.4 µA at code 16. Before trim, the full scale at code 16 is 102.9 µA at tt, 114.5 µA at slow and 95.6 µA at fast (the trim run under Curves). A test program can call `baysteer.trim.trim_code(amperes)` instead, which raises `TrimError` in the same cases. The trimmed bench (benches/trimmed.py) runs the same procedure at every corner. It measures the full scale at 27 °C and 1.2 V, picks the code with the script, and measures again at the row's supply and temperature, which gave the trimmed full scale in the table above.
+
+## Start-up and reset
+
+The V-to-I converter is self-biased and has its own start-up circuit. A weak PMOS pull-up holds a node high while the loop is dead, which turns on a kick device that lifts the follower gate. Once the gate is up, a sense device pulls that node down and the kick device turns off, leaving 0.10 to 0.18 µA drawn by the pull-up. The trim mirror holds VBN low until VCAS is near its working value and releases it at one half to two thirds of that value. Without the hold, VBN charges faster than VCAS and IOUT overshoots to nearly twice its final value after a fast ramp.
+
+After a 1 µs supply ramp, IOUT is within 1 % of its final value 23.2 µs after the end of the ramp at the slow corner (the worst), and its peak lies 0.81 % above the final value. After a 1 ms ramp it is settled before the ramp ends. No power-on reset is built in. The start-up bench holds RST_N low until a quarter of the ramp and loads code 255 at half the ramp, and the decoder there is simulated from its SystemVerilog with input thresholds at half of the final VDD, so its flip-flops at low supply are not modelled. RST_N should therefore be held low until VDD is within its range, and the first code loaded after that.
+
+RST_N clears every decoder output asynchronously, which steers every group to IDUMP, so IOUT sinks only leakage (0.3 pA at the slow corner in the linearity bench) while IDUMP carries the full scale. The reference and the bias generator are not reset and stay at their operating point. After RST_N is released, the next rising edge of CLK loads CODE[7:0].
+
+## Layout
+
+Of the macro, only the source array (cell `source_array`) is drawn. It contains the 256 units, the reference stack and cascode gate diode of the bias generator, the 40 µm by 40 µm VCAS capacitor over the centre, and a ring of dummy units, in common centroid about a central reference column. layout/source_array.tcl draws it in Magic from the map that scripts/gen_source_array.py types out with the netlist. The cell measures 152.06 µm by 328.4 µm over all layers, 49,937 µm² against a budget of 0.05 mm². The switch cells are meant to sit below its bottom edge, where the pins are.
+
+Every pin is at the bottom edge. The positions below are the centres of the pin labels in the top cell of build/gds/source_array.gds, in µm from the cell origin at its lower left corner.
+
+| Pin | Layer | x | y |
+|---|---|---|---|
+| VSS | Metal5 | 0.5 | 0.5 |
+| VBN | Metal3 | 73.5 | 0.25 |
+| VCAS | Metal3 | 77.5 | 0.25 |
+| D_T0 | Metal4 | 8.6 | 1.2 |
+| D_T1 | Metal4 | 16.6 | 2.0 |
+| D_T2 | Metal4 | 9.4 | 2.8 |
+| D_T3 | Metal4 | 17.4 | 3.6 |
+| D_T4 | Metal4 | 18.2 | 4.4 |
+| D_T5 | Metal4 | 10.2 | 5.2 |
+| D_T6 | Metal4 | 34.2 | 6.0 |
+| D_T7 | Metal4 | 19.8 | 6.8 |
+| D_T8 | Metal4 | 27.8 | 7.6 |
+| D_T9 | Metal4 | 11.0 | 8.4 |
+| D_T10 | Metal4 | 43.0 | 9.2 |
+| D_T11 | Metal4 | 11.8 | 10.0 |
+| D_T12 | Metal4 | 21.4 | 10.8 |
+| D_T13 | Metal4 | 12.6 | 11.6 |
+| D_T14 | Metal4 | 28.6 | 12.4 |
+| D_B0 | Metal4 | 85.4 | 13.2 |
+| D_B1 | Metal4 | 69.4 | 14.0 |
+| D_B2 | Metal4 | 70.2 | 14.8 |
+| D_B3 | Metal4 | 13.4 | 15.6 |
+| D_DUMP | Metal4 | 71.0 | 16.4 |
+
+The group drains are 0.4 µm buses on a 0.8 µm pitch over the bottom dummy row, each starting at its pin and as long as the columns it serves. The VSS pin is a 1 µm square of Metal5 at the corner of the VSS grid, so the whole current of the array leaves through that corner. The array passes the kit's DRC with no error and matches spice/source_array.spice in LVS. The same CI run measured the drawn GDS with the project's own scripts:
+
+| Check | Limit | Result |
+|---|---|---|
+| Farthest N+ point from a substrate tie (LU.b, point by point) | at most 20 µm | 8.85 µm |
+| N+ areas farther than 20 µm from a tie | 0 | 0 |
+| Spaces beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) | 0 | 0 |
+| Worst VSS difference between a unit's source and the reference's at full scale | at most 0.1 mV | 0.048 mV |
+| Units and reference fingers that the drop figure found | 256 and 16 | 256 and 16 |
+
+The source drop uses the largest sheet and via resistances at 85 °C. The methods are given in Own layout checks of the source array, and the floor plan and extracted capacitances in Source array layout. The other blocks have no layout yet, so the macro has no outline or pin positions of its own.
+
+## Curves
+
+The plots are drawn by `make plots`, which runs the benches below with `signoff sim`, keeps their data in build/plots and writes the pictures into doc/. The caption of every simulated curve names the command and date of its run and states that the circuit was the schematic with source_array extracted with capacitance only. The runs were made on 2026-12-25 on the circuit of this revision.
+
+![DNL and INL against code](dnl_inl.png)
+
+DNL and INL against code at the slow corner, for the two fixed-seed samples of the dnl and inl rows, built from the measured current of each segment and binary group with an endpoint fit.
+
+![Full scale against trim code](trim_law.png)
+
+Full scale against trim code at the three corners without mismatch, from the trim bench (code 255, IOUT at 0.6 V).
+
+![Full scale against IOUT](compliance.png)
+
+Change of the full scale at trim code 16 as IOUT falls from 1.0 V to 0.3 V, at the three corners.
+
+![Code 127 to 128 step](settling.png)
+
+IOUT at the fast corner after the clock edge that loads code 128 over code 127, in LSB from its final value, with the 0.5 LSB band.
+
+![Start-up after a supply ramp](startup.png)
+
+IOUT at code 255 as VDD ramps from 0 V in 1 µs and in 1 ms at the slow corner, with the 1 % band about the final value.
+
+![source_array with its pins](source_array_pins.png)
+
+The drawn source array with the positions of its pins, rendered with KLayout from the GDS.
+
+The plot runs give the same figures as the CI run at the corners they cover:
+
+| Run | Figures |
+|---|---|
+| linearity, slow, 2 samples | DNL 0.127 and 0.099 LSB, INL 0.127 and 0.229 LSB |
+| trim, tt, slow and fast | full scale at trim codes 0 and 31 of 77.60 and 121.04 %, 77.49 and 121.10 %, and 78.52 and 120.22 % of code 16 |
+| compliance, tt, slow and fast | fall of full scale of 0.42 %, 0.22 % and 0.62 % |
+| settle, fast | inside 0.5 LSB 21.2 ns after the edge, code 128 at 47.88 µA |
+| startup, slow | 23.2 µs after the 1 µs ramp, 0 after the 1 ms ramp, peak 0.81 % |
+
+## Not run
+
+The following has not been simulated or checked:
+
+- the behavioural Verilog-A model and its agreement with the transistors, and every record that was to use it, such as the 300-sample DNL histogram
+- the decoder's self-checking bench, its reset test and its OpenROAD flow, so the decoder's timing is not signed off
+- the macro with source_array extracted with resistance (the VSS resistance is covered by the array's own DNL row on the resistive extraction and by the source-drop figure)
+- a layout of the V-to-I converter, trim mirror, switch cells, buffers and decoder, and of the macro's top level
+- noise of any kind
+- the crossings of the supply, temperature, process and resistor ranges with the extracted array (they were run on the schematic, see Records kept outside CI, Crossings of the ranges)
+- the trimmed full scale over mismatch samples, since the trimmed bench runs without mismatch
+- the decoder and its flip-flops at a supply below its range
+- the curves at other corners than those given under Curves
