@@ -111,6 +111,23 @@ After a 1 µs supply ramp, IOUT is within 1 % of its final value 23.2 µs after 
 
 RST_N clears every decoder output asynchronously, which steers every group to IDUMP, so IOUT sinks only leakage (0.3 pA at the slow corner in the linearity bench) while IDUMP carries the full scale. The reference and the bias generator are not reset and stay at their operating point. After RST_N is released, the next rising edge of CLK loads CODE[7:0].
 
+## Decoder
+
+The decoder is synthesisable SystemVerilog (rtl/decoder.sv). Its self-checking testbench compares all 19 outputs with a reference model over every code, rising and falling, then 2,000 random codes (seed 1) with 40 resets asserted between clock edges, and checks every output for unknown bits after power-up and after each reset. The kit's OpenROAD flow places and routes it with the clock constrained at 10 MHz, three times the fastest code update, and the routed design is timed at the slow and fast Liberty corners with a 5 % derate. The figures below come from `signoff sim signoff/baysteer.toml logic --corner tt` and `signoff sim signoff/baysteer.toml flow --corner tt`, run on 2026-12-25. The logic figures are from the RTL, and the timing is from the routed decoder with its wires extracted by the flow.
+
+| Parameter | Limit | Result | From |
+|---|---|---|---|
+| Outputs that differ from the reference model | 0 | 0 | RTL in Icarus |
+| Clock cycles compared | at least 256 | 2,514 | RTL in Icarus |
+| Unknown output bits after reset (137 checks) | 0 | 0 | RTL in Icarus |
+| Routing, antenna and electrical violations | 0 | 0 | routed decoder |
+| Worst slack at the slow corner (hold, code[0] to bin[0]) | at least 0 | 0.336 ns | routed decoder, 1.08 V, 125 °C Liberty |
+| Worst slack at the fast corner (hold, code[0] to bin[0]) | at least 0 | 0.112 ns | routed decoder, 1.32 V, -40 °C Liberty |
+| Cells, without fillers | | 95 | routed decoder |
+| Core area | | 3,483.6 µm² | routed decoder |
+
+The setup slack is 49.0 ns at the slow corner and 49.5 ns at the fast corner, with CODE arriving up to a third of the period after the edge and the outputs given half of it. The inputs, constraints and flow settings are described in Decoder verification and place and route.
+
 ## Layout
 
 Of the macro, only the source array (cell `source_array`) is drawn. It contains the 256 units, the reference stack and cascode gate diode of the bias generator, the 40 µm by 40 µm VCAS capacitor over the centre, and a ring of dummy units, in common centroid about a central reference column. layout/source_array.tcl draws it in Magic from the map that scripts/gen_source_array.py types out with the netlist. The cell measures 152.06 µm by 328.4 µm over all layers, 49,937 µm² against a budget of 0.05 mm². The switch cells are meant to sit below its bottom edge, where the pins are.
@@ -198,7 +215,7 @@ The plot runs give the same figures as the CI run at the corners they cover:
 The following has not been simulated or checked:
 
 - the behavioural Verilog-A model and its agreement with the transistors, and every record that was to use it, such as the 300-sample DNL histogram
-- the decoder's self-checking bench, its reset test and its OpenROAD flow, so the decoder's timing is not signed off
+- the kit's DRC and LVS on the routed decoder, and the decoder's testbench on the routed netlist with cell delays (Icarus leaves out the cells' timing paths)
 - the macro with source_array extracted with resistance (the VSS resistance is covered by the array's own DNL row on the resistive extraction and by the source-drop figure)
 - a layout of the V-to-I converter, trim mirror, switch cells, buffers and decoder, and of the macro's top level
 - noise of any kind
