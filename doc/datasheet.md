@@ -217,7 +217,7 @@ The following has not been simulated or checked:
 - the behavioural Verilog-A model and its agreement with the transistors, and every record that was to use it, such as the 300-sample DNL histogram
 - the kit's DRC and LVS on the routed decoder, and the decoder's testbench on the routed netlist with cell delays (Icarus leaves out the cells' timing paths)
 - the macro with source_array extracted with resistance (the VSS resistance is covered by the array's own DNL row on the resistive extraction and by the source-drop figure)
-- a layout of the V-to-I converter, trim mirror, switch cells, buffers and decoder, and of the macro's top level
+- a layout of the V-to-I converter, trim mirror, switch cells and buffers, and of the macro's top level (the decoder is routed on its own by the flow, outside any macro layout)
 - noise of any kind
 - the crossings of the supply, temperature, process and resistor ranges with the extracted array (they were run on the schematic, see Records kept outside CI, Crossings of the ranges)
 - the trimmed full scale over mismatch samples, since the trimmed bench runs without mismatch
