@@ -6,14 +6,15 @@ PYTHON ?= python3
 CELLS := opamp vi_stage trim_mirror bias_gen unit_cell switch_cell
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png cosim stimuli test pytest signoff function times trim-samples crossings clean
+.PHONY: all netlists layout layout-png cosim stimuli test pytest signoff function times trim-samples crossings \
+  model-records clean
 
 STIMULI := $(foreach name,settle supply function startup,benches/stimulus_$(name).inc) \
   benches/code_drive.inc benches/decoder_drive.inc
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlists spice/source_array.spice layout cosim stimuli
+all: netlists spice/source_array.spice layout cosim stimuli build/model/baysteer.osdi
 
 netlists: $(NETLISTS)
 
@@ -93,6 +94,17 @@ trim-samples: all
 crossings: all
 	signoff validate benches/crossings.toml
 	$(PYTHON) scripts/crossings.py benches/crossings.toml doc/crossings_table.rst --runs 3
+
+# Verilog-A model, compiled for ngspice
+build/model/baysteer.osdi: model/baysteer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# model records: the block runs of each corner first, then the model alone
+MODEL_CORNERS := tt slow fast
+
+model-records: all
+	$(PYTHON) scripts/model_records.py --corners $(MODEL_CORNERS) --out build/model/records
 
 clean:
 	rm -rf build

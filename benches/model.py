@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+"""Block runs at the corner of the run, the model fitted to them, and the model against the whole macro."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from baysteer.linearity import endpoint_fit
+
+ROOT = Path.cwd()
+RUN = Path(os.environ["SIGNOFF_DIR"])
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+
+SEGMENTS = [f"t{k}" for k in range(15)]
+BITS = [f"b{k}" for k in range(4)]
+GROUPS = SEGMENTS + BITS
+UNITS = {**{name: 16 for name in SEGMENTS}, "b3": 8, "b2": 4, "b1": 2, "b0": 1, "dump": 1}
+NOMINAL_TRIM = 16
+VREF = 0.25
+IOUT_HIGH = 0.6
+IOUT_LOW = 0.3
+SIGMA_UNITS = 256
+
+TRIM_PINS = """vtrim4 trim4_source 0 {{vdd*{bit4}}}
+vtrim3 trim3_source 0 {{vdd*{bit3}}}
+vtrim2 trim2_source 0 {{vdd*{bit2}}}
+vtrim1 trim1_source 0 {{vdd*{bit1}}}
+vtrim0 trim0_source 0 {{vdd*{bit0}}}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+"""
+
+REFERENCE = """model block run: I_REF and the trim mirror's outputs into bias_gen
+.include {header}
+.include {netlist}
+.include {root}/spice/vtoi.spice
+vdd vdd 0 {{vdd}}
+vref_source vref_source 0 {vref}
+rref vref_source vref 10k
+{trim_pins}
+xvtoi vdd 0 vref vbp vtoi
+xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas trim_mirror
+vit it vbn 0
+vicas icas vcas 0
+xbias vbn vcas 0 bias_gen
+.nodeset v(vbp)=0.72 v(xvtoi.gate)=0.52 v(xvtoi.fb)=0.25 v(vbn)=0.22 v(vcas)=0.35
+
+.control
+op
+let supply = v(vdd)
+set supply = "$&supply"
+
+* alter keeps the operating point of the last code as the next guess
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  foreach bit 0 1 2 3 4
+    let level = (floor($k/2^$bit) - 2*floor($k/2^($bit + 1)))*$supply
+    alter vtrim$bit dc = $&level
+  end
+  op
+  let i_ref = @n.xvtoi.xstage.xmf.nsg13_lv_nmos[ids]
+  let i_t = i(vit)
+  let i_cas = i(vicas)
+  echo "i_ref_$k = $&i_ref"
+  echo "i_t_$k = $&i_t"
+  echo "i_cas_$k = $&i_cas"
+end
+.endc
+.end
+"""
+
+ARRAY = """model block run: group currents through their switches, bias_gen fed by the bench
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+vdump dump 0 {{vdd}}
+vout iout 0 {iout}
+
+* the trim mirror's code-16 currents of this corner
+iit vdd vbn {i_t}
+iicas vdd vcas {i_cas}
+
+xarray vbn vcas 0 a_t0 a_t1 a_t2 a_t3 a_t4 a_t5 a_t6 a_t7 a_t8 a_t9 a_t10 a_t11 a_t12 a_t13 a_t14
++ a_b0 a_b1 a_b2 a_b3 a_dump source_array
+{switches}
+.nodeset v(vbn)=0.22 v(vcas)=0.35
+
+.control
+op
+{reads}
+let i_out = -i(vout)
+echo "i_out_high = $&i_out"
+alter vout dc = {iout_low}
+op
+let i_out = -i(vout)
+echo "i_out_low = $&i_out"
+.endc
+.end
+"""
+
+SIGMA = """model block run: unit currents with the kit's mismatch
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+iit vdd vbn {i_t}
+iicas vdd vcas {i_cas}
+xbias vbn vcas 0 bias_gen
+{units}
+.nodeset v(vbn)=0.22 v(vcas)=0.35
+
+.control
+op
+{reads}
+.endc
+.end
+"""
+
+MACRO = """model comparison: the whole macro on transistors at code 255
+.include {header}
+.include {netlist}
+.param trim={trim} code=255
+.include {root}/benches/macro.inc
+.include {root}/benches/code_drive.inc
+.param tmask={{pow(2, floor(code/16)) - 1}} bmask={{code - 16*floor(code/16)}}
+xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive tmask={{tmask}} bmask={{bmask}}
+vout iout 0 {iout}
+
+.control
+op
+let i_out = -i(vout)
+echo "i_out = $&i_out"
+.endc
+.end
+"""
+
+MODEL = """model comparison: the Verilog-A model at code 255, then over every code
+.temp {temp}
+.param vdd={vdd}
+vdd vdd 0 {{vdd}}
+vdump dump 0 {{vdd}}
+vref_source vref_source 0 {vref}
+rref vref_source vref 10k
+{trim_pins}
+vcode code 0 255
+
+* code lines from the swept code, offset by half a code so that floor never meets an integer
+{code_lines}
+n1 vdd 0 vref iout dump trim4 trim3 trim2 trim1 trim0
++ t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 baysteer_fit
+.model baysteer_fit baysteer {parameters}
+vout iout 0 {iout}
+
+.control
+op
+let i_out = -i(vout)
+echo "i_out = $&i_out"
+dc vcode 0 255 1
+let transfer = -i(vout)
+wrdata {transfer} transfer
+.endc
+.end
+"""
+
+
+def fail(message):
+    sys.exit(f"model: {message}")
+
+
+def simulate(name, deck):
+    """Run one deck in the run folder and return its echoed 'name = number' values."""
+    path = RUN / f"{name}.sp"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=ROOT)
+    log = run.stdout + run.stderr
+    (RUN / f"{name}.log").write_text(log)
+    if run.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
+        fail(f"the {name} simulation failed, see {name}.log")
+    values = {}
+    for key, text in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE):
+        try:
+            values[key] = float(text)
+        except ValueError:
+            fail(f"the {name} simulation printed {key} = {text}, see {name}.log")
+    return values
+
+
+def need(values, keys, name):
+    if missing := [key for key in keys if key not in values or not np.isfinite(values[key])]:
+        fail(f"the {name} simulation gave no {', '.join(missing)}, see {name}.log")
+    return [values[key] for key in keys]
+
+
+def trim_pins(code):
+    return TRIM_PINS.format(**{f"bit{bit}": (code >> bit) & 1 for bit in range(5)})
+
+
+def mismatch_header():
+    """The corner's header with the kit's statistical MOS models in place of the plain ones."""
+    text = Path(HEADER).read_text()
+    changed, count = re.subn(r"(?m)^(\.lib \S*cornerMOSlv\.lib mos_\w\w)\s*$", r"\1_mismatch", text)
+    if count != 1:
+        fail(f"no single sg13_lv model line to switch to mismatch in {HEADER}")
+    path = RUN / "header_mismatch.spice"
+    path.write_text(changed)
+    return path
+
+
+def reference():
+    values = simulate("reference", REFERENCE.format(header=HEADER, netlist=NETLIST, root=ROOT, vref=VREF,
+                                                    trim_pins=trim_pins(NOMINAL_TRIM)))
+    codes = range(32)
+    i_ref = need(values, [f"i_ref_{k}" for k in codes], "reference")
+    i_t = np.array(need(values, [f"i_t_{k}" for k in codes], "reference"))
+    i_cas = need(values, [f"i_cas_{k}" for k in codes], "reference")
+    if not min(i_ref) > 0 or not min(i_t) > 0 or not min(i_cas) > 0:
+        fail("the reference simulation gave a current that is not positive, see reference.log")
+    return i_ref[NOMINAL_TRIM], i_t, i_cas[NOMINAL_TRIM]
+
+
+def groups(i_t, i_cas):
+    names = GROUPS + ["dump"]
+    switches = [f"vd_{name} a_{name} d_{name} 0\nxsw_{name} vdd d_{name} iout dump vdd 0 switch_cell" for name in GROUPS]
+    switches.append("vd_dump a_dump d_dump 0\n* the dump unit's switch is held low, as in the macro\n"
+                    "xsw_dump 0 d_dump iout dump vdd 0 switch_cell")
+    reads = "\n".join(f"let i_{name} = -i(vd_{name})\necho \"i_{name} = $&i_{name}\"" for name in names)
+    values = simulate("array", ARRAY.format(header=HEADER, netlist=NETLIST, iout=IOUT_HIGH, iout_low=IOUT_LOW,
+                                            i_t=f"{i_t:.9g}", i_cas=f"{i_cas:.9g}",
+                                            switches="\n".join(switches), reads=reads))
+    currents = dict(zip(names, need(values, [f"i_{name}" for name in names], "array")))
+    high, low = need(values, ["i_out_high", "i_out_low"], "array")
+    if min(currents.values()) <= 0 or not high > low > 0:
+        fail("the array simulation gave a current that is not positive, or IOUT that does not rise, see array.log")
+    return currents, high, low
+
+
+def unit_sigma(i_t, i_cas):
+    units = "\n".join(f"xunit_{k} d_{k} vbn vcas 0 unit_cell\nvd_{k} d_{k} 0 {IOUT_HIGH}" for k in range(SIGMA_UNITS))
+    reads = "\n".join(f"let i_{k} = -i(vd_{k})\necho \"i_{k} = $&i_{k}\"" for k in range(SIGMA_UNITS))
+    values = simulate("sigma", SIGMA.format(header=mismatch_header(), netlist=NETLIST, units=units, reads=reads,
+                                            i_t=f"{i_t:.9g}", i_cas=f"{i_cas:.9g}"))
+    currents = np.array(need(values, [f"i_{k}" for k in range(SIGMA_UNITS)], "sigma"))
+    if not currents.min() > 0:
+        fail("the sigma simulation gave a unit current that is not positive, see sigma.log")
+    spread = currents.std(ddof=1) / currents.mean()
+    if not spread > 0:
+        fail("every unit gave the same current, so the mismatch models were not applied, see sigma.log")
+    return float(spread)
+
+
+def fit(i_ref, i_t, currents, high, low):
+    gain = i_t / i_ref
+    unit = sum(currents.values()) / 256 / i_t[NOMINAL_TRIM]
+    parameters = {"transconductance": i_ref / VREF, "gain_fixed": gain[0]}
+    for bit in range(5):
+        parameters[f"gain_bit{bit}"] = gain[1 << bit] - gain[0]
+    parameters["unit"] = unit
+    for name, current in currents.items():
+        parameters[f"error_{name}"] = current / (UNITS[name] * unit * i_t[NOMINAL_TRIM]) - 1
+    parameters["relative_conductance"] = (high - low) / (IOUT_HIGH - IOUT_LOW) / high
+    parameters["vref_out"] = IOUT_HIGH
+
+    # the trim gain is a fixed part plus one weight a bit, exact at codes 0, 1, 2, 4, 8 and 16
+    bits = np.array([[(code >> bit) & 1 for bit in range(5)] for code in range(32)])
+    modelled = parameters["gain_fixed"] + bits @ np.array([parameters[f"gain_bit{bit}"] for bit in range(5)])
+    return parameters, float(np.max(np.abs(modelled / gain - 1)))
+
+
+def code_lines():
+    lines = [f"bt{k} t{k} 0 v = v(vdd)*(v(code) > {16 * k + 15.5} ? 1 : 0)" for k in range(15)]
+    lines += [f"bb{k} b{k} 0 v = v(vdd)*(floor((v(code) + 0.5)/{2 ** k}) - 2*floor((v(code) + 0.5)/{2 ** (k + 1)}))"
+              for k in range(4)]
+    return "\n".join(lines)
+
+
+def model_run(name, parameters, trim):
+    text = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+    transfer = RUN / f"{name}_transfer.txt"
+    values = simulate(name, MODEL.format(temp=os.environ["SIGNOFF_TEMP"], vdd=os.environ["SIGNOFF_VDD"], vref=VREF, trim_pins=trim_pins(trim), code_lines=code_lines(),
+                                         parameters=text, iout=IOUT_HIGH, transfer=transfer))
+    (full_scale,) = need(values, ["i_out"], name)
+    try:
+        rows = np.loadtxt(transfer, ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"can't read the model's transfer {transfer.name}: {error}")
+    if rows.shape != (256, 2) or not np.array_equal(rows[:, 0], np.arange(256)):
+        fail(f"the model's transfer {transfer.name} does not hold the 256 codes")
+    return full_scale * 256 / 255, rows[:, 1]
+
+
+def main():
+    i_ref, i_t, i_cas = reference()
+    currents, high, low = groups(i_t[NOMINAL_TRIM], i_cas)
+    sigma = unit_sigma(i_t[NOMINAL_TRIM], i_cas)
+    parameters, gain_residual = fit(i_ref, i_t, currents, high, low)
+
+    macro = simulate("macro", MACRO.format(header=HEADER, netlist=NETLIST, root=ROOT, trim=NOMINAL_TRIM, iout=IOUT_HIGH))
+    (transistor_output,) = need(macro, ["i_out"], "macro")
+    transistor_fs = transistor_output * 256 / 255
+    model_fs, transfer = model_run("model", parameters, NOMINAL_TRIM)
+    error_pct = (model_fs / transistor_fs - 1) * 100
+    dnl, inl = endpoint_fit(transfer)
+
+    record = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
+              "parameters": parameters, "unit_sigma": sigma, "sigma_units": SIGMA_UNITS,
+              "i_t": list(i_t), "i_cas": i_cas, "i_ref": i_ref,
+              "group_currents": currents, "gain_residual": gain_residual,
+              "transistor_fs": transistor_fs, "model_fs": model_fs}
+    (RUN / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    print(f"transistor_fs_ua = {transistor_fs * 1e6:.4f}")
+    print(f"model_fs_ua = {model_fs * 1e6:.4f}")
+    print(f"fs_error_signed_pct = {error_pct:.4f}")
+    print(f"fs_error_pct = {abs(error_pct):.4f}")
+    print(f"dnl_lsb = {float(np.max(np.abs(dnl))):.4f}")
+    print(f"inl_lsb = {float(np.max(np.abs(inl))):.4f}")
+    print(f"unit_sigma_pct = {sigma * 100:.4f}")
+    print(f"iref_ua = {i_ref * 1e6:.5f}")
+    print(f"it16_ua = {i_t[NOMINAL_TRIM] * 1e6:.5f}")
+    print(f"icas_ua = {i_cas * 1e6:.5f}")
+    print(f"gain_residual_pct = {gain_residual * 100:.4f}")
+    for key, value in parameters.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,97 @@
+`include "disciplines.vams"
+
+// a pin counts as high above half of VDD, through a tanh of width threshold_width
+`define HIGH(pin) (0.5 + 0.5*tanh((V(pin, VSS) - 0.5*V(VDD, VSS))/threshold_width))
+
+// a group of units sinks into IOUT when its line is high, and into IDUMP otherwise
+`define GROUP(units, error, pin) \
+    weight = units*i_unit*(1 + error); \
+    high = `HIGH(pin); \
+    selected = selected + high*weight; \
+    dumped = dumped + (1 - high)*weight;
+
+module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
+                T14, T13, T12, T11, T10, T9, T8, T7,
+                T6, T5, T4, T3, T2, T1, T0, B3, B2, B1, B0);
+    inout VDD, VSS, VREF, IOUT, IDUMP;
+    input TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+    input T14, T13, T12, T11, T10, T9, T8, T7;
+    input T6, T5, T4, T3, T2, T1, T0, B3, B2, B1, B0;
+    electrical VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+    electrical T14, T13, T12, T11, T10, T9, T8, T7;
+    electrical T6, T5, T4, T3, T2, T1, T0, B3, B2, B1, B0;
+
+    // reference: I_REF = transconductance * V(VREF)
+    parameter real transconductance = 32e-6 from (0:inf);
+
+    // trim: gain = I_T / I_REF = gain_fixed + sum of the selected bit gains
+    parameter real gain_fixed = 0.62 from (0:inf);
+    parameter real gain_bit0 = 0.0113 from [0:inf);
+    parameter real gain_bit1 = 0.0225 from [0:inf);
+    parameter real gain_bit2 = 0.0451 from [0:inf);
+    parameter real gain_bit3 = 0.0901 from [0:inf);
+    parameter real gain_bit4 = 0.1803 from [0:inf);
+
+    // array: unit current as a share of I_T, and the relative error of every group
+    parameter real unit = 0.0625 from (0:inf);
+    parameter real error_t14 = 0 from (-1:inf);
+    parameter real error_t13 = 0 from (-1:inf);
+    parameter real error_t12 = 0 from (-1:inf);
+    parameter real error_t11 = 0 from (-1:inf);
+    parameter real error_t10 = 0 from (-1:inf);
+    parameter real error_t9 = 0 from (-1:inf);
+    parameter real error_t8 = 0 from (-1:inf);
+    parameter real error_t7 = 0 from (-1:inf);
+    parameter real error_t6 = 0 from (-1:inf);
+    parameter real error_t5 = 0 from (-1:inf);
+    parameter real error_t4 = 0 from (-1:inf);
+    parameter real error_t3 = 0 from (-1:inf);
+    parameter real error_t2 = 0 from (-1:inf);
+    parameter real error_t1 = 0 from (-1:inf);
+    parameter real error_t0 = 0 from (-1:inf);
+    parameter real error_b3 = 0 from (-1:inf);
+    parameter real error_b2 = 0 from (-1:inf);
+    parameter real error_b1 = 0 from (-1:inf);
+    parameter real error_b0 = 0 from (-1:inf);
+    parameter real error_dump = 0 from (-1:inf);
+
+    // output: relative slope of every group current (1/V) around vref_out
+    parameter real relative_conductance = 0;
+    parameter real vref_out = 0.6;
+    parameter real threshold_width = 0.02 from (0:inf);
+
+    real i_ref, gain, i_unit, selected, dumped, weight, high;
+
+    analog begin
+        i_ref = transconductance*V(VREF, VSS);
+        gain = gain_fixed + gain_bit0*`HIGH(TRIM0) + gain_bit1*`HIGH(TRIM1) + gain_bit2*`HIGH(TRIM2)
+             + gain_bit3*`HIGH(TRIM3) + gain_bit4*`HIGH(TRIM4);
+        i_unit = i_ref*gain*unit;
+
+        // group sum, with the dump unit always on IDUMP
+        selected = 0;
+        dumped = i_unit*(1 + error_dump);
+        `GROUP(16, error_t14, T14)
+        `GROUP(16, error_t13, T13)
+        `GROUP(16, error_t12, T12)
+        `GROUP(16, error_t11, T11)
+        `GROUP(16, error_t10, T10)
+        `GROUP(16, error_t9, T9)
+        `GROUP(16, error_t8, T8)
+        `GROUP(16, error_t7, T7)
+        `GROUP(16, error_t6, T6)
+        `GROUP(16, error_t5, T5)
+        `GROUP(16, error_t4, T4)
+        `GROUP(16, error_t3, T3)
+        `GROUP(16, error_t2, T2)
+        `GROUP(16, error_t1, T1)
+        `GROUP(16, error_t0, T0)
+        `GROUP(8, error_b3, B3)
+        `GROUP(4, error_b2, B2)
+        `GROUP(2, error_b1, B1)
+        `GROUP(1, error_b0, B0)
+
+        I(IOUT, VSS) <+ selected*(1 + relative_conductance*(V(IOUT, VSS) - vref_out));
+        I(IDUMP, VSS) <+ dumped*(1 + relative_conductance*(V(IDUMP, VSS) - vref_out));
+    end
+endmodule
