@@ -104,7 +104,7 @@ build/model/baysteer.osdi: model/baysteer.va
 MODEL_CORNERS := tt slow fast
 
 model-records: all
-	$(PYTHON) scripts/model_records.py --corners $(MODEL_CORNERS) --out build/model/records
+	$(PYTHON) -m baysteer.model_records --corners $(MODEL_CORNERS) --out build/model/records
 
 clean:
 	rm -rf build

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from baysteer.linearity import endpoint_fit
+from baysteer.model_records import code_levels
 
 ROOT = Path.cwd()
 RUN = Path(os.environ["SIGNOFF_DIR"])
@@ -150,8 +151,6 @@ vref_source vref_source 0 {vref}
 rref vref_source vref 10k
 {trim_pins}
 vcode code 0 255
-
-* code lines from the swept code, offset by half a code so that floor never meets an integer
 {code_lines}
 n1 vdd 0 vref iout dump trim4 trim3 trim2 trim1 trim0
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 baysteer_fit
@@ -273,18 +272,12 @@ def fit(i_ref, i_t, currents, high, low):
     return parameters, float(np.max(np.abs(modelled / gain - 1)))
 
 
-def code_lines():
-    lines = [f"bt{k} t{k} 0 v = v(vdd)*(v(code) > {16 * k + 15.5} ? 1 : 0)" for k in range(15)]
-    lines += [f"bb{k} b{k} 0 v = v(vdd)*(floor((v(code) + 0.5)/{2 ** k}) - 2*floor((v(code) + 0.5)/{2 ** (k + 1)}))"
-              for k in range(4)]
-    return "\n".join(lines)
-
-
 def model_run(name, parameters, trim):
     text = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
     transfer = RUN / f"{name}_transfer.txt"
-    values = simulate(name, MODEL.format(temp=os.environ["SIGNOFF_TEMP"], vdd=os.environ["SIGNOFF_VDD"], vref=VREF, trim_pins=trim_pins(trim), code_lines=code_lines(),
-                                         parameters=text, iout=IOUT_HIGH, transfer=transfer))
+    deck = MODEL.format(temp=os.environ["SIGNOFF_TEMP"], vdd=os.environ["SIGNOFF_VDD"], vref=VREF, trim_pins=trim_pins(trim),
+                        code_lines="\n".join(code_levels()), parameters=text, iout=IOUT_HIGH, transfer=transfer)
+    values = simulate(name, deck)
     (full_scale,) = need(values, ["i_out"], name)
     try:
         rows = np.loadtxt(transfer, ndmin=2)
@@ -309,6 +302,7 @@ def main():
     dnl, inl = endpoint_fit(transfer)
 
     record = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
+              "temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
               "parameters": parameters, "unit_sigma": sigma, "sigma_units": SIGMA_UNITS,
               "i_t": list(i_t), "i_cas": i_cas, "i_ref": i_ref,
               "group_currents": currents, "gain_residual": gain_residual,

@@ -62,6 +62,11 @@ The plan was reviewed before any design work, by reading and calculation against
      - high
      - The layout fault leaves out the ties of both tie rows of one unit row. The middle of that row then lies about 27 um from a tie while each N+ strip still ends within 20 um of one. The own tie-distance script measures point by point and prints the worst distance.
      - tie_distance row (at most 20 um) and its planted fault missing_tie_rows
+   * - R9
+     - model_agreement was circular or wrong. Group currents taken from the macro at its own VBN sum to the macro's full scale by construction, and a fixed VBN across corners puts the model over 10 % off at slow, because 1 mV of VBN is 2.4 %.
+     - high
+     - The model bench feeds bias_gen and source_array from bench current sources at the trim mirror's code-16 I_T and I_CAS of the same corner, taken from a run of the V-to-I and trim mirror into bias_gen, and records each group's current as a ratio to I_T. The model's full scale is I_REF times the trim gain times the unit share and group errors, corrected by the output conductance to IOUT = 0.6 V, and is compared with the whole macro on transistors in a run that gives no parameter.
+     - model bench (model_agreement at every corner), and the planted fault binary_unit_swap on the model_dnl row
    * - R10
      - The cascode gate diode MD (2.2 um by 4 um) could not be drawn as a 5 um unit finger. Drawn at 5 um, LVS fails, and widening the schematic lowers VCAS and leaves the bottom device about 2 mV of margin at trim code 31.
      - medium
@@ -72,3 +77,8 @@ The plan was reviewed before any design work, by reading and calculation against
      - medium
      - signoff/source_array.toml extracts the array with resistance for array_dnl. The own source-drop script computes the worst unit-to-reference VSS drop from the drawn rails, vias and grid. source_array left benches/macro.inc, and every bench and command bench gets its one definition from the configuration.
      - array_dnl on the resistive extraction, and the source_drop row (at most 0.1 mV)
+   * - R12
+     - OpenVAF has no random-number functions, so the model cannot draw its own mismatch, and a 300-sample record on transistors would take about 50 minutes on 8 cores.
+     - low
+     - The mismatch records draw each group's error in Python from the unit σ(I)/I that the model bench measures at each corner (256 separate units with the kit's statistical models), with a recorded seed, and pass the errors to the model as instance parameters. The records are labelled model estimates.
+     - model records (make model-records)

@@ -208,3 +208,93 @@ The attempts that stay within the trim mirror:
      - The range above code 16 is 15 steps, and the fast corner keeps 0.957 of it. The 30-sample worst step would be about 1.53 %, over the 1.5 % limit.
 
 With the 30-sample worst step held to 1.45 %, mismatch (up to 0.07 % at the carry from 15 to 16 over 30 samples) leaves a nominal step of at most 1.38 %, which gives trim_high of at most 120.7 % even where nothing compresses. The aim of trim_high of at least 121 % at every corner together with a worst step of at most 1.45 % is therefore not reached. It needs a stack cascode that stays in saturation at 85 C, which is a change to the bias generator. One such change was tried in a trial deck and is not in the design: I_T enters the stack cascode's drain, a diode-connected NMOS of 1 um by 4 um drops from there to VBN, and a diode of one unit bottom's size sinks VBN's share. The stack cascode's drain then sits 230 to 400 mV above VBN, the stack bottom runs within 5 mV of the unit bottoms at every corner, and trim_high is 121.00 % at fast, 121.03 % at tt and 121.03 % at slow. The diode takes about 1/17 of I_T, so the untrimmed full scale falls by about 6 % (96.1 uA at tt) and would have to be restored in the trim mirror or in R_SET, and the bias generator needs a port for I_T apart from VBN. Once the range is restored, the step could be won back in the trim mirror with a thermometer-coded TRIM[4:3], which puts 15 units instead of 31 across the worst step. The trim_high row (at least 120 %) is met at every corner and crossing.
+
+Model records
+-------------
+
+``make model-records`` (baysteer/model_records.py) runs the model bench at each corner first and reads the parameters and unit σ(I)/I from the model.json that it writes. Everything after that is the Verilog-A model in ngspice, never transistors, so every figure in this section is a model estimate. The run behind the tables was made on 2026-12-25 and took 81 s of wall time for the three corners. Its files are under build/model/records/: records.json, transfer-CORNER.csv (current, DNL and INL at every code) and mismatch-dnl-CORNER.csv (the DNL of every code for each of the 300 samples).
+
+Every code
+~~~~~~~~~~
+
+The model with the block-run parameters is swept over the 256 codes at trim code 16 with IOUT at 0.6 V, and DNL and INL are taken against the endpoint line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest |DNL|
+     - Largest |INL|
+     - Where
+   * - tt
+     - 0.0054 LSB
+     - 0.0051 LSB
+     - code 240
+   * - slow
+     - 0.0109 LSB
+     - 0.0102 LSB
+     - code 240
+   * - fast
+     - 0.0016 LSB
+     - 0.0015 LSB
+     - code 240
+
+Without mismatch the groups differ only by the drain node of each switch, so the largest step error falls where the last segment turns on.
+
+Mismatch samples
+~~~~~~~~~~~~~~~~
+
+Each of 300 samples a corner draws the error of every group as the block run's own error plus σ_u/√n_k times a standard normal, where σ_u is the unit's σ(I)/I of that corner and n_k the group's unit count. The draws come from numpy's default generator with seed 1 at tt, 2 at slow and 3 at fast, and are passed to the model as instance parameters. The reference and the trim mirror are not drawn, since they scale every group alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - σ_u
+     - |DNL| mean, σ, worst
+     - |INL| mean, σ, worst
+     - Meeting 0.6 LSB and 1 LSB
+   * - tt
+     - 1.31 %
+     - 0.133, 0.038, 0.298 LSB
+     - 0.185, 0.057, 0.420 LSB
+     - 300 of 300
+   * - slow
+     - 1.48 %
+     - 0.152, 0.041, 0.291 LSB
+     - 0.209, 0.062, 0.491 LSB
+     - 300 of 300
+   * - fast
+     - 1.13 %
+     - 0.117, 0.034, 0.238 LSB
+     - 0.161, 0.050, 0.366 LSB
+     - 300 of 300
+
+Every sample meets the specification's DNL and INL limits. The stretch limit of 0.35 LSB is met by every sample as well.
+
+Production trim over 1,000 parts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For each process corner the model bench also runs at 27 °C and 1.2 V (``--at temp=27 --at vdd=1.2``). 1,000 parts a corner get their group errors drawn as above, from the same generator after the mismatch samples, with each part's normals kept for both conditions. Each part is measured at trim code 16 at 27 °C and 1.2 V, the production procedure (baysteer/trim.py) picks its code, and its full scale is then taken at the corner's supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes picked
+     - Trimmed full scale, lowest to highest
+     - Within 97.28 to 107.52 µA
+   * - tt
+     - 15, 16
+     - 101.68 to 103.12 µA
+     - 1000 of 1000
+   * - slow
+     - 9
+     - 102.95 to 103.61 µA
+     - 1000 of 1000
+   * - fast
+     - 22, 23
+     - 103.65 to 104.99 µA
+     - 1000 of 1000
+
+The parts differ only by the array's mismatch, which moves the full scale by about σ_u/16, so the spread within a corner is mostly the trim step. The mismatch of the reference, the op-amp offset and the trim units is not drawn, because no block run measures its sigma yet, and the other crossings of supply and temperature are left to the trimmed_full_scale row on transistors.

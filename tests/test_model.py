@@ -1,0 +1,69 @@
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+OSDI = ROOT / "build/model/baysteer.osdi"
+
+DECK = """model check
+vdd vdd 0 1.2
+vref vref 0 0.25
+vtrim4 trim4 0 {trim4}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 {trim0}
+vhigh high 0 1.2
+vlow low 0 0
+n1 vdd 0 vref iout dump trim4 trim3 trim2 trim1 trim0 {lines} fit
+.model fit baysteer transconductance=32e-6 gain_fixed=0.6 gain_bit0=0.01 gain_bit4=0.2 unit=0.0625
++ error_b0=0.1 error_t14=-0.05 relative_conductance=0.01 vref_out=0.6
+vout iout 0 {iout}
+vdump dump 0 1.2
+.control
+pre_osdi {osdi}
+op
+let out = -i(vout)
+let dump = -i(vdump)
+echo "out = $&out"
+echo "dump = $&dump"
+.endc
+.end
+"""
+
+
+def run(tmp_path, lines, trim4="1.2", trim0="0", iout=0.6):
+    if not OSDI.is_file():
+        pytest.fail(f"{OSDI} is not built: run make all")
+    deck = tmp_path / "check.sp"
+    deck.write_text(DECK.format(lines=" ".join(lines), trim4=trim4, trim0=trim0, iout=iout, osdi=OSDI))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    values = dict(re.findall(r"^(out|dump) = (\S+)$", result.stdout, re.MULTILINE))
+    assert result.returncode == 0 and len(values) == 2, result.stdout + result.stderr
+    return float(values["out"]), float(values["dump"])
+
+
+# pins T14..T0, B3..B0
+ALL_OFF = ["low"] * 19
+UNIT = 32e-6 * 0.25 * 0.8 * 0.0625
+
+
+def test_code_one_is_b0_with_its_error(tmp_path):
+    out, dump = run(tmp_path, ALL_OFF[:-1] + ["high"])
+    assert out == pytest.approx(1.1 * UNIT, rel=1e-6)
+    # IDUMP at 1.2 V sits 0.6 V above vref_out
+    assert dump == pytest.approx((255 - 0.05 * 16) * UNIT * 1.006, rel=1e-6)
+
+
+def test_top_segment_and_trim_bit(tmp_path):
+    out, _ = run(tmp_path, ["high"] + ALL_OFF[1:], trim0="1.2")
+    assert out == pytest.approx(16 * 0.95 * UNIT * 0.81 / 0.8, rel=1e-6)
+
+
+def test_output_conductance_about_vref_out(tmp_path):
+    at_reference, _ = run(tmp_path, ["high"] * 19)
+    low, _ = run(tmp_path, ["high"] * 19, iout=0.3)
+    assert at_reference == pytest.approx((255 - 0.8 + 0.1) * UNIT, rel=1e-6)
+    assert low / at_reference == pytest.approx(1 - 0.01 * 0.3, rel=1e-5)
