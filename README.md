@@ -83,7 +83,7 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` took 966 s of wall time (16.1 minutes) on 8 cores, on a clean clone with an empty HOME on an otherwise idle machine on 2026-12-25 (the run behind Results); the macro's spec check was 753 s of it. An earlier run of the same day on commit 7f8203d, with other simulations on the machine during its first ten minutes, took 1207 s, and the run before the array was extracted took 706 s. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners on the schematic array (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
 
-Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI), `make trim-samples` (the trim bench on 30 mismatch samples), `make crossings` (the short block benches at the crossings of the supply, temperature, process and resistor ranges that the three corners leave out), and `make layout-png` (the picture of the drawn array in doc/, drawn with KLayout's Python module in $PYTHON_EXE).
+Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI), `make trim-samples` (the trim bench on 30 mismatch samples), `make crossings` (the short block benches at the crossings of the supply, temperature, process and resistor ranges that the three corners leave out), `make model-records` (every code, 300 mismatch samples and the production trim over 1,000 parts, on the Verilog-A model), and `make layout-png` (the picture of the drawn array in doc/, drawn with KLayout's Python module in $PYTHON_EXE).
 
 ## Layout of the project
 
@@ -93,8 +93,9 @@ Records that are too long for CI are make targets: `make times` (CPU, wall and l
 | spice/ | vtoi.spice, source_array.spice (typed out by scripts/gen_source_array.py) and baysteer.spice |
 | layout/ | the Magic script that draws source_array and the map of drawn positions that it reads |
 | rtl/ | the decoder |
-| benches/ | ngspice decks, their fixtures, the d_cosim wrapper and the trimmed command bench |
-| baysteer/ | the production trim procedure, the linearity and start-up measurements, and the layout rule and source-drop scripts |
+| model/ | the Verilog-A model for OpenVAF (doc/model.rst) |
+| benches/ | ngspice decks, their fixtures, the d_cosim wrapper, and the trimmed and model command benches |
+| baysteer/ | the production trim procedure, the linearity and start-up measurements, the layout rule and source-drop scripts, and the model records |
 | scripts/ | generators of the source array and its map, of the bench stimuli and of the layout picture, and the bench timer |
 | signoff/ | the configurations of the macro and of the drawn array, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
