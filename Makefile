@@ -65,7 +65,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: pytest signoff
 
-pytest:
+pytest: build/model/baysteer.osdi
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
