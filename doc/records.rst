@@ -225,21 +225,17 @@ The model with the block-run parameters is swept over the 256 codes at trim code
    * - Corner
      - Largest |DNL|
      - Largest |INL|
-     - Where
    * - tt
      - 0.0054 LSB
      - 0.0051 LSB
-     - code 240
    * - slow
      - 0.0109 LSB
      - 0.0102 LSB
-     - code 240
    * - fast
      - 0.0016 LSB
      - 0.0015 LSB
-     - code 240
 
-Without mismatch the groups differ only by the drain node of each switch, so the largest step error falls where the last segment turns on.
+Without mismatch the segments are equal, and the binary groups carry 0.04 to 0.2 % more than their unit counts because their smaller switches take less of the drain voltage. The largest |DNL| therefore falls equally at each of the 15 segment boundaries (codes 16, 32 and so on to 240), where the binary groups hand over to one more segment.
 
 Mismatch samples
 ~~~~~~~~~~~~~~~~
