@@ -235,7 +235,7 @@ The model with the block-run parameters is swept over the 256 codes at trim code
      - 0.0016 LSB
      - 0.0015 LSB
 
-Without mismatch the segments are equal, and the binary groups carry 0.04 to 0.34 % more than their unit counts, because their switches carry less current and leave their drains higher. The largest |DNL| therefore falls equally at each of the 15 segment boundaries (codes 16, 32 and so on to 240), where the binary groups hand over to one more segment.
+Without mismatch the segments are equal, and the binary groups carry 0.006 to 0.13 % more than their unit counts, because their switches carry less current and leave their drains higher. The largest |DNL| therefore falls equally at each of the 15 segment boundaries (codes 16, 32 and so on to 240), where the binary groups hand over to one more segment.
 
 Mismatch samples
 ~~~~~~~~~~~~~~~~
