@@ -106,6 +106,9 @@ MODEL_CORNERS := tt slow fast
 model-records: all
 	$(PYTHON) -m baysteer.model_records --corners $(MODEL_CORNERS) --out build/model/records
 
+build/model/records/records.json:
+	$(MAKE) model-records
+
 clean:
 	rm -rf build
 
@@ -142,7 +145,8 @@ PLOT_startup := --corner slow
 PLOT_CIRCUIT := $(NETLISTS) spice/source_array.spice build/gds/source_array.gds build/cosim/decoder $(STIMULI) \
   benches/macro.inc benches/load.inc
 
-plots: $(PLOT_BENCHES:%=build/plots/%.txt) build/gds/source_array.gds scripts/plots.py | $(PLOT_PYTHON)
+plots: $(PLOT_BENCHES:%=build/plots/%.txt) build/model/records/records.json build/gds/source_array.gds \
+  scripts/plots.py | $(PLOT_PYTHON)
 	PYTHONPATH=$(CURDIR) $(PLOT_PYTHON) scripts/plots.py build/plots doc
 
 # matplotlib is in neither python3 nor $PYTHON_EXE, and KLayout is only in the latter

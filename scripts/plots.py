@@ -1,5 +1,6 @@
 import datetime
 import io
+import json
 import os
 import sys
 import tomllib
@@ -333,9 +334,45 @@ def plot_layout(runs, path):
     save(figure, path, GDS)
 
 
+def plot_dnl_histogram(runs, path):
+    """Worst |DNL| of every mismatch sample of the model records, one histogram a corner."""
+    source = Path("build/model/records/records.json")
+    try:
+        results = json.loads(source.read_text())
+    except (OSError, ValueError) as error:
+        raise PlotError(f"can't read {source}: {error}; run make model-records") from None
+    corners = [corner for corner in CORNER_ORDER if corner in results]
+    if not corners:
+        raise PlotError(f"{source} holds no corner")
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    bins = np.linspace(0, 0.6, 49)
+    for corner in corners:
+        mismatch = results[corner].get("mismatch", {})
+        worst = np.asarray(mismatch.get("dnl_max_lsb", []), dtype=float)
+        if len(worst) != mismatch.get("samples") or not np.all(np.isfinite(worst)):
+            raise PlotError(f"{source}: the {corner} samples are missing or not finite")
+        axes.hist(worst, bins=bins, histtype="step", linewidth=1.2, color=CORNER_COLOURS[corner],
+                  label=f"{corner}, seed {results[corner]['seed']}: {len(worst)} samples, "
+                        f"worst {worst.max():.3f} LSB")
+    axes.axvline(0.6, color="black", linewidth=0.8, linestyle="--", label="limit 0.6 LSB")
+    axes.axvline(0.35, color="gray", linewidth=0.8, linestyle=":", label="stretch 0.35 LSB")
+    axes.set_xlabel("largest |DNL| of a sample (LSB)")
+    axes.set_ylabel("samples")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    dates = sorted({results[corner]["date"] for corner in corners})
+    label(figure, "Largest |DNL| over 300 mismatch samples, model estimate",
+          f"make model-records (python3 -m baysteer.model_records), run on {', '.join(dates)}, Verilog-A model "
+          f"with block-run parameters\n(schematic, source_array extracted (C only)) and group errors drawn "
+          f"from the unit sigma(I)/I of each corner")
+    save(figure, path, source)
+
+
 # each entry draws doc/NAME.png from the runs in build/plots
 PLOTS = {
     "dnl_inl": plot_linearity,
+    "dnl_histogram": plot_dnl_histogram,
     "trim_law": plot_trim,
     "compliance": plot_compliance,
     "settling": plot_settle,

@@ -111,6 +111,30 @@ After a 1 µs supply ramp, IOUT is within 1 % of its final value 23.2 µs after 
 
 RST_N clears every decoder output asynchronously, which steers every group to IDUMP, so IOUT sinks only leakage (0.3 pA at the slow corner in the linearity bench) while IDUMP carries the full scale. The reference and the bias generator are not reset and stay at their operating point. After RST_N is released, the next rising edge of CLK loads CODE[7:0].
 
+## Behavioural model
+
+model/baysteer.va is a static Verilog-A model of the macro for OpenVAF, with the pins of the SPICE level `baysteer`. It sinks into IOUT the sum of the groups whose lines are high, each group being its unit count times the unit current times its own error, where the unit current is I_REF times the trim gain of TRIM[4:0] times the unit's share of I_T. Both outputs carry an output conductance about the IOUT voltage at which the groups were measured. `make all` compiles it, and Behavioural model (doc/) gives its equations and parameters.
+
+Its parameters come from block runs at the corner of use (`signoff sim signoff/baysteer.toml model --corner CORNER`): I_REF of the V-to-I, I_T and I_CAS of the trim mirror at all 32 trim codes, each group's current on the extracted array with the bias generator fed by bench currents at the trim mirror's code-16 outputs, and the output conductance from IOUT at 0.6 V and 0.3 V. The whole macro on transistors, which gives no parameter, is then compared with the model.
+
+| Corner | Transistors, full scale | Model, full scale | Difference | Model, largest DNL | Unit σ(I)/I |
+|---|---|---|---|---|---|
+| tt | 102.901 µA | 102.900 µA | 0.001 % | 0.0054 LSB | 1.31 % |
+| slow | 114.541 µA | 114.542 µA | 0.0009 % | 0.0109 LSB | 1.48 % |
+| fast | 95.586 µA | 95.586 µA | 0.0001 % | 0.0016 LSB | 1.13 % |
+
+These are from the model bench run on 2026-12-25 at each corner, untrimmed at trim code 16 with IOUT at 0.6 V. The transistor figures are from the schematic with source_array extracted (capacitance only). The specification allows 1 % between model and transistors.
+
+The records below are model estimates from `make model-records` (2026-12-25). Each of 300 samples a corner draws every group's error from the unit's σ(I)/I at that corner (numpy seed 1 at tt, 2 at slow, 3 at fast), and 1,000 parts a corner go through the production trim procedure.
+
+| Corner | Worst DNL, 300 samples | Worst INL, 300 samples | Samples meeting DNL and INL | Trimmed full scale, 1,000 parts |
+|---|---|---|---|---|
+| tt | 0.298 LSB | 0.420 LSB | 300 | 101.68 to 103.12 µA |
+| slow | 0.291 LSB | 0.491 LSB | 300 | 102.95 to 103.61 µA |
+| fast | 0.238 LSB | 0.366 LSB | 300 | 103.65 to 104.99 µA |
+
+The trim record draws only the array's mismatch, since no block run measures the spread of the reference, the op-amp offset or the trim units.
+
 ## Decoder
 
 The decoder is synthesisable SystemVerilog (rtl/decoder.sv). Its self-checking testbench compares all 19 outputs with a reference model over every code, rising and falling, then 2,000 random codes (seed 1) with 40 resets asserted between clock edges, and checks every output for unknown bits after power-up and after each reset. The kit's OpenROAD flow places and routes it with the clock constrained at 10 MHz, three times the fastest code update, and the routed design is timed at the slow and fast Liberty corners with a 5 % derate. The figures below come from `signoff sim signoff/baysteer.toml logic --corner tt` and `signoff sim signoff/baysteer.toml flow --corner tt`, run on 2026-12-25. The logic figures are from the RTL, and the timing is from the routed decoder with its wires extracted by the flow.
@@ -174,11 +198,15 @@ The source drop uses the largest sheet and via resistances at 85 °C. The method
 
 ## Curves
 
-The plots are drawn by `make plots`, which runs the benches below with `signoff sim`, keeps their data in build/plots and writes the pictures into doc/. The caption of every simulated curve names the command and date of its run and states that the circuit was the schematic with source_array extracted with capacitance only. The runs were made on 2026-12-25 on the circuit of this revision.
+The plots are drawn by `make plots`, which runs the benches below with `signoff sim` and the model records with `make model-records`, keeps their data in build/, and writes the pictures into doc/. The caption of every curve names the command and date of its run and states whether it comes from the model or from the schematic with source_array extracted with capacitance only. The runs were made on 2026-12-25 on the circuit of this revision.
 
 ![DNL and INL against code](dnl_inl.png)
 
 DNL and INL against code at the slow corner, for the two fixed-seed samples of the dnl and inl rows, built from the measured current of each segment and binary group with an endpoint fit.
+
+![Largest DNL over 300 mismatch samples](dnl_histogram.png)
+
+Largest |DNL| of each of 300 mismatch samples at the three corners, a model estimate from `make model-records`, with the specification's limit and the stretch limit.
 
 ![Full scale against trim code](trim_law.png)
 
@@ -214,12 +242,12 @@ The plot runs give the same figures as the CI run at the corners they cover:
 
 The following has not been simulated or checked:
 
-- the behavioural Verilog-A model and its agreement with the transistors, and every record that was to use it, such as the 300-sample DNL histogram
+- the mismatch of the reference, the op-amp offset and the trim units in any record, on the model or on transistors
 - the kit's DRC and LVS on the routed decoder, and the decoder's testbench on the routed netlist with cell delays (Icarus leaves out the cells' timing paths)
 - the macro with source_array extracted with resistance (the VSS resistance is covered by the array's own DNL row on the resistive extraction and by the source-drop figure)
 - a layout of the V-to-I converter, trim mirror, switch cells and buffers, and of the macro's top level (the decoder is routed on its own by the flow, outside any macro layout)
 - noise of any kind
 - the crossings of the supply, temperature, process and resistor ranges with the extracted array (they were run on the schematic, see Records kept outside CI, Crossings of the ranges)
-- the trimmed full scale over mismatch samples, since the trimmed bench runs without mismatch
+- the trimmed full scale over mismatch samples on transistors, since the trimmed bench runs without mismatch (the model's trim record covers the array's mismatch)
 - the decoder and its flip-flops at a supply below its range
 - the curves at other corners than those given under Curves
