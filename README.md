@@ -1,6 +1,6 @@
 # baysteer
 
-baysteer is a trimmed 8-bit current-steering DAC hard macro on IHP SG13G2. It sets the LED pulse current of a heart-rate patch, sinking code × 0.4 µA into IOUT with a full scale of 102.4 µA (256 LSB), from one 1.08 to 1.32 V rail over -20 to 85 °C. It is built from sg13_lv devices only. Leaf cells are xschem schematics, the levels above them are SPICE, and the decoder is synthesisable SystemVerilog. The source array (the 256 units, the bias generator's reference stack, cascode gate diode and VCAS capacitor, and a ring of dummies) is drawn in common centroid by a Magic Tcl script, and every testbench of the macro simulates it as extracted from that layout. The other blocks are simulated from their schematics with estimated wire loads.
+baysteer is a trimmed 8-bit current-steering DAC hard macro on IHP SG13G2. It sets the LED pulse current of a heart-rate patch, sinking code × 0.4 µA into IOUT with a full scale of 102.4 µA (256 LSB), from one 1.08 to 1.32 V rail over -20 to 85 °C. It is built from sg13_lv devices only. Leaf cells are xschem schematics, the levels above them are SPICE, and the decoder is synthesisable SystemVerilog. The source array (the 256 units, the bias generator's reference stack, cascode gate diode and VCAS capacitor, and a ring of dummies) is drawn in common centroid by a Magic Tcl script, and every testbench of the macro simulates it as extracted from that layout. The other blocks are simulated from their schematics with estimated wire loads. A Verilog-A model, whose parameters come from block runs at each corner, serves the records that are too long for transistors, and the decoder is routed on its own by the kit's OpenROAD flow. The baysteer datasheet (in doc/) gives the pins, operating conditions, results, trim procedure and main curves.
 
 A V-to-I converter forces the external reference VREF (0.25 V) across an rppd resistor and mirrors the resulting 8 µA into a 5-bit trim mirror. The trimmed current I_T feeds a high-swing cascode bias generator whose VBN and VCAS drive 256 unit sinks. Fifteen thermometer segments of 16 units carry CODE[7:4], groups of 8, 4, 2 and 1 units carry CODE[3:0], and one dump unit is always steered to IDUMP, so IOUT plus IDUMP is the full scale at every code. The cascode gate diode of the bias generator is sized for the moderate inversion where the units run, which keeps the unit's bottom device in saturation at the slow, cold corner where a square-law quarter-size diode does not.
 
@@ -28,7 +28,7 @@ The SPICE level `baysteer` (spice/baysteer.spice) takes the decoder's registered
 
 ## Results
 
-Every figure below comes from the whole run of `signoff run` on signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-25 (commit bbd3050, the same figures as the run on 7f8203d before it), over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The macro's figures are from the schematic with source_array extracted from its layout (capacitance only, see below). The array_dnl row is from source_array alone, extracted with resistance. The geometry rows are measured on the drawn GDS. The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
+Every figure below comes from the whole run of `signoff run` on signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-25 (commit 3bc9f87, the same transistor figures as the runs on bbd3050 and 7f8203d before it), over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The macro's figures are from the schematic with source_array extracted from its layout (capacitance only, see below). The array_dnl row is from source_array alone, extracted with resistance. The geometry rows are measured on the drawn GDS. The model row compares the Verilog-A model with the macro on transistors, the logic rows come from the decoder's RTL in Icarus, and the flow rows from the decoder as routed by the kit's OpenROAD flow. The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -47,6 +47,13 @@ Every figure below comes from the whole run of `signoff run` on signoff/baysteer
 | supply_current, VDD pin alone | at most 80 µA | 29.2 µA | tt |
 | function_typical, full scale through the decoder at trim code 16 | 99.33 to 105.47 µA | 102.90 µA | tt |
 | function, largest error over the clocked sequence | at most 1 LSB | 0.485 LSB | fast |
+| model_agreement, model full scale against the transistors | at most 1 % | 0.001 % | tt |
+| logic_bench, decoder outputs that differ from the reference model | 0 | 0 | RTL |
+| logic_vectors, decoder cycles compared | at least 256 | 2,514 | RTL |
+| logic_reset, unknown decoder outputs after reset | 0 | 0 | RTL |
+| flow_violations, routing, antenna and electrical violations of the routed decoder | 0 | 0 | routed decoder |
+| flow_slack_slow, worst setup or hold slack with a 5 % derate | at least 0 | 0.336 ns (hold) | slow Liberty, 1.08 V and 125 °C |
+| flow_slack_fast, the same | at least 0 | 0.112 ns (hold) | fast Liberty, 1.32 V and -40 °C |
 | array_dnl, source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | 0.125 LSB | tt, sample 2 |
 
 The project adds rows of its own, which are not in the locked limits:
@@ -61,12 +68,15 @@ The project adds rows of its own, which are not in the locked limits:
 | wide_space, spaces beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) | 0 | 0 | drawn GDS |
 | source_drop, worst VSS difference between a unit's source and the reference's at full scale | at most 0.1 mV | 0.048 mV | drawn GDS, largest sheet and via resistances at 85 °C |
 | source_drop_units and source_drop_reference, units and reference fingers that the drop figure found | exactly 256 and 16 | 256 and 16 | drawn GDS |
+| model_dnl, largest DNL of the model over every code, without mismatch | at most 0.6 LSB | 0.011 LSB | slow |
 
 source_array passes the kit's DRC with no error and matches its netlist in LVS, and its area is 49,937 µm² against the 0.05 mm² budget. Its layout, floor plan and extracted capacitances are described in Source array layout, and the own geometry checks in Own layout checks of the source array (both in doc/). The locked array_dnl row runs at the typical corner, as signoff runs a mismatch row without its own corners. Runs of the same bench at the slow and fast corners (`signoff sim signoff/source_array.toml array --corner slow`, and fast, on 2026-12-25) gave 0.144 and 0.105 LSB.
 
 The macro simulates source_array extracted with capacitance only. With resistance, one trim run at tt took over 12 minutes instead of 24 s. The VSS resistance is covered by array_dnl on the resistive extraction and by the source_drop figure. No figure of the macro moved by more than its margin from the earlier run on the schematic array. The largest moves were function (0.266 to 0.485 LSB) and inl (0.170 to 0.229 LSB), and that run was also made before the VBN hold was added to the trim mirror, which changes the order of the mismatch draws.
 
-The rows model_agreement, logic_bench, logic_vectors, logic_reset, flow_violations, flow_slack_slow and flow_slack_fast are not built yet and stand in signoff/pending, so the macro's run ends in SIGNOFF OPEN, while source_array's ends in SIGNOFF PASS. Both planted faults of this revision are caught: the square-law quarter-size cascode gate diode, planted in the schematic and in the layout alike, fails the compliance row, and the missing tie rows of one unit row fail the tie_distance row. The geometry rows sit in signoff/baysteer.toml rather than in the array's own configuration, because signoff takes no figure from a command bench of kind analog that never reads the netlist. That is listed in signoff/pending as a tool item.
+Both runs end in SIGNOFF PASS, and every row of the locked limits is met at every corner it names. The four planted faults are caught. The square-law quarter-size cascode gate diode, planted in the schematic and in the layout alike, fails the compliance row (5.21 % at fast). The missing tie rows of one unit row fail the tie_distance row (26.85 µm). A binary cell of the array dealt to the wrong group (B0 with two units and B1 with one, in the netlist and the drawn map alike) fails the model_dnl row (2.0 LSB), while the full scale and model_agreement stay where they were. A thermometer boundary off by one in the decoder fails logic_bench (2,360 failures). The geometry rows sit in signoff/baysteer.toml rather than in the array's own configuration, because signoff takes no figure from a command bench of kind analog that never reads the netlist. That is listed in signoff/pending as a tool item, beside a second one: signoff labels the macro's figures as schematic in its values table and in its stretch-row note, while the run folders show that source_array was simulated as extracted.
+
+The model agrees with the transistors to 0.001 % because its group currents are measured on the same extracted array, with the bias generator fed by bench currents at the trim mirror's code-16 outputs rather than by the macro's own VBN. A slip in the V-to-I converter or the trim mirror moves the block runs and the macro together, and the function_typical row (full scale at trim code 16 within 3 % of 102.4 µA) catches it. The model, its parameters and its block runs are described in Behavioural model, and the decoder's testbench and flow in Decoder verification and place and route (both in doc/).
 
 The settle bench of the same run also prints the bias excursions 300 ns after the edge. They are at most 0.010 mV on VBN and 0.032 mV on VCAS, against 0.1 mV and 3 mV. The margin bench reads operating points of devices by their schematic names, which the extracted array renumbers, so it runs with `--schematic` and outside `signoff run`, because no row reads it. `signoff sim signoff/baysteer.toml margin --corner tt --schematic` on 2026-12-25 gave the unit bottom device 31.5 mV of V_DS above its V_DSsat at trim code 16 and 22.5 mV at code 31, and the cascode 25.2 and 28.7 mV, with IOUT at 0.3 V. The slow, fast and crossing figures are under Records kept outside CI.
 
@@ -81,9 +91,9 @@ Two commands do all the set-up on a fresh machine:
 | `make function` | builds the netlists, the stimuli and the decoder for d_cosim, then runs the function bench at the typical corner, which prints IOUT for each code of the clocked sequence |
 | `bash .ci/run` | installs what CI uses, builds everything from source, runs the Python tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending (its test command is `make test`) |
 
-`.ci/run` took 966 s of wall time (16.1 minutes) on 8 cores, on a clean clone with an empty HOME on an otherwise idle machine on 2026-12-25 (the run behind Results); the macro's spec check was 753 s of it. An earlier run of the same day on commit 7f8203d, with other simulations on the machine during its first ten minutes, took 1207 s, and the run before the array was extracted took 706 s. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners on the schematic array (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
+`.ci/run` took 877 s of wall time (14.6 minutes) on 8 cores, on a clean clone with an empty HOME on an otherwise idle machine on 2026-12-25 (commit 3bc9f87, the run behind Results). The macro's spec check was 699 s of it and its four faults 24 s. The run on bbd3050, before the model, the decoder's bench and the flow were added, took 966 s on the same machine, and the run before the array was extracted took 706 s. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners on the schematic array (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
 
-Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI), `make trim-samples` (the trim bench on 30 mismatch samples), `make crossings` (the short block benches at the crossings of the supply, temperature, process and resistor ranges that the three corners leave out), `make model-records` (every code, 300 mismatch samples and the production trim over 1,000 parts, on the Verilog-A model), and `make layout-png` (the picture of the drawn array in doc/, drawn with KLayout's Python module in $PYTHON_EXE).
+Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI), `make trim-samples` (the trim bench on 30 mismatch samples), `make crossings` (the short block benches at the crossings of the supply, temperature, process and resistor ranges that the three corners leave out), `make model-records` (every code, 300 mismatch samples and the production trim over 1,000 parts, on the Verilog-A model), `make plots` (the datasheet's curves, which installs matplotlib with pip), `make logic-routed` (the decoder's testbench on its routed netlist, without cell delays), and `make layout-png` (the picture of the drawn array in doc/, drawn with KLayout's Python module in $PYTHON_EXE).
 
 ## Layout of the project
 
@@ -94,7 +104,7 @@ Records that are too long for CI are make targets: `make times` (CPU, wall and l
 | layout/ | the Magic script that draws source_array and the map of drawn positions that it reads |
 | rtl/ | the decoder |
 | flow/ | the decoder's configuration, constraints and timing report for the kit's OpenROAD flow, and the script that runs them |
-| model/ | the Verilog-A model for OpenVAF (doc/model.rst) |
+| model/ | the Verilog-A model for OpenVAF |
 | benches/ | ngspice decks, their fixtures, the d_cosim wrapper, the decoder's testbench, and the trimmed and model command benches |
 | baysteer/ | the production trim procedure, the linearity and start-up measurements, the layout rule and source-drop scripts, and the model records |
 | scripts/ | generators of the source array and its map, of the bench stimuli and of the layout picture, and the bench timer |

@@ -56,7 +56,7 @@ The testbenches load IOUT with a sg13_lv_pmos diode (w = 20 µm, l = 0.5 µm, ng
 
 ## Electrical characteristics
 
-The figures below are those of the README's Results. They come from the whole `signoff run` of signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-25 (commit bbd3050) at the tt, slow and fast corners. In the macro's rows, source_array is extracted from its layout with capacitance only and the other blocks are schematics with estimated wire loads. The worst value over the corners is given with the corner where it falls, and mismatch rows use fixed seeds.
+The figures below are those of the README's Results. They come from the whole `signoff run` of signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-25 (commit 3bc9f87) at the tt, slow and fast corners. In the macro's rows, source_array is extracted from its layout with capacitance only and the other blocks are schematics with estimated wire loads. The worst value over the corners is given with the corner where it falls, and mismatch rows use fixed seeds.
 
 | Parameter | Limit | Worst | Where | From |
 |---|---|---|---|---|
