@@ -12,6 +12,7 @@ import numpy as np
 
 from baysteer.linearity import endpoint_fit
 from baysteer.model_records import code_levels
+from benches.trimmed import full_scale as macro_full_scale
 
 ROOT = Path.cwd()
 RUN = Path(os.environ["SIGNOFF_DIR"])
@@ -120,24 +121,6 @@ xbias vbn vcas 0 bias_gen
 .control
 op
 {reads}
-.endc
-.end
-"""
-
-MACRO = """model comparison: the whole macro on transistors at code 255
-.include {header}
-.include {netlist}
-.param trim={trim} code=255
-.include {root}/benches/macro.inc
-.include {root}/benches/code_drive.inc
-.param tmask={{pow(2, floor(code/16)) - 1}} bmask={{code - 16*floor(code/16)}}
-xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive tmask={{tmask}} bmask={{bmask}}
-vout iout 0 {iout}
-
-.control
-op
-let i_out = -i(vout)
-echo "i_out = $&i_out"
 .endc
 .end
 """
@@ -294,9 +277,8 @@ def main():
     sigma = unit_sigma(i_t[NOMINAL_TRIM], i_cas)
     parameters, gain_residual = fit(i_ref, i_t, currents, high, low)
 
-    macro = simulate("macro", MACRO.format(header=HEADER, netlist=NETLIST, root=ROOT, trim=NOMINAL_TRIM, iout=IOUT_HIGH))
-    (transistor_output,) = need(macro, ["i_out"], "macro")
-    transistor_fs = transistor_output * 256 / 255
+    # the whole macro as the trimmed bench measures it, IOUT at 0.6 V
+    transistor_fs = macro_full_scale("macro", NOMINAL_TRIM, "") * 1e-6
     model_fs, transfer = model_run("model", parameters, NOMINAL_TRIM)
     error_pct = (model_fs / transistor_fs - 1) * 100
     dnl, inl = endpoint_fit(transfer)
