@@ -37,10 +37,10 @@ let window = time ge 251u
 let ramp_1u_final_ua = mean(iref*window)/mean(window)
 let outside = abs(iref/$iref_dc - 1) gt 0.01
 let t_1u_us = 1e6*maximum(time*outside) - 1
-if t_1u_us < 0
+if t_1u_us lt 0
   let t_1u_us = 0
 end
-if ramp_1u_final_ua < 0.5*$iref_dc
+if ramp_1u_final_ua lt 0.5*$iref_dc
   let t_1u_us = 300
 end
 let ramp_1u_peak_ua = maximum(iref)
@@ -54,10 +54,10 @@ let window = time ge 1.251m
 let ramp_1m_final_ua = mean(iref*window)/mean(window)
 let outside = abs(iref/$iref_dc - 1) gt 0.01
 let t_1m_us = 1e6*maximum(time*outside) - 1000
-if t_1m_us < 0
+if t_1m_us lt 0
   let t_1m_us = 0
 end
-if ramp_1m_final_ua < 0.5*$iref_dc
+if ramp_1m_final_ua lt 0.5*$iref_dc
   let t_1m_us = 300
 end
 let ramp_1m_peak_ua = maximum(iref)

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {tail 4 uA, w/l 5 against the vbp diode} 250 -420 0 0 0.2 0.2 {}
-T {input pair, weak inversion, 16 um2 for offset} 100 -300 0 0 0.2 0.2 {}
-T {mirror load, low vgs keeps the pair saturated} 100 -50 0 0 0.2 0.2 {}
+T {input pair, weak inversion, 32 um2 each: its flicker noise led the output noise below 10 Hz} 100 -300 0 0 0.2 0.2 {}
+T {mirror load, low vgs keeps the pair saturated, 32 um2 each for flicker noise} 100 -50 0 0 0.2 0.2 {}
 T {4x load w/l at 4x current, no systematic offset} 600 -60 0 0 0.2 0.2 {}
 T {8 uA load, vsd sat under 0.15 V} 600 -430 0 0 0.2 0.2 {}
 T {nulling 7.9k, above 1/gm6, zero into the lhp} 480 -260 0 0 0.2 0.2 {}
@@ -22,22 +22,22 @@ C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 220 -400 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=M1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=M1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -280 0 0 {name=l5 lab=TAIL}
 C {lab_pin.sym} 80 -250 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 120 -220 0 0 {name=l7 lab=N1}
 C {lab_pin.sym} 120 -250 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=M2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=M2 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 280 -250 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 320 -220 0 0 {name=l11 lab=X}
 C {lab_pin.sym} 320 -250 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M3 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 0 {name=l13 lab=N1}
 C {lab_pin.sym} 80 -100 0 0 {name=l14 lab=N1}
 C {lab_pin.sym} 120 -70 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 -100 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l17 lab=X}
 C {lab_pin.sym} 280 -100 0 0 {name=l18 lab=N1}
 C {lab_pin.sym} 320 -70 0 0 {name=l19 lab=VSS}
