@@ -73,6 +73,20 @@ a plain ngspice run of the kit models or in the ``loop``, ``reference`` and
        ramps on the schematic array, and 0.81 % at the slow corner after a
        1 us ramp with the array extracted, in the CI run of 2026-12-25). Once released, the hold leaks about 6 nA at the fast corner,
        0.1 % of I_T, and far less when cooler.
+   * - The output noise from 0.1 to 10 Hz was 12.6 nA rms at tt and
+       13.5 nA at slow against the 10 nA of the noise row, from the noise
+       testbench at code 255.
+     - At 1 Hz the op-amp's input pair (8 um2 each) gave 68 % of the output
+       noise power and its NMOS mirror load (8 um2 each) 26 %, both flicker
+       noise that the V-to-I converter passes to every unit through
+       R_SET. The array gave 5 % and the rppd resistors under 0.1 %.
+     - The input pair is 16 um by 2 um and the load 8 um by 4 um, four
+       times the area at the same W/L. The noise is 6.95, 7.55 and
+       6.43 nA at tt, slow and fast (``signoff sim`` of the noise
+       testbench, 2026-12-26, array extracted). A pair of 24 um by 3 um
+       with the same load gave 5.8 nA at tt but took the loop's phase
+       margin from 83 to 61 degrees, so the smaller pair was kept, at
+       70 degrees.
 
 Results
 -------
