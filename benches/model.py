@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block runs at the corner of the run, the model fitted to them, and the model against the whole macro."""
+"""Block runs at the corner of the run, the model fitted to them, and the model against the whole macro away from its fit."""
 
 import json
 import os
@@ -11,8 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from baysteer.linearity import endpoint_fit
+from baysteer.model_fit import (ModelFitError, case_errors, code_lines, macro_control, read_currents,
+                                relative_conductance, share_curve, worst)
 from baysteer.model_records import code_levels
-from benches.trimmed import full_scale as macro_full_scale
+from benches.trimmed import macro_deck, run_macro
 
 ROOT = Path.cwd()
 RUN = Path(os.environ["SIGNOFF_DIR"])
@@ -24,10 +26,29 @@ BITS = [f"b{k}" for k in range(4)]
 GROUPS = SEGMENTS + BITS
 UNITS = {**{name: 16 for name in SEGMENTS}, "b3": 8, "b2": 4, "b1": 2, "b0": 1, "dump": 1}
 NOMINAL_TRIM = 16
+FIT_TRIMS = (0, NOMINAL_TRIM, 31)
 VREF = 0.25
-IOUT_HIGH = 0.6
-IOUT_LOW = 0.3
+IOUT_FIT = 0.6
+IOUT_HIGH = 1.0
 SIGMA_UNITS = 256
+
+# How the bench's I_T and I_CAS reach the reference stack of bias_gen and source_array. A regulated
+# stack changes the ports, the node that I_T enters and the amplifier's instance, and nothing else.
+BIAS_PORTS = "vbn vcas 0"
+IT_NODE = "vbn"
+BIAS_AMP = ""
+
+# macro runs, none of which gives a parameter: (label, trim code, code, IOUT voltage), in the order run.
+# The fit point checks the bench's bias feed, and the cases after it make fs_error_pct.
+FIT_POINT = ("fit", NOMINAL_TRIM, 255, IOUT_FIT)
+CASES = [
+    ("iout300mv", NOMINAL_TRIM, 255, 0.3),
+    ("code192", NOMINAL_TRIM, 192, IOUT_FIT),
+    ("code128", NOMINAL_TRIM, 128, IOUT_FIT),
+    ("code64", NOMINAL_TRIM, 64, IOUT_FIT),
+    ("trim26", 26, 255, IOUT_FIT),
+    ("trim7", 7, 255, IOUT_FIT),
+]
 
 TRIM_PINS = """vtrim4 trim4_source 0 {{vdd*{bit4}}}
 vtrim3 trim3_source 0 {{vdd*{bit3}}}
@@ -51,9 +72,10 @@ rref vref_source vref 10k
 {trim_pins}
 xvtoi vdd 0 vref vbp vtoi
 xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas trim_mirror
-vit it vbn 0
+vit it {it_node} 0
 vicas icas vcas 0
-xbias vbn vcas 0 bias_gen
+xbias {bias_ports} bias_gen
+{bias_amp}
 .nodeset v(vbp)=0.72 v(xvtoi.gate)=0.52 v(xvtoi.fb)=0.25 v(vbn)=0.22 v(vcas)=0.35
 
 .control
@@ -86,24 +108,18 @@ vdd vdd 0 {{vdd}}
 vdump dump 0 {{vdd}}
 vout iout 0 {iout}
 
-* the trim mirror's code-16 currents of this corner
-iit vdd vbn {i_t}
+* the trim mirror's currents of this corner, set for each run below
+iit vdd {it_node} {i_t}
 iicas vdd vcas {i_cas}
+{bias_amp}
 
-xarray vbn vcas 0 a_t0 a_t1 a_t2 a_t3 a_t4 a_t5 a_t6 a_t7 a_t8 a_t9 a_t10 a_t11 a_t12 a_t13 a_t14
+xarray {bias_ports} a_t0 a_t1 a_t2 a_t3 a_t4 a_t5 a_t6 a_t7 a_t8 a_t9 a_t10 a_t11 a_t12 a_t13 a_t14
 + a_b0 a_b1 a_b2 a_b3 a_dump source_array
 {switches}
 .nodeset v(vbn)=0.22 v(vcas)=0.35
 
 .control
-op
-{reads}
-let i_out = -i(vout)
-echo "i_out_high = $&i_out"
-alter vout dc = {iout_low}
-op
-let i_out = -i(vout)
-echo "i_out_low = $&i_out"
+{runs}
 .endc
 .end
 """
@@ -112,9 +128,10 @@ SIGMA = """model block run: unit currents with the kit's mismatch
 .include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}}
-iit vdd vbn {i_t}
+iit vdd {it_node} {i_t}
 iicas vdd vcas {i_cas}
-xbias vbn vcas 0 bias_gen
+xbias {bias_ports} bias_gen
+{bias_amp}
 {units}
 .nodeset v(vbn)=0.22 v(vcas)=0.35
 
@@ -125,25 +142,29 @@ op
 .end
 """
 
-MODEL = """model comparison: the Verilog-A model at code 255, then over every code
+MODEL = """model comparison: the Verilog-A model at the macro's cases, then over every code
 .temp {temp}
 .param vdd={vdd}
 vdd vdd 0 {{vdd}}
 vdump dump 0 {{vdd}}
 vref_source vref_source 0 {vref}
 rref vref_source vref 10k
+.model baysteer_fit baysteer {parameters}
+
+* every code at the nominal trim code
 {trim_pins}
 vcode code 0 255
 {code_lines}
 n1 vdd 0 vref iout dump trim4 trim3 trim2 trim1 trim0
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 baysteer_fit
-.model baysteer_fit baysteer {parameters}
 vout iout 0 {iout}
+
+* one static instance a case
+{cases}
 
 .control
 op
-let i_out = -i(vout)
-echo "i_out = $&i_out"
+{reads}
 dc vcode 0 255 1
 let transfer = -i(vout)
 wrdata {transfer} transfer
@@ -197,37 +218,56 @@ def mismatch_header():
 
 def reference():
     values = simulate("reference", REFERENCE.format(header=HEADER, netlist=NETLIST, root=ROOT, vref=VREF,
-                                                    trim_pins=trim_pins(NOMINAL_TRIM)))
+                                                    trim_pins=trim_pins(NOMINAL_TRIM), it_node=IT_NODE,
+                                                    bias_ports=BIAS_PORTS, bias_amp=BIAS_AMP))
     codes = range(32)
     i_ref = need(values, [f"i_ref_{k}" for k in codes], "reference")
     i_t = np.array(need(values, [f"i_t_{k}" for k in codes], "reference"))
-    i_cas = need(values, [f"i_cas_{k}" for k in codes], "reference")
+    i_cas = np.array(need(values, [f"i_cas_{k}" for k in codes], "reference"))
     if not min(i_ref) > 0 or not min(i_t) > 0 or not min(i_cas) > 0:
         fail("the reference simulation gave a current that is not positive, see reference.log")
-    return i_ref[NOMINAL_TRIM], i_t, i_cas[NOMINAL_TRIM]
+    return i_ref[NOMINAL_TRIM], i_t, i_cas
 
 
 def groups(i_t, i_cas):
+    """Group currents at each fit trim code with IOUT at IOUT_FIT, and IOUT at IOUT_HIGH at the nominal code."""
     names = GROUPS + ["dump"]
     switches = [f"vd_{name} a_{name} d_{name} 0\nxsw_{name} vdd d_{name} iout dump vdd 0 switch_cell" for name in GROUPS]
     switches.append("vd_dump a_dump d_dump 0\n* the dump unit's switch is held low, as in the macro\n"
                     "xsw_dump 0 d_dump iout dump vdd 0 switch_cell")
-    reads = "\n".join(f"let i_{name} = -i(vd_{name})\necho \"i_{name} = $&i_{name}\"" for name in names)
-    values = simulate("array", ARRAY.format(header=HEADER, netlist=NETLIST, iout=IOUT_HIGH, iout_low=IOUT_LOW,
-                                            i_t=f"{i_t:.9g}", i_cas=f"{i_cas:.9g}",
-                                            switches="\n".join(switches), reads=reads))
-    currents = dict(zip(names, need(values, [f"i_{name}" for name in names], "array")))
-    high, low = need(values, ["i_out_high", "i_out_low"], "array")
-    if min(currents.values()) <= 0 or not high > low > 0:
-        fail("the array simulation gave a current that is not positive, or IOUT that does not rise, see array.log")
-    return currents, high, low
+
+    runs = [(f"trim{NOMINAL_TRIM}", NOMINAL_TRIM, IOUT_FIT), ("high", NOMINAL_TRIM, IOUT_HIGH)]
+    runs += [(f"trim{code}", code, IOUT_FIT) for code in FIT_TRIMS if code != NOMINAL_TRIM]
+    control = []
+    for label, code, iout in runs:
+        control += [f"alter iit dc = {i_t[code]:.9g}", f"alter iicas dc = {i_cas[code]:.9g}",
+                    f"alter vout dc = {iout}", "op"]
+        control += [f"let i_{name}_{label} = -i(vd_{name})\necho \"i_{name}_{label} = $&i_{name}_{label}\""
+                    for name in names]
+        control.append(f"let i_out_{label} = -i(vout)\necho \"i_out_{label} = $&i_out_{label}\"")
+    values = simulate("array", ARRAY.format(header=HEADER, netlist=NETLIST, iout=IOUT_FIT,
+                                            i_t=f"{i_t[NOMINAL_TRIM]:.9g}", i_cas=f"{i_cas[NOMINAL_TRIM]:.9g}",
+                                            it_node=IT_NODE, bias_ports=BIAS_PORTS, bias_amp=BIAS_AMP,
+                                            switches="\n".join(switches), runs="\n".join(control)))
+
+    currents = {}
+    for label, code, iout in runs:
+        if iout == IOUT_FIT:
+            currents[code] = dict(zip(names, need(values, [f"i_{name}_{label}" for name in names], "array")))
+            if min(currents[code].values()) <= 0:
+                fail(f"the array simulation gave a group current at trim code {code} that is not positive, see array.log")
+    fit_out, high_out = need(values, [f"i_out_trim{NOMINAL_TRIM}", "i_out_high"], "array")
+    if not high_out > fit_out > 0:
+        fail("the array simulation gave IOUT that does not rise from 0.6 V to 1.0 V, see array.log")
+    return currents, fit_out, high_out
 
 
 def unit_sigma(i_t, i_cas):
-    units = "\n".join(f"xunit_{k} d_{k} vbn vcas 0 unit_cell\nvd_{k} d_{k} 0 {IOUT_HIGH}" for k in range(SIGMA_UNITS))
+    units = "\n".join(f"xunit_{k} d_{k} vbn vcas 0 unit_cell\nvd_{k} d_{k} 0 {IOUT_FIT}" for k in range(SIGMA_UNITS))
     reads = "\n".join(f"let i_{k} = -i(vd_{k})\necho \"i_{k} = $&i_{k}\"" for k in range(SIGMA_UNITS))
     values = simulate("sigma", SIGMA.format(header=mismatch_header(), netlist=NETLIST, units=units, reads=reads,
-                                            i_t=f"{i_t:.9g}", i_cas=f"{i_cas:.9g}"))
+                                            i_t=f"{i_t:.9g}", i_cas=f"{i_cas:.9g}", it_node=IT_NODE,
+                                            bias_ports=BIAS_PORTS, bias_amp=BIAS_AMP))
     currents = np.array(need(values, [f"i_{k}" for k in range(SIGMA_UNITS)], "sigma"))
     if not currents.min() > 0:
         fail("the sigma simulation gave a unit current that is not positive, see sigma.log")
@@ -237,70 +277,121 @@ def unit_sigma(i_t, i_cas):
     return float(spread)
 
 
-def fit(i_ref, i_t, currents, high, low):
+def fit(i_ref, i_t, currents, fit_out, high_out):
     gain = i_t / i_ref
-    unit = sum(currents.values()) / 256 / i_t[NOMINAL_TRIM]
     parameters = {"transconductance": i_ref / VREF, "gain_fixed": gain[0]}
     for bit in range(5):
         parameters[f"gain_bit{bit}"] = gain[1 << bit] - gain[0]
-    parameters["unit"] = unit
-    for name, current in currents.items():
-        parameters[f"error_{name}"] = current / (UNITS[name] * unit * i_t[NOMINAL_TRIM]) - 1
-    parameters["relative_conductance"] = (high - low) / (IOUT_HIGH - IOUT_LOW) / high
-    parameters["vref_out"] = IOUT_HIGH
 
     # the trim gain is a fixed part plus one weight a bit, exact at codes 0, 1, 2, 4, 8 and 16
     bits = np.array([[(code >> bit) & 1 for bit in range(5)] for code in range(32)])
     modelled = parameters["gain_fixed"] + bits @ np.array([parameters[f"gain_bit{bit}"] for bit in range(5)])
-    return parameters, float(np.max(np.abs(modelled / gain - 1)))
+
+    # the share is placed on the modelled gain, so that the model meets each fit code's sum
+    shares = {code: sum(currents[code].values()) / 256 / i_t[code] for code in FIT_TRIMS}
+    try:
+        parameters |= share_curve([modelled[code] for code in FIT_TRIMS], [shares[code] for code in FIT_TRIMS],
+                                  FIT_TRIMS.index(NOMINAL_TRIM))
+        conductance = relative_conductance(fit_out, IOUT_FIT, high_out, IOUT_HIGH)
+    except ModelFitError as error:
+        fail(str(error))
+    unit = parameters["unit"]
+    for name, current in currents[NOMINAL_TRIM].items():
+        parameters[f"error_{name}"] = current / (UNITS[name] * unit * i_t[NOMINAL_TRIM]) - 1
+    parameters["relative_conductance"] = conductance
+    parameters["vref_out"] = IOUT_FIT
+    return parameters, float(np.max(np.abs(modelled / gain - 1))), shares
 
 
-def model_run(name, parameters, trim):
+def macro_runs():
+    """The whole macro on transistors at the fit point and at every case, one operating point after another."""
+    cases = [FIT_POINT] + CASES
+    _, trim, code, iout = FIT_POINT
+    deck = macro_deck("model comparison: the whole macro at cases away from the fit", trim,
+                      macro_control(cases), code=code, iout=iout)
+    output = run_macro("macro", deck, caller="model")
+    try:
+        return read_currents(output, [case[0] for case in cases])
+    except ModelFitError as error:
+        fail(f"{error}, see macro.log")
+
+
+def model_run(name, parameters):
     text = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+    instances, reads = [], []
+    for label, trim, code, iout in [FIT_POINT] + CASES:
+        trims = " ".join(f"trim{bit}_{label}" for bit in range(4, -1, -1))
+        lines = " ".join(f"{line}_{label}" for line in [f"t{k}" for k in range(14, -1, -1)] + ["b3", "b2", "b1", "b0"])
+        instances += [f"vtrim{bit}_{label} trim{bit}_{label} 0 {{vdd*{(trim >> bit) & 1}}}" for bit in range(5)]
+        instances += [f"v{line}_{label} {line}_{label} 0 {{vdd*{level}}}" for line, level in code_lines(code).items()]
+        instances += [f"n_{label} vdd 0 vref iout_{label} dump {trims} {lines} baysteer_fit",
+                      f"vout_{label} iout_{label} 0 {iout}"]
+        reads += [f"let current_{label} = -i(vout_{label})", f'echo "iout_{label} = $&current_{label}"']
+
     transfer = RUN / f"{name}_transfer.txt"
-    deck = MODEL.format(temp=os.environ["SIGNOFF_TEMP"], vdd=os.environ["SIGNOFF_VDD"], vref=VREF, trim_pins=trim_pins(trim),
-                        code_lines="\n".join(code_levels()), parameters=text, iout=IOUT_HIGH, transfer=transfer)
+    deck = MODEL.format(temp=os.environ["SIGNOFF_TEMP"], vdd=os.environ["SIGNOFF_VDD"], vref=VREF,
+                        trim_pins=trim_pins(NOMINAL_TRIM), code_lines="\n".join(code_levels()), parameters=text,
+                        iout=IOUT_FIT, cases="\n".join(instances), reads="\n".join(reads), transfer=transfer)
     values = simulate(name, deck)
-    (full_scale,) = need(values, ["i_out"], name)
+    labels = [case[0] for case in [FIT_POINT] + CASES]
+    currents = dict(zip(labels, need(values, [f"iout_{label}" for label in labels], name)))
     try:
         rows = np.loadtxt(transfer, ndmin=2)
     except (OSError, ValueError) as error:
         fail(f"can't read the model's transfer {transfer.name}: {error}")
     if rows.shape != (256, 2) or not np.array_equal(rows[:, 0], np.arange(256)):
         fail(f"the model's transfer {transfer.name} does not hold the 256 codes")
-    return full_scale * 256 / 255, rows[:, 1]
+    return currents, rows[:, 1]
 
 
 def main():
     i_ref, i_t, i_cas = reference()
-    currents, high, low = groups(i_t[NOMINAL_TRIM], i_cas)
-    sigma = unit_sigma(i_t[NOMINAL_TRIM], i_cas)
-    parameters, gain_residual = fit(i_ref, i_t, currents, high, low)
+    currents, fit_out, high_out = groups(i_t, i_cas)
+    sigma = unit_sigma(i_t[NOMINAL_TRIM], i_cas[NOMINAL_TRIM])
+    parameters, gain_residual, shares = fit(i_ref, i_t, currents, fit_out, high_out)
 
-    # the whole macro as the trimmed bench measures it, IOUT at 0.6 V
-    transistor_fs = macro_full_scale("macro", NOMINAL_TRIM, "") * 1e-6
-    model_fs, transfer = model_run("model", parameters, NOMINAL_TRIM)
-    error_pct = (model_fs / transistor_fs - 1) * 100
+    transistors = macro_runs()
+    modelled, transfer = model_run("model", parameters)
+    labels = [case[0] for case in CASES]
+    try:
+        errors = case_errors({label: modelled[label] for label in labels},
+                             {label: transistors[label] for label in labels})
+        (fit_error,) = case_errors({"fit": modelled["fit"]}, {"fit": transistors["fit"]}).values()
+        worst_case, worst_error = worst(errors)
+    except ModelFitError as error:
+        fail(str(error))
     dnl, inl = endpoint_fit(transfer)
+    transistor_fs = transistors["fit"] * 256 / 255
+    model_fs = modelled["fit"] * 256 / 255
 
     record = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
               "temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
               "parameters": parameters, "unit_sigma": sigma, "sigma_units": SIGMA_UNITS,
-              "i_t": list(i_t), "i_cas": i_cas, "i_ref": i_ref,
-              "group_currents": currents, "gain_residual": gain_residual,
-              "transistor_fs": transistor_fs, "model_fs": model_fs}
+              "i_t": list(i_t), "i_cas": list(i_cas), "i_ref": i_ref,
+              "unit_shares": {str(code): share for code, share in shares.items()},
+              "group_currents": {str(code): values for code, values in currents.items()},
+              "iout_array": {str(IOUT_FIT): fit_out, str(IOUT_HIGH): high_out},
+              "gain_residual": gain_residual, "transistor_fs": transistor_fs, "model_fs": model_fs,
+              "cases": {label: {"trim": trim, "code": code, "iout": iout, "transistors": transistors[label],
+                                "model": modelled[label]} for label, trim, code, iout in [FIT_POINT] + CASES},
+              "errors_pct": errors, "worst_case": worst_case}
     (RUN / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
     print(f"transistor_fs_ua = {transistor_fs * 1e6:.4f}")
     print(f"model_fs_ua = {model_fs * 1e6:.4f}")
-    print(f"fs_error_signed_pct = {error_pct:.4f}")
-    print(f"fs_error_pct = {abs(error_pct):.4f}")
+    print(f"fit_error_pct = {fit_error:.4f}")
+    for label in labels:
+        print(f"error_{label}_pct = {errors[label]:.4f}")
+    print(f"fs_error_signed_pct = {worst_error:.4f}")
+    print(f"fs_error_pct = {abs(worst_error):.4f}")
     print(f"dnl_lsb = {float(np.max(np.abs(dnl))):.4f}")
     print(f"inl_lsb = {float(np.max(np.abs(inl))):.4f}")
     print(f"unit_sigma_pct = {sigma * 100:.4f}")
     print(f"iref_ua = {i_ref * 1e6:.5f}")
-    print(f"it16_ua = {i_t[NOMINAL_TRIM] * 1e6:.5f}")
-    print(f"icas_ua = {i_cas * 1e6:.5f}")
+    for code in FIT_TRIMS:
+        print(f"it{code}_ua = {i_t[code] * 1e6:.5f}")
+        print(f"icas{code}_ua = {i_cas[code] * 1e6:.5f}")
+        print(f"share{code} = {shares[code]:.6g}")
     print(f"gain_residual_pct = {gain_residual * 100:.4f}")
     for key, value in parameters.items():
         print(f"{key} = {value:.6g}")

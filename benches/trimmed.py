@@ -8,37 +8,54 @@ import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
-RUN = Path(os.environ["SIGNOFF_DIR"])
 
-DECK = """trimmed full scale at trim code {trim}
+DECK = """{title}
 .include {header}
 {conditions}
 .include {netlist}
-.param trim={trim} code=255
+.param trim={trim} code={code}
 .include {root}/benches/macro.inc
 .include {root}/benches/code_drive.inc
 .param tmask={{pow(2, floor(code/16)) - 1}} bmask={{code - 16*floor(code/16)}}
 xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive tmask={{tmask}} bmask={{bmask}}
-vout iout 0 0.6
+vout iout 0 {iout}
 
 .control
-op
-let fs_ua = -i(vout)*256/255*1e6
-echo "fs_ua = $&fs_ua"
+{control}
 .endc
 .end
 """
 
+FULL_SCALE = """op
+let fs_ua = -i(vout)*256/255*1e6
+echo "fs_ua = $&fs_ua"
+"""
+
+
+def macro_deck(title, trim, control, conditions="", code=255, iout=0.6):
+    """The whole macro at one trim code, code and IOUT voltage, with the given control block."""
+    return DECK.format(title=title, trim=trim, code=code, iout=iout, control=control.rstrip("\n"),
+                       header=os.environ["SIGNOFF_HEADER"], conditions=conditions,
+                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
+
+
+def run_macro(name, deck, caller="trimmed"):
+    """Run a macro deck in the run folder and return its standard output, failing on any error."""
+    run_folder = Path(os.environ["SIGNOFF_DIR"])
+    path = run_folder / f"{name}.sp"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=ROOT)
+    (run_folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"^Error", run.stdout + run.stderr, re.MULTILINE):
+        sys.exit(f"{caller}: the {name} simulation failed, see {name}.log")
+    return run.stdout
+
 
 def full_scale(name, trim, conditions):
-    deck = RUN / f"{name}.sp"
-    deck.write_text(DECK.format(trim=trim, header=os.environ["SIGNOFF_HEADER"], conditions=conditions,
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=ROOT)
-    (RUN / f"{name}.log").write_text(run.stdout + run.stderr)
-    values = re.findall(r"^fs_ua = (\S+)$", run.stdout, re.MULTILINE)
-    if run.returncode != 0 or len(values) != 1 or re.search(r"^Error", run.stdout + run.stderr, re.MULTILINE):
-        sys.exit(f"trimmed: the {name} simulation failed, see {name}.log")
+    output = run_macro(name, macro_deck(f"trimmed full scale at trim code {trim}", trim, FULL_SCALE, conditions))
+    values = re.findall(r"^fs_ua = (\S+)$", output, re.MULTILINE)
+    if len(values) != 1:
+        sys.exit(f"trimmed: the {name} simulation gave no single full scale, see {name}.log")
     return float(values[0])
 
 

@@ -32,8 +32,12 @@ module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
     parameter real gain_bit3 = 0.0901 from [0:inf);
     parameter real gain_bit4 = 0.1803 from [0:inf);
 
-    // array: unit current as a share of I_T, and the relative error of every group
+    // array: unit current as a share of I_T, a quadratic in the trim gain about gain_nominal,
+    // and the relative error of every group
     parameter real unit = 0.0625 from (0:inf);
+    parameter real unit_slope = 0;
+    parameter real unit_curvature = 0;
+    parameter real gain_nominal = 0.8 from (0:inf);
     parameter real error_t14 = 0 from (-1:inf);
     parameter real error_t13 = 0 from (-1:inf);
     parameter real error_t12 = 0 from (-1:inf);
@@ -60,13 +64,15 @@ module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
     parameter real vref_out = 0.6;
     parameter real threshold_width = 0.02 from (0:inf);
 
-    real i_ref, gain, i_unit, selected, dumped, weight, high;
+    real i_ref, gain, offset, share, i_unit, selected, dumped, weight, high;
 
     analog begin
         i_ref = transconductance*V(VREF, VSS);
         gain = gain_fixed + gain_bit0*`HIGH(TRIM0) + gain_bit1*`HIGH(TRIM1) + gain_bit2*`HIGH(TRIM2)
              + gain_bit3*`HIGH(TRIM3) + gain_bit4*`HIGH(TRIM4);
-        i_unit = i_ref*gain*unit;
+        offset = gain/gain_nominal - 1;
+        share = unit*(1 + unit_slope*offset + unit_curvature*offset*offset);
+        i_unit = i_ref*gain*share;
 
         // group sum, with the dump unit always on IDUMP
         selected = 0;

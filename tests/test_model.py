@@ -19,7 +19,7 @@ vhigh high 0 1.2
 vlow low 0 0
 n1 vdd 0 vref iout dump trim4 trim3 trim2 trim1 trim0 {lines} fit
 .model fit baysteer transconductance=32e-6 gain_fixed=0.6 gain_bit0=0.01 gain_bit4=0.2 unit=0.0625
-+ error_b0=0.1 error_t14=-0.05 relative_conductance=0.01 vref_out=0.6
++ error_b0=0.1 error_t14=-0.05 relative_conductance=0.01 vref_out=0.6 {curve}
 vout iout 0 {iout}
 vdump dump 0 1.2
 .control
@@ -34,11 +34,11 @@ echo "dump = $&dump"
 """
 
 
-def run(tmp_path, lines, trim4="1.2", trim0="0", iout=0.6):
+def run(tmp_path, lines, trim4="1.2", trim0="0", iout=0.6, curve=""):
     if not OSDI.is_file():
         pytest.fail(f"{OSDI} is not built: run make all")
     deck = tmp_path / "check.sp"
-    deck.write_text(DECK.format(lines=" ".join(lines), trim4=trim4, trim0=trim0, iout=iout, osdi=OSDI))
+    deck.write_text(DECK.format(lines=" ".join(lines), trim4=trim4, trim0=trim0, iout=iout, osdi=OSDI, curve=curve))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
     values = dict(re.findall(r"^(out|dump) = (\S+)$", result.stdout, re.MULTILINE))
     assert result.returncode == 0 and len(values) == 2, result.stdout + result.stderr
@@ -67,3 +67,21 @@ def test_output_conductance_about_vref_out(tmp_path):
     low, _ = run(tmp_path, ["high"] * 19, iout=0.3)
     assert at_reference == pytest.approx((255 - 0.8 + 0.1) * UNIT, rel=1e-6)
     assert low / at_reference == pytest.approx(1 - 0.01 * 0.3, rel=1e-5)
+
+
+CURVE = "unit_slope=0.4 unit_curvature=2 gain_nominal=0.8"
+
+
+def test_share_follows_the_trim_gain(tmp_path):
+    # echo prints six digits, so the share's effects of 0.5 % and more are compared to 2e-5
+    # gain 0.8 is the nominal, so the share is unit there
+    nominal, _ = run(tmp_path, ["high"] * 19, curve=CURVE)
+    assert nominal == pytest.approx((255 - 0.8 + 0.1) * UNIT, rel=2e-5)
+
+    # gain 0.6 lies 0.25 below: 1 - 0.4*0.25 + 2*0.25^2 = 1.025
+    low, _ = run(tmp_path, ["high"] * 19, trim4="0", curve=CURVE)
+    assert low == pytest.approx((255 - 0.8 + 0.1) * UNIT * 0.6 / 0.8 * 1.025, rel=2e-5)
+
+    # gain 0.81 lies 0.0125 above: 1 + 0.4*0.0125 + 2*0.0125^2
+    high, _ = run(tmp_path, ["high"] * 19, trim0="1.2", curve=CURVE)
+    assert high == pytest.approx((255 - 0.8 + 0.1) * UNIT * 0.81 / 0.8 * (1 + 0.005 + 0.0003125), rel=2e-5)

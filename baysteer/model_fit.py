@@ -1,0 +1,128 @@
+import math
+import re
+
+SEGMENTS = 15
+BITS = 4
+TRIM_BITS = 5
+
+
+class ModelFitError(ValueError):
+    pass
+
+
+def _finite(values, what):
+    values = [float(value) for value in values]
+    if not all(math.isfinite(value) for value in values):
+        raise ModelFitError(f"{what} holds a value that is not a number: {values}")
+    return values
+
+
+def share_curve(gains, shares, nominal):
+    """Unit share as unit * (1 + slope*x + curvature*x^2), x = gain/gain_nominal - 1, through three points.
+
+    gains and shares are the trim gain and the unit share at three trim codes, and nominal is the index
+    of the point that sets gain_nominal and unit."""
+    gains = _finite(gains, "the trim gains")
+    shares = _finite(shares, "the unit shares")
+    if len(gains) != 3 or len(shares) != 3 or nominal not in range(3):
+        raise ModelFitError("the unit share needs exactly three gains and three shares")
+    if min(gains) <= 0 or min(shares) <= 0:
+        raise ModelFitError(f"a trim gain or unit share is not positive: {gains}, {shares}")
+    if len(set(gains)) != 3:
+        raise ModelFitError(f"the three trim gains are not distinct: {gains}")
+
+    gain_nominal, unit = gains[nominal], shares[nominal]
+    (x1, r1), (x2, r2) = [(gain / gain_nominal - 1, share / unit - 1)
+                          for index, (gain, share) in enumerate(zip(gains, shares)) if index != nominal]
+    determinant = x1 * x2 * (x2 - x1)
+    slope = (r1 * x2 * x2 - r2 * x1 * x1) / determinant
+    curvature = (r2 * x1 - r1 * x2) / determinant
+    return {"unit": unit, "unit_slope": slope, "unit_curvature": curvature, "gain_nominal": gain_nominal}
+
+
+def share(parameters, gain):
+    """Unit share at a trim gain, as the model computes it."""
+    offset = gain / parameters["gain_nominal"] - 1
+    return parameters["unit"] * (1 + parameters["unit_slope"] * offset + parameters["unit_curvature"] * offset ** 2)
+
+
+def relative_conductance(current, voltage, other_current, other_voltage):
+    """Slope of the output current as a share of its value at voltage, in 1/V."""
+    current, voltage, other_current, other_voltage = _finite(
+        [current, voltage, other_current, other_voltage], "the output conductance's inputs")
+    if not current > 0 or not other_current > 0:
+        raise ModelFitError(f"an output current is not positive: {current}, {other_current}")
+    if voltage == other_voltage:
+        raise ModelFitError(f"the output conductance needs two voltages, got {voltage} twice")
+    return (other_current / current - 1) / (other_voltage - voltage)
+
+
+def code_lines(code):
+    """Levels of the decoder lines at a code: segment k is on below code // 16, bit k follows the code."""
+    if not 0 <= code <= 255 or int(code) != code:
+        raise ModelFitError(f"{code} is not an 8-bit code")
+    lines = {f"t{k}": int(k < code // 16) for k in range(SEGMENTS)}
+    lines |= {f"b{k}": (code >> k) & 1 for k in range(BITS)}
+    return lines
+
+
+def trim_bits(trim):
+    if not 0 <= trim <= 31 or int(trim) != trim:
+        raise ModelFitError(f"{trim} is not a 5-bit trim code")
+    return {bit: (trim >> bit) & 1 for bit in range(TRIM_BITS)}
+
+
+def macro_control(cases):
+    """Control block that runs one operating point of the macro deck for each case, in order.
+
+    cases are (label, trim, code, iout). The deck itself must be written for the first case, whose
+    supply level the later cases reuse for their logic sources."""
+    if not cases:
+        raise ModelFitError("no case to run")
+    read = ["let current = -i(vout)", 'echo "iout_{label} = $&current"']
+    lines = ["op", "let supply = v(vdd)", 'set supply = "$&supply"']
+    lines += [line.format(label=cases[0][0]) for line in read]
+    for label, trim, code, iout in cases[1:]:
+        lines.append("")
+        for bit, high in trim_bits(trim).items():
+            lines.append(f"alter vtrim{bit} dc = {'$supply' if high else 0}")
+        # the decoder lines sit inside the code_drive instance xcode
+        for name, high in code_lines(code).items():
+            lines.append(f"alter v.xcode.v{name} dc = {'$supply' if high else 0}")
+        lines += [f"alter vout dc = {iout}", "op"]
+        lines += [line.format(label=label) for line in read]
+    return "\n".join(lines) + "\n"
+
+
+def read_currents(text, labels, prefix="iout"):
+    """The 'prefix_label = value' lines of a run's output, one for every label, each a finite number."""
+    found = {}
+    for label, value in re.findall(rf"^{prefix}_(\w+) = (\S+)\s*$", text, re.MULTILINE):
+        try:
+            found[label] = float(value)
+        except ValueError:
+            raise ModelFitError(f"{prefix}_{label} reads {value}, not a number") from None
+    if missing := [label for label in labels if label not in found]:
+        raise ModelFitError(f"the run printed no {', '.join(f'{prefix}_{label}' for label in missing)}")
+    return {label: _finite([found[label]], f"{prefix}_{label}")[0] for label in labels}
+
+
+def case_errors(model, transistors):
+    """Model current against the transistors' for every case, in percent."""
+    if set(model) != set(transistors) or not model:
+        raise ModelFitError(f"the model and transistor cases differ: {sorted(model)} against {sorted(transistors)}")
+    errors = {}
+    for label, reference in transistors.items():
+        if not reference > 0:
+            raise ModelFitError(f"the transistors sink {reference} A in case {label}")
+        errors[label] = (model[label] / reference - 1) * 100
+    return errors
+
+
+def worst(errors):
+    """The case with the largest |error|, and that error with its sign."""
+    if not errors:
+        raise ModelFitError("no case to compare")
+    values = dict(zip(errors, _finite(errors.values(), "the case errors")))
+    label = max(values, key=lambda name: abs(values[name]))
+    return label, values[label]

@@ -1,0 +1,158 @@
+import math
+import subprocess
+
+import pytest
+
+from baysteer.model_fit import (ModelFitError, case_errors, code_lines, macro_control, read_currents,
+                                relative_conductance, share, share_curve, trim_bits, worst)
+from conftest import ROOT
+
+CURVE = {"unit": 0.0625, "unit_slope": -0.05, "unit_curvature": 0.06, "gain_nominal": 0.8}
+GAINS = [0.62, 0.8, 0.97]
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 0, 2]])
+def test_share_curve_recovers_a_known_quadratic(order):
+    gains = [GAINS[index] for index in order]
+    shares = [share(CURVE, gain) for gain in gains]
+    fitted = share_curve(gains, shares, order.index(1))
+    for key, value in CURVE.items():
+        assert fitted[key] == pytest.approx(value, rel=1e-9, abs=1e-12), key
+
+
+def test_share_curve_passes_its_points():
+    shares = [0.0659, 0.065015, 0.06452]
+    fitted = share_curve(GAINS, shares, 1)
+    assert [share(fitted, gain) for gain in GAINS] == pytest.approx(shares, rel=1e-12)
+    # a share falling with gain gives a negative slope
+    assert fitted["unit_slope"] < 0
+
+
+def test_flat_share_has_no_slope():
+    fitted = share_curve(GAINS, [0.0625] * 3, 1)
+    assert fitted["unit_slope"] == pytest.approx(0, abs=1e-12)
+    assert fitted["unit_curvature"] == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("gains, shares, nominal", [
+    ([0.62, 0.8, 0.8], [0.066, 0.065, 0.064], 1),
+    ([0.62, 0.8], [0.066, 0.065], 1),
+    ([0.62, math.nan, 0.97], [0.066, 0.065, 0.064], 1),
+    ([0.62, 0.8, 0.97], [0.066, -0.065, 0.064], 1),
+    ([0.62, 0.8, 0.97], [0.066, 0.065, 0.064], 3),
+])
+def test_share_curve_refuses_bad_points(gains, shares, nominal):
+    with pytest.raises(ModelFitError):
+        share_curve(gains, shares, nominal)
+
+
+def test_conductance_is_relative_to_the_reference_voltage():
+    assert relative_conductance(100e-6, 0.6, 100.4e-6, 1.0) == pytest.approx(0.01)
+    assert relative_conductance(100.4e-6, 1.0, 100e-6, 0.6) == pytest.approx(0.4 / 100.4 / 0.4)
+    # a current that falls as the voltage rises gives a negative slope
+    assert relative_conductance(100e-6, 0.6, 99.6e-6, 1.0) == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("arguments", [(0, 0.6, 1e-4, 1.0), (1e-4, 0.6, 1e-4, 0.6), (1e-4, 0.6, math.inf, 1.0)])
+def test_conductance_refuses_bad_inputs(arguments):
+    with pytest.raises(ModelFitError):
+        relative_conductance(*arguments)
+
+
+def test_code_lines():
+    assert code_lines(64) == {**{f"t{k}": int(k < 4) for k in range(15)}, "b0": 0, "b1": 0, "b2": 0, "b3": 0}
+    assert code_lines(7) == {**{f"t{k}": 0 for k in range(15)}, "b0": 1, "b1": 1, "b2": 1, "b3": 0}
+    assert code_lines(24)["t0"] == 1 and code_lines(24)["t1"] == 0 and code_lines(24)["b3"] == 1
+    assert set(code_lines(255).values()) == {1}
+    assert set(code_lines(0).values()) == {0}
+
+
+@pytest.mark.parametrize("code", [256, -1, 3.5])
+def test_code_lines_refuse_other_codes(code):
+    with pytest.raises(ModelFitError):
+        code_lines(code)
+
+
+def test_trim_bits():
+    assert trim_bits(26) == {0: 0, 1: 1, 2: 0, 3: 1, 4: 1}
+    with pytest.raises(ModelFitError):
+        trim_bits(32)
+
+
+MACRO = """control check
+.param vdd=1.2 trim=16 code=255
+.include {root}/benches/code_drive.inc
+vdd vdd 0 {{vdd}}
+vtrim4 trim4 0 {{vdd}}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive tmask=32767 bmask=15
+* code times 1 uA, scaled by 1 + trim/32 and by the IOUT voltage
+bcode iout 0 i = 1e-6*v(iout)*(16*(v(t0)+v(t1)+v(t2)+v(t3)+v(t4)+v(t5)+v(t6)+v(t7)+v(t8)+v(t9)+v(t10)+v(t11)+v(t12)+v(t13)+v(t14))
++ + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0))/v(vdd)
++ * (1 + (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0))/v(vdd)/32)
+vout iout 0 0.6
+.control
+{control}
+.endc
+.end
+"""
+
+
+def test_control_steps_through_every_case(tmp_path):
+    cases = [("fit", 16, 255, 0.6), ("low", 16, 255, 0.3), ("half", 16, 128, 0.6), ("small", 7, 64, 0.6),
+             ("odd", 26, 5, 1.0)]
+    deck = tmp_path / "control.sp"
+    deck.write_text(MACRO.format(root=ROOT, control=macro_control(cases)))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    currents = read_currents(run.stdout, [case[0] for case in cases])
+    for label, trim, code, iout in cases:
+        assert currents[label] == pytest.approx(code * 1e-6 * (1 + trim / 32) * iout, rel=1e-6), label
+
+
+def test_control_needs_a_case():
+    with pytest.raises(ModelFitError):
+        macro_control([])
+
+
+def test_read_currents():
+    text = "iout_fit = 1.025e-4\nnoise\niout_trim7 = 8.9E-05\n"
+    assert read_currents(text, ["fit", "trim7"]) == {"fit": 1.025e-4, "trim7": 8.9e-5}
+
+
+@pytest.mark.parametrize("text", ["iout_fit = 1.025e-4\n", "iout_fit = 1.025e-4\niout_trim7 = 8.9.1\n",
+                                  "iout_fit = 1.025e-4\niout_trim7 = nan\n", ""])
+def test_read_currents_refuses_missing_or_garbled(text):
+    with pytest.raises(ModelFitError):
+        read_currents(text, ["fit", "trim7"])
+
+
+def test_case_errors_in_percent_with_sign():
+    errors = case_errors({"high": 101e-6, "low": 49.5e-6}, {"high": 100e-6, "low": 50e-6})
+    assert errors["high"] == pytest.approx(1.0)
+    assert errors["low"] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("model, transistors", [({"a": 1e-6}, {"b": 1e-6}), ({"a": 1e-6}, {"a": 0.0}), ({}, {})])
+def test_case_errors_refuse_mismatched_cases(model, transistors):
+    with pytest.raises(ModelFitError):
+        case_errors(model, transistors)
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ({"trim7": 0.3, "iout300mv": -0.5}, ("iout300mv", -0.5)),
+    ({"iout300mv": -0.5, "trim7": 0.3}, ("iout300mv", -0.5)),
+    ({"trim7": -0.2, "trim26": 0.25}, ("trim26", 0.25)),
+    ({"trim26": 0.25, "trim7": -0.2}, ("trim26", 0.25)),
+])
+def test_worst_takes_the_largest_magnitude(errors, expected):
+    assert worst(errors) == expected
+
+
+@pytest.mark.parametrize("errors", [{}, {"trim7": 0.1, "trim26": math.nan}])
+def test_worst_refuses_empty_or_not_a_number(errors):
+    with pytest.raises(ModelFitError):
+        worst(errors)
