@@ -3,7 +3,7 @@ Behavioural model
 
 model/baysteer.va is a static Verilog-A model of the macro for OpenVAF. Its pins are those of the SPICE level ``baysteer``, so the decoder's registered lines T14 to T0 and B3 to B0 are its code pins. ``make all`` compiles it to build/model/baysteer.osdi, which ngspice loads with ``pre_osdi`` in a control block ahead of the circuit, or through the ``osdi`` key of [spice] in signoff/baysteer.toml.
 
-The reference current is the transconductance times V(VREF). The trim gain is a fixed part plus one weight for each trim bit that is high, and the unit current is I_REF times that gain times the unit's share of I_T. Group k of n_k units (16 for T14 to T0, and 8, 4, 2 and 1 for B3 to B0) carries n_k times the unit current times (1 + error_k). IOUT sinks the sum of the groups whose lines are high, and IDUMP sinks the others and the dump unit. Both currents are scaled by 1 + relative_conductance × (V − vref_out), with V the voltage of the pin against VSS.
+The reference current is the transconductance times V(VREF). The trim gain is a fixed part plus one weight for each trim bit that is high, and the unit current is I_REF times that gain times the unit's share of I_T. The share is not constant over the trim codes, because the units and the reference stack do not track exactly as I_T changes, so it is taken as unit × (1 + unit_slope × x + unit_curvature × x²), with x = gain / gain_nominal − 1. Group k of n_k units (16 for T14 to T0, and 8, 4, 2 and 1 for B3 to B0) carries n_k times the unit current times (1 + error_k). IOUT sinks the sum of the groups whose lines are high, and IDUMP sinks the others and the dump unit. Both currents are scaled by 1 + relative_conductance × (V − vref_out), with V the voltage of the pin against VSS.
 
 A pin counts as high through a tanh about half of V(VDD) with a width of 20 mV, because OpenVAF is continuous in time only. The model draws no current from VDD, VREF or the digital pins, and it has no dynamics.
 
@@ -29,15 +29,23 @@ A pin counts as high through a tanh about half of V(VDD) with a width of 20 mV, 
    * - unit
      -
      - unit current / I_T at trim code 16
-     - sum of the 20 group currents (256 units) over 256 I_T
+     - sum of the 20 group currents (256 units) over 256 I_T, at trim code 16
+   * - unit_slope, unit_curvature
+     -
+     - relative change of the share with x
+     - the same share at trim codes 0 and 31, with x from the modelled gain, so the quadratic passes all three points
+   * - gain_nominal
+     -
+     - g_nom, the modelled gain at trim code 16
+     - trim mirror at code 16
    * - error_t14 to error_t0, error_b3 to error_b0, error_dump
      -
      - relative error of each group against n_k units
-     - each group's current through its switch
+     - each group's current through its switch, at trim code 16
    * - relative_conductance
      - 1/V
      - slope of the full scale, as a share of it
-     - IOUT at 0.6 V and 0.3 V with every group on
+     - IOUT at 1.0 V and 0.6 V with every group on, at trim code 16
    * - vref_out
      - V
      - IOUT voltage at which the groups were measured
@@ -53,52 +61,118 @@ Block runs
 The model bench (``signoff sim signoff/baysteer.toml model --corner CORNER``, benches/model.py) simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner of the run, with source_array extracted (capacitance only) and the other blocks from their schematics:
 
 - vtoi with the trim mirror and bias_gen as its load, with VREF at 0.25 V through 10 kΩ and the trim pins through 1 kΩ. I_REF is the drain current of the follower, and I_T and I_CAS are read through 0 V sources at each of the 32 trim codes.
-- source_array with its 20 switch cells, bias_gen fed from bench current sources at the code-16 I_T and I_CAS of the first run. Every select line is high, IDUMP is held at VDD, and each group is read through a 0 V source between its drain and its switch with IOUT at 0.6 V. IOUT is then moved to 0.3 V for the output conductance.
-- 256 separate unit_cell instances on a bias_gen fed in the same way, each drain held at 0.6 V, with the kit's statistical sg13_lv models and the header's seed. σ(I)/I of the unit is the sample standard deviation over the mean.
-- the whole macro on transistors at code 255 and trim code 16 with IOUT at 0.6 V, as in the trimmed bench. No parameter is taken from this run.
-- the model with the fitted parameters at the same corner, at code 255 and then swept over every code.
+- source_array with its 20 switch cells, its reference stack fed from bench current sources. Every select line is high, IDUMP is held at VDD, and each group is read through a 0 V source between its drain and its switch. One deck runs four operating points in turn with ``alter``: the code-16 I_T and I_CAS of the first run with IOUT at 0.6 V and at 1.0 V, then the code-0 and code-31 currents with IOUT at 0.6 V.
+- 256 separate unit_cell instances on a bias_gen fed at the code-16 currents, each drain held at 0.6 V, with the kit's statistical sg13_lv models and the header's seed. σ(I)/I of the unit is the sample standard deviation over the mean.
 
-The full scale is 256/255 of the current at code 255 on both sides. The bench prints the model's full scale against the transistors' (model.fs_error_pct, absolute, and fs_error_signed_pct), the model's largest |DNL| and |INL| over every code with an endpoint fit (model.dnl_lsb, model.inl_lsb), the unit's σ(I)/I and the parameters it used. It writes them, with the block currents, to model.json in its run folder, where the model records read them.
+The share at a trim code is the sum of the 20 group currents over 256 times that code's I_T. The trim mirror at codes 0, 1, 2, 4, 8 and 16, the unit share at codes 0, 16 and 31 and the conductance between 1.0 V and 0.6 V are therefore the only points that set parameters. The bench current sources stand where the trim mirror's outputs meet bias_gen, and a regulated reference stack changes only the bias ports, the node that I_T enters and the amplifier's instance, which are kept together at the head of benches/model.py.
 
-Results
--------
+Comparison with the transistors
+-------------------------------
 
-``signoff sim signoff/baysteer.toml model --corner CORNER`` on 2026-12-25. The transistor figures are from the schematic with source_array extracted (capacitance only), the others from the model.
+The whole macro on transistors is run in the deck of the trimmed bench (benches/trimmed.py), one operating point after another with ``alter`` on the trim pins, the decoder lines and the IOUT source. None of these runs sets a parameter:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Transistors, full scale
-     - Model, full scale
-     - model.fs_error_pct
-     - model.dnl_lsb
-     - Unit σ(I)/I
-     - relative_conductance
-     - Wall time
-   * - tt
-     - 102.901 µA
-     - 102.900 µA
-     - 0.001 %
-     - 0.0054 LSB
-     - 1.31 %
-     - 0.0118 /V
-     - 10 s
-   * - slow
-     - 114.541 µA
-     - 114.542 µA
-     - 0.0009 %
-     - 0.0109 LSB
-     - 1.48 %
-     - 0.0062 /V
-     - 22 s
-   * - fast
-     - 95.586 µA
-     - 95.586 µA
-     - 0.0001 %
-     - 0.0016 LSB
-     - 1.13 %
-     - 0.0137 /V
-     - 11 s
+   * - Case
+     - Trim code
+     - Code
+     - IOUT
+     - Printed as
+   * - fit point
+     - 16
+     - 255
+     - 0.6 V
+     - fit_error_pct
+   * - low output voltage
+     - 16
+     - 255
+     - 0.3 V
+     - error_iout300mv_pct
+   * - three quarter, half and quarter scale
+     - 16
+     - 192, 128, 64
+     - 0.6 V
+     - error_code192_pct, error_code128_pct, error_code64_pct
+   * - trim codes inside the range
+     - 26, 7
+     - 255
+     - 0.6 V
+     - error_trim26_pct, error_trim7_pct
 
-The trim gain's fit is exact at codes 0, 1, 2, 4, 8 and 16, and lies within 0.016 % of the block run at every code and corner. The model agrees so closely because its group currents are measured on the same extracted array with bias_gen at the trim mirror's own current. Note that a slip in the V-to-I or the trim mirror moves the block runs and the macro alike, so the function and trim rows catch it, not model_agreement. The model_dnl row holds the model's own |DNL| to the specification's 0.6 LSB at every corner, so that a wrong unit count in a group fails on the model as well (fault binary_unit_swap).
+The model deck holds one instance of the model for each case with static trim and code pins, and one more whose code is swept over every code at trim code 16. Each case's error is the model's IOUT current over the transistors' less one, with its sign. model.fs_error_pct is the largest |error| of the cases away from the fit point, and fs_error_signed_pct is that case's error with its sign. The fit point is printed apart, since it checks only that the bench's bias feed reproduces the macro. The bench also prints both full scales at the fit point (256/255 of the current at code 255), the model's largest |DNL| and |INL| over every code with an endpoint fit (model.dnl_lsb, model.inl_lsb), the unit's σ(I)/I, the shares and the parameters. It writes them, with the block currents, to model.json in its run folder, where the model records read them. Currents are echoed to six digits, so the case errors are resolved to about 0.001 %.
+
+Results
+-------
+
+``signoff sim signoff/baysteer.toml model --corner CORNER`` on 2026-12-26 at commit 2f52143. The transistor figures are from the schematic with source_array extracted (capacitance only), the parameters from the block runs of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Transistors, full scale at the fit point
+     - 102.901 µA
+     - 114.541 µA
+     - 95.586 µA
+   * - Model, full scale at the fit point
+     - 102.900 µA
+     - 114.542 µA
+     - 95.586 µA
+   * - fit_error_pct
+     - -0.001 %
+     - 0.0009 %
+     - 0.0001 %
+   * - error_iout300mv_pct
+     - 0.301 %
+     - 0.161 %
+     - 0.255 %
+   * - error_code192_pct, code128, code64
+     - -0.0006, -0.0006, -0.0008 %
+     - 0, 0.0002, 0 %
+     - 0, 0, -0.0004 %
+   * - error_trim26_pct, error_trim7_pct
+     - -0.007, 0.005 %
+     - -0.002, -0.0001 %
+     - -0.026, 0.023 %
+   * - model.fs_error_pct (model_agreement, at most 1 %)
+     - 0.301 %
+     - 0.161 %
+     - 0.255 %
+   * - model.dnl_lsb (model_dnl, at most 0.6 LSB)
+     - 0.0054 LSB
+     - 0.0109 LSB
+     - 0.0016 LSB
+   * - Unit share at trim codes 0, 16 and 31
+     - 0.062984, 0.062867, 0.062816
+     - 0.062634, 0.062609, 0.062591
+     - 0.065900, 0.065015, 0.064520
+   * - unit_slope, unit_curvature
+     - -0.00599, 0.0100
+     - -0.00154, 0.00096
+     - -0.0478, 0.0560
+   * - relative_conductance
+     - 0.00178 /V
+     - 0.00081 /V
+     - 0.00526 /V
+   * - Unit σ(I)/I
+     - 1.31 %
+     - 1.48 %
+     - 1.13 %
+   * - Wall time of the bench
+     - 17 s
+     - 78 s
+     - 21 s
+
+The trim gain's fit is exact at codes 0, 1, 2, 4, 8 and 16, and lies within 0.016 % of the block run at every code and corner.
+
+At the fast corner the share falls by 2.1 % from trim code 0 to 31. With one share for every code, as the model had before, it would be 0.67 % low at trim code 7 and 0.54 % high at 26 (1.34 % low at code 0 and 0.77 % high at 31), against 0.023 % and -0.026 % with the quadratic. At tt and slow the share moves by 0.27 % and 0.07 % over the codes.
+
+The worst case at every corner is IOUT at 0.3 V, where the model sinks too much. In the same runs the macro's relative slope between 0.6 V and 0.3 V is 0.0118, 0.0061 and 0.0137 /V at tt, slow and fast, 2.6 to 7.6 times the array's between 1.0 V and 0.6 V, so a linear conductance fitted above 0.6 V misses the fall towards 0.3 V by 0.16 to 0.30 %. This is not confined to 85 °C (the fast corner), where the unit cascode runs below saturation at 0.3 V, since the largest error falls at tt. The error is well inside the 1 % of model_agreement, and a model used near the bottom of the output range should be read with it in mind.
+
+Every operating point of the macro at -20 °C needs gmin stepping, so each of the seven macro runs costs about 9 s at slow, which makes the slow bench about four times as long as the tt one. The earlier bench took 10 s, 22 s and 11 s.
+
+The model agrees at the fit point because its group currents are measured on the same extracted array with bias_gen at the trim mirror's own current. Note that a slip in the V-to-I or the trim mirror moves the block runs and the macro alike, so the function and trim rows catch it, not model_agreement. The model_dnl row holds the model's own |DNL| to the specification's 0.6 LSB at every corner, so that a wrong unit count in a group fails on the model as well (fault binary_unit_swap).

@@ -212,7 +212,7 @@ With the 30-sample worst step held to 1.45 %, mismatch (up to 0.07 % at the carr
 Model records
 -------------
 
-``make model-records`` (baysteer/model_records.py) runs the model bench at each corner first and reads the parameters and unit σ(I)/I from the model.json that it writes. Everything after that is the Verilog-A model in ngspice, never transistors, so every figure in this section is a model estimate. The run behind the tables was made on 2026-12-25 and took 81 s of wall time for the three corners. Its files are under build/model/records/: records.json, transfer-CORNER.csv (current, DNL and INL at every code) and mismatch-dnl-CORNER.csv (the DNL of every code for each of the 300 samples).
+``make model-records`` (baysteer/model_records.py) runs the model bench at each corner first and reads the parameters and unit σ(I)/I from the model.json that it writes. Everything after that is the Verilog-A model in ngspice, never transistors, so every figure in this section is a model estimate. The run behind the tables was made on 2026-12-26 at commit 2f52143, with the unit share fitted over the trim codes, and took 183 s of wall time for the three corners, most of it in the model bench at slow (Behavioural model, Results). Its files are under build/model/records/: records.json, transfer-CORNER.csv (current, DNL and INL at every code) and mismatch-dnl-CORNER.csv (the DNL of every code for each of the 300 samples).
 
 Every code
 ~~~~~~~~~~
@@ -286,11 +286,11 @@ For each process corner the model bench also runs at 27 °C and 1.2 V (``--at te
      - 1000 of 1000
    * - slow
      - 9
-     - 102.95 to 103.61 µA
+     - 102.97 to 103.62 µA
      - 1000 of 1000
    * - fast
      - 22, 23
-     - 103.65 to 104.99 µA
+     - 103.27 to 104.56 µA
      - 1000 of 1000
 
-The parts differ only by the array's mismatch, which moves the full scale by about σ_u/16, so the spread within a corner is mostly the trim step. The mismatch of the reference, the op-amp offset and the trim units is not drawn, because no block run measures its sigma yet, and the other crossings of supply and temperature are left to the trimmed_full_scale row on transistors.
+The parts differ only by the array's mismatch, which moves the full scale by about σ_u/16, so the spread within a corner is mostly the trim step. Against the earlier model with one unit share for every trim code, the fast corner's trimmed parts moved down by about 0.4 µA, because the share at trim codes 22 and 23 is 0.4 % below that at code 16 there, while tt and slow moved by 0.02 µA at most. The mismatch of the reference, the op-amp offset and the trim units is not drawn, because no block run measures its sigma yet, and the other crossings of supply and temperature are left to the trimmed_full_scale row on transistors.

@@ -76,7 +76,7 @@ The macro simulates source_array extracted with capacitance only. With resistanc
 
 Both runs end in SIGNOFF PASS, and every row of the locked limits is met at every corner it names. The four planted faults are caught. The square-law quarter-size cascode gate diode, planted in the schematic and in the layout alike, fails the compliance row (5.21 % at fast). The missing tie rows of one unit row fail the tie_distance row (26.85 µm). A binary cell of the array dealt to the wrong group (B0 with two units and B1 with one, in the netlist and the drawn map alike) fails the model_dnl row (2.0 LSB), while the full scale and model_agreement stay where they were. A thermometer boundary off by one in the decoder fails logic_bench (2,360 failures). The geometry rows sit in signoff/baysteer.toml rather than in the array's own configuration, because signoff takes no figure from a command bench of kind analog that never reads the netlist. That is listed in signoff/pending as a tool item, beside a second one: signoff labels the macro's figures as schematic in its values table and in its stretch-row note, while the run folders show that source_array was simulated as extracted.
 
-The model agrees with the transistors to 0.001 % because its group currents are measured on the same extracted array, with the bias generator fed by bench currents at the trim mirror's code-16 outputs rather than by the macro's own VBN. A slip in the V-to-I converter or the trim mirror moves the block runs and the macro together, and the function_typical row (full scale at trim code 16 within 3 % of 102.4 µA) catches it. The model, its parameters and its block runs are described in Behavioural model, and the decoder's testbench and flow in Decoder verification and place and route (both in doc/).
+The model_agreement figure in the table was taken at the model's own fit point (trim code 16, code 255, IOUT at 0.6 V), where it agrees by construction. The model bench now fits the unit share at trim codes 0, 16 and 31 and the output conductance between IOUT of 1.0 and 0.6 V, and compares the model with the macro on transistors at trim codes 7 and 26, at codes 64, 128 and 192 and with IOUT at 0.3 V, in runs that set no parameter. Its runs at each corner on 2026-12-26 (commit 2f52143) gave 0.301 %, 0.161 % and 0.255 % at tt, slow and fast, each at IOUT = 0.3 V, where the linear output conductance misses the array's steeper fall. A slip in the V-to-I converter or the trim mirror moves the block runs and the macro together, and the function_typical row (full scale at trim code 16 within 3 % of 102.4 µA) catches it. The model, its parameters and its block runs are described in Behavioural model, and the decoder's testbench and flow in Decoder verification and place and route (both in doc/).
 
 The settle bench of the same run also prints the bias excursions 300 ns after the edge. They are at most 0.010 mV on VBN and 0.032 mV on VCAS, against 0.1 mV and 3 mV. The margin bench reads operating points of devices by their schematic names, which the extracted array renumbers, so it runs with `--schematic` and outside `signoff run`, because no row reads it. `signoff sim signoff/baysteer.toml margin --corner tt --schematic` on 2026-12-25 gave the unit bottom device 31.5 mV of V_DS above its V_DSsat at trim code 16 and 22.5 mV at code 31, and the cascode 25.2 and 28.7 mV, with IOUT at 0.3 V. The slow, fast and crossing figures are under Records kept outside CI.
 

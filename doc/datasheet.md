@@ -115,23 +115,23 @@ RST_N clears every decoder output asynchronously, which steers every group to ID
 
 model/baysteer.va is a static Verilog-A model of the macro for OpenVAF, with the pins of the SPICE level `baysteer`. It sinks into IOUT the sum of the groups whose lines are high, each group being its unit count times the unit current times its own error, where the unit current is I_REF times the trim gain of TRIM[4:0] times the unit's share of I_T. Both outputs carry an output conductance about the IOUT voltage at which the groups were measured. `make all` compiles it, and Behavioural model (doc/) gives its equations and parameters.
 
-Its parameters come from block runs at the corner of use (`signoff sim signoff/baysteer.toml model --corner CORNER`): I_REF of the V-to-I, I_T and I_CAS of the trim mirror at all 32 trim codes, each group's current on the extracted array with the bias generator fed by bench currents at the trim mirror's code-16 outputs, and the output conductance from IOUT at 0.6 V and 0.3 V. The whole macro on transistors, which gives no parameter, is then compared with the model.
+Its parameters come from block runs at the corner of use (`signoff sim signoff/baysteer.toml model --corner CORNER`): I_REF of the V-to-I, I_T and I_CAS of the trim mirror at all 32 trim codes, the group currents on the extracted array with the bias generator fed by bench currents at the trim mirror's outputs for trim codes 0, 16 and 31, and the output conductance from IOUT at 1.0 V and 0.6 V. The unit's share of I_T follows the trim gain as a quadratic through those three codes. The whole macro on transistors is then compared with the model where no parameter was taken: trim codes 7 and 26, codes 64, 128 and 192, and IOUT at 0.3 V.
 
-| Corner | Transistors, full scale | Model, full scale | Difference | Model, largest DNL | Unit σ(I)/I |
-|---|---|---|---|---|---|
-| tt | 102.901 µA | 102.900 µA | 0.001 % | 0.0054 LSB | 1.31 % |
-| slow | 114.541 µA | 114.542 µA | 0.0009 % | 0.0109 LSB | 1.48 % |
-| fast | 95.586 µA | 95.586 µA | 0.0001 % | 0.0016 LSB | 1.13 % |
+| Corner | Full scale at trim code 16, transistors | Largest difference from the transistors | Case | Other cases | Model, largest DNL | Unit σ(I)/I |
+|---|---|---|---|---|---|---|
+| tt | 102.901 µA | 0.301 % | IOUT at 0.3 V | within 0.007 % | 0.0054 LSB | 1.31 % |
+| slow | 114.541 µA | 0.161 % | IOUT at 0.3 V | within 0.002 % | 0.0109 LSB | 1.48 % |
+| fast | 95.586 µA | 0.255 % | IOUT at 0.3 V | within 0.026 % | 0.0016 LSB | 1.13 % |
 
-These are from the model bench run on 2026-12-25 at each corner, untrimmed at trim code 16 with IOUT at 0.6 V. The transistor figures are from the schematic with source_array extracted (capacitance only). The specification allows 1 % between model and transistors.
+These are from the model bench run on 2026-12-26 at each corner (commit 2f52143). The transistor figures are from the schematic with source_array extracted (capacitance only). The specification allows 1 % between model and transistors. The model's output conductance is linear, so it sinks slightly too much near the bottom of the output range.
 
-The records below are model estimates from `make model-records` (2026-12-25). Each of 300 samples a corner draws every group's error from the unit's σ(I)/I at that corner (numpy seed 1 at tt, 2 at slow, 3 at fast), and 1,000 parts a corner go through the production trim procedure.
+The records below are model estimates from `make model-records` (2026-12-26, commit 2f52143). Each of 300 samples a corner draws every group's error from the unit's σ(I)/I at that corner (numpy seed 1 at tt, 2 at slow, 3 at fast), and 1,000 parts a corner go through the production trim procedure.
 
 | Corner | Worst DNL, 300 samples | Worst INL, 300 samples | Samples meeting DNL and INL | Trimmed full scale, 1,000 parts |
 |---|---|---|---|---|
 | tt | 0.298 LSB | 0.420 LSB | 300 | 101.68 to 103.12 µA |
-| slow | 0.291 LSB | 0.491 LSB | 300 | 102.95 to 103.61 µA |
-| fast | 0.238 LSB | 0.366 LSB | 300 | 103.65 to 104.99 µA |
+| slow | 0.291 LSB | 0.491 LSB | 300 | 102.97 to 103.62 µA |
+| fast | 0.238 LSB | 0.366 LSB | 300 | 103.27 to 104.56 µA |
 
 The trim record draws only the array's mismatch, since no block run measures the spread of the reference, the op-amp offset or the trim units.
 
