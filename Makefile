@@ -3,13 +3,13 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := opamp vi_stage trim_mirror bias_gen unit_cell switch_cell
+CELLS := opamp vi_stage trim_mirror bias_gen unit_cell switch_cell switch_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists layout layout-png cosim stimuli test pytest signoff function times trim-samples crossings \
   model-records clean
 
-STIMULI := $(foreach name,settle supply function startup,benches/stimulus_$(name).inc) \
+STIMULI := $(foreach name,settle supply function startup steps,benches/stimulus_$(name).inc) \
   benches/code_drive.inc benches/decoder_drive.inc
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -1,9 +1,17 @@
 switch cell driver crossing and group drain dip, one 6.4 uA group
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/vtoi.spice
 
 vdd vdd 0 {vdd}
 vdump dump 0 {vdd}
 vout out 0 0.3
+
+* drive level from the macro's own reference and switch bias
+vref_source vref_source 0 0.25
+rref vref_source vref 10k
+xvtoi vdd 0 vref vbp vtoi
+xswbias vdd 0 vbp vh switch_bias
+.nodeset v(vbp)=0.72 v(xvtoi.gate)=0.52 v(xvtoi.fb)=0.25
 
 * select edges through the kit buffer
 vin in 0 pulse(0 {vdd} 5n 50p 50p 20n 40n)
@@ -13,7 +21,7 @@ xbuf sel in vdd 0 sg13g2_buf_2
 igroup d 0 6.4u
 xwire d 0 cparasitic C=190f
 
-xsw sel d out dump vdd 0 switch_cell
+xsw sel d out dump vh vdd 0 switch_cell
 
 .control
 tran 1p 60n
@@ -23,12 +31,15 @@ meas tran v_rise find v(xsw.gate_out) at=t_rise
 meas tran v_fall find v(xsw.gate_out) at=t_fall
 meas tran d_low min v(d) from=4n to=24n
 meas tran d_on find v(d) at=24n
-let supply = v(vdd)[0]
-let cross_rise_pct = 100 * v_rise / supply
-let cross_fall_pct = 100 * v_fall / supply
+let high = v(vh)[0]
+let cross_rise_pct = 100 * v_rise / high
+let cross_fall_pct = 100 * v_fall / high
 let d_dip_mv = 1e3 * (d_on - d_low)
+let vds_mv = 1e3 * (v(out)[0] - d_on)
 echo "cross_rise_pct = $&cross_rise_pct"
 echo "cross_fall_pct = $&cross_fall_pct"
 echo "d_dip_mv = $&d_dip_mv"
+echo "vds_mv = $&vds_mv"
+echo "vh = $&high"
 .endc
 .end

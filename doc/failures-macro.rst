@@ -22,3 +22,15 @@ Comparisons in control blocks
 -----------------------------
 
 ``>`` and ``<`` redirect a line of an ngspice control block to a file, so ``if tmax < 50n`` and ``while k < edges`` would have tested a wrong value and written stray files. The benches compare with ``gt`` and ``lt``. This was seen first in the decoder bench and corrected in the macro benches before their first run.
+
+Large code steps settled slowly
+-------------------------------
+
+With the switch gates driven to VDD, 0 to 255 at tt with IDUMP at VDD was still outside 0.5 LSB at the end of the 400 ns window of the steps bench, and VCAS was 5.6 mV low 300 ns after the edge. A group steered to IDUMP had its drain near 0.75 V, set by the saturated dump switch, and a group steered to IOUT had its drain at IOUT (0.59 V at full scale) through the switch in its linear region. The swing reached VCAS through the overlap capacitance of 256 cascodes, and VCAS recovers through the cascode gate diode in about 1 µs. The switch drivers now pull up to VH from the switch_bias cell, one switch V_GS above a fixed 0.4 V, so the on switch runs saturated on either side and holds the group drain near 0.4 V. The remaining swing is the switch's own drain-induced shift, about 30 mV between IOUT at 0.6 V and IDUMP at VDD. The same step then settled in 132 ns with IDUMP at VDD and 28 ns with IDUMP at 0.6 V, with VCAS 2.2 mV low at 300 ns.
+
+The pull-ups of the drivers were first left at 0.6 µm. From VH they were weaker than from VDD against the same late pull-downs, and the gates crossed at 40 % of VH, where both switches are nearly off. They are 2 µm wide, which puts the crossing at 70 to 79 % of VH over the three corners.
+
+Diode current after a step to code 0
+------------------------------------
+
+The steps bench first judged the current of the next stage's diode. After 255 to 0 that current was still 0.6 LSB above its final value 300 ns after the edge, with IDUMP at VDD and at 0.6 V and with either switch drive. Once the macro stops sinking, the diode discharges its 2 pF in weak inversion, and its current falls as C n U_T / t, about 0.24 µA at 300 ns, whatever the macro does. The bench now judges the current into the IOUT pin, which is the macro's output, and prints the diode's times beside it.

@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {input inverter, minimum} -10 -120 0 0 0.2 0.2 {}
-T {strong pull-up} 290 -60 0 0 0.2 0.2 {}
+T {pull-up to vh, 2u for the crossing at 3/4 of vh} 290 -60 0 0 0.2 0.2 {}
 T {weak long pull-down, late fall} 290 60 0 0 0.2 0.2 {}
-T {strong pull-up} 490 -60 0 0 0.2 0.2 {}
+T {pull-up to vh, as above} 490 -60 0 0 0.2 0.2 {}
 T {weak long pull-down, late fall} 490 60 0 0 0.2 0.2 {}
-T {to iout: w/l 7.7, 19 mV at 6.4 uA, ss 1.08 V} 650 -60 0 0 0.2 0.2 {}
+T {to iout: gate at vh, saturated as a cascode at 6.4 uA,
+l 0.3 um so d moves little with the side it steers to} 650 -60 0 0 0.2 0.2 {}
 T {to dump: same as iout side} 850 60 0 0 0.2 0.2 {}
 T {the late falls make each switch gate rise before the other falls,
 so the gates cross above mid-rail and d is never left floating} 230 130 0 0 0.2 0.2 {}
@@ -39,7 +40,7 @@ C {devices/lab_pin.sym} 20 90 0 1 {name=p7 lab=VSS}
 C {devices/lab_pin.sym} 20 60 0 1 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MP2
 l=0.13u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -47,7 +48,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -30 0 1 {name=p9 lab=gate_out}
 C {devices/lab_pin.sym} 180 -60 0 0 {name=p10 lab=sel_inv}
-C {devices/lab_pin.sym} 220 -90 0 1 {name=p11 lab=VDD}
+C {devices/lab_pin.sym} 220 -90 0 1 {name=p11 lab=VH}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=p12 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MN2
 l=0.8u
@@ -63,7 +64,7 @@ C {devices/lab_pin.sym} 220 90 0 1 {name=p15 lab=VSS}
 C {devices/lab_pin.sym} 220 60 0 1 {name=p16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MP3
 l=0.13u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -71,7 +72,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -30 0 1 {name=p17 lab=gate_dump}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=p18 lab=SEL}
-C {devices/lab_pin.sym} 420 -90 0 1 {name=p19 lab=VDD}
+C {devices/lab_pin.sym} 420 -90 0 1 {name=p19 lab=VH}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=p20 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MN3
 l=0.8u
@@ -86,8 +87,8 @@ C {devices/lab_pin.sym} 380 60 0 0 {name=p22 lab=SEL}
 C {devices/lab_pin.sym} 420 90 0 1 {name=p23 lab=VSS}
 C {devices/lab_pin.sym} 420 60 0 1 {name=p24 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MO
-l=0.13u
-w=1u
+l=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -98,8 +99,8 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=p26 lab=gate_out}
 C {devices/lab_pin.sym} 620 30 0 1 {name=p27 lab=D}
 C {devices/lab_pin.sym} 620 0 0 1 {name=p28 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MU
-l=0.13u
-w=1u
+l=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -114,4 +115,5 @@ C {devices/iopin.sym} -250 -90 0 0 {name=p34 lab=D}
 C {devices/iopin.sym} -250 -60 0 0 {name=p35 lab=IOUT}
 C {devices/iopin.sym} -250 -30 0 0 {name=p36 lab=IDUMP}
 C {devices/iopin.sym} -250 0 0 0 {name=p37 lab=VDD}
+C {devices/ipin.sym} -250 60 0 0 {name=p39 lab=VH}
 C {devices/iopin.sym} -250 30 0 0 {name=p38 lab=VSS}

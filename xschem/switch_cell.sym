@@ -17,10 +17,12 @@ L 4 60 -30 80 -30 {}
 L 4 60 30 80 30 {}
 L 4 -30 -80 -30 -60 {}
 L 4 -30 60 -30 80 {}
+L 4 30 -80 30 -60 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=SEL dir=in}
 B 5 -2.5 77.5 2.5 82.5 {name=D dir=inout}
 B 5 77.5 -32.5 82.5 -27.5 {name=IOUT dir=inout}
 B 5 77.5 27.5 82.5 32.5 {name=IDUMP dir=inout}
+B 5 27.5 -82.5 32.5 -77.5 {name=VH dir=in}
 B 5 -32.5 -82.5 -27.5 -77.5 {name=VDD dir=inout}
 B 5 -32.5 77.5 -27.5 82.5 {name=VSS dir=inout}
 T {SEL} -55 -7.5 0 0 0.2 0.2 {}
@@ -29,5 +31,6 @@ T {IOUT} 55 -37.5 0 1 0.2 0.2 {}
 T {IDUMP} 55 22.5 0 1 0.2 0.2 {}
 T {VDD} -25 -57.5 0 0 0.2 0.2 {}
 T {VSS} -25 42.5 0 0 0.2 0.2 {}
+T {VH} 25 -57.5 0 0 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.25 0.25 {}
 T {@name} 65 -75 0 0 0.2 0.2 {}

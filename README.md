@@ -99,7 +99,7 @@ Records that are too long for CI are make targets: `make times` (CPU, wall and l
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: opamp, vi_stage, trim_mirror, bias_gen, unit_cell, switch_cell |
+| xschem/ | leaf cells: opamp, vi_stage, trim_mirror, bias_gen, unit_cell, switch_cell, switch_bias |
 | spice/ | vtoi.spice, source_array.spice (typed out by scripts/gen_source_array.py) and baysteer.spice |
 | layout/ | the Magic script that draws source_array and the map of drawn positions that it reads |
 | rtl/ | the decoder |
