@@ -30,6 +30,8 @@ With the switch gates driven to VDD, 0 to 255 at tt with IDUMP at VDD was still 
 
 The pull-ups of the drivers were first left at 0.6 µm. From VH they were weaker than from VDD against the same late pull-downs, and the gates crossed at 40 % of VH, where both switches are nearly off. They are 2 µm wide, which puts the crossing at 70 to 79 % of VH over the three corners.
 
+With this drive the steps row holds at tt and slow with IDUMP at VDD and at 0.6 V, and at fast with IDUMP at VDD (187 ns). At fast with IDUMP at 0.6 V, 0 to 255 is still open. IOUT stays 0.75 LSB above its final value 300 ns after the edge and outside 0.5 LSB at the end of the window, while VBN is 0.087 mV and VCAS 0.69 mV above their values at code 255. The same step gave +0.40 LSB at 300 ns at tt (inside the band), against -0.17 LSB with the gates driven to VDD, so the new drive adds a kick of its own in the positive sense, which has not yet been traced.
+
 Diode current after a step to code 0
 ------------------------------------
 

@@ -14,7 +14,7 @@ VREF ─► opamp ─► vi_stage ─ VBP ─► trim_mirror ─ I_T, I_CAS ─�
 CODE[7:0], CLK, RST_N ─► decoder (registered) ─ T[14:0], B[3:0] ─► sg13g2_buf_2 ─► 20 switch_cell ─► IOUT, IDUMP
 ```
 
-The decoder registers all 19 lines on the rising edge of CLK, so every line of a new code changes on the same edge. Each switch cell steers its group's drain to IOUT or IDUMP, and its driver crosses the two gates above mid-rail so that both switches are never off together.
+The decoder registers all 19 lines on the rising edge of CLK, so every line of a new code changes on the same edge. Each switch cell steers its group's drain to IOUT or IDUMP, and its driver crosses the two gates above mid-rail so that both switches are never off together. The drivers pull the gates up to VH rather than to VDD. VH is one switch V_GS above 0.4 V (a fixed multiple of VREF through the ratio of two rppd resistors), so the on switch runs saturated and holds its group's drain near 0.4 V whether it steers to IOUT or to IDUMP. A group's drain then moves by only about 30 mV when the group changes sides, which keeps the kick on VCAS small after a large code step.
 
 ## Pins
 
