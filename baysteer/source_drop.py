@@ -130,7 +130,7 @@ def sinks(l2n, layers):
                         if named(cascode.net_for_terminal(g_id), "VCAS")]
             if not cascodes:
                 raise LayoutError(f"bottom device {device.expanded_name()} has no cascode on VCAS above it")
-            kind = "reference" if any(named(other(cascode, inner), "VBN") for cascode in cascodes) else "unit"
+            kind = "reference" if any(named(other(cascode, inner), "STACK_DRAIN") for cascode in cascodes) else "unit"
             current = UNIT_A * device.parameter("W") / device.parameter("L") / UNIT_W_OVER_L
         elif named(gate, "VCAS") and named(inner, "VCAS"):
             kind, current = "diode", CASCODE_BIAS_A
@@ -330,7 +330,7 @@ def source_drop(layout, cell):
     if not units:
         raise LayoutError("no unit found (gate on VBN, source on VSS, a cascode on VCAS above)")
     if not reference:
-        raise LayoutError("no reference finger found (its cascode's drain on VBN)")
+        raise LayoutError("no reference finger found (its cascode's drain on STACK_DRAIN)")
 
     nets = {entry[3].cluster_id: entry[3] for entry in found}
     injections = [(box, current / len(boxes)) for _, current, boxes, _ in found for box in boxes]

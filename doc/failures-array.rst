@@ -51,8 +51,8 @@ run near an inversion coefficient of 0.7, where quartering the diode moves
 its gate by only a few U_T. The committed diode is w/l 0.55 (inversion
 coefficient about 4.5), which gives the bottom device 137 mV.
 
-Open: reference stack cascode at the fast corner
-------------------------------------------------
+Reference stack cascode at the fast corner
+------------------------------------------
 
 The reference stack ties its bottom gates to the cascode drain, so the stack
 cascode only has VBN minus the bottom's V_DS across it. At the fast corner
@@ -67,6 +67,10 @@ The same mechanism compresses the trim range at 85 C, because the stack
 cascode runs in its linear region, deeper as I_T rises (trim_high 120.2 % at ff and
 85 C against 121.1 % from the trim mirror; see Records kept outside CI,
 Trim range at the fast corner).
+The stack's drain is now its own port, STACK_DRAIN, fed by the trim mirror and
+held by bias_amp at a set point of 0.39 to 0.49 V, and bias_amp drives VBN. The
+stack cascode then keeps its V_DS well above V_DSsat (the margin bench prints
+it as stack_cascode_mv) and the stack bottom runs at the units' V_DS.
 
 Minimum metal area at the VSS straps
 ------------------------------------

@@ -22,3 +22,13 @@ Comparisons in control blocks
 -----------------------------
 
 ``>`` and ``<`` redirect a line of an ngspice control block to a file, so ``if tmax < 50n`` and ``while k < edges`` would have tested a wrong value and written stray files. The benches compare with ``gt`` and ``lt``. This was seen first in the decoder bench and corrected in the macro benches before their first run.
+
+bias_amp: the set point shared the sense resistor's return
+----------------------------------------------------------
+
+The first bias_amp returned its sense resistor to the same long NMOS diode that gave the input pair its set point. At tt and 1.08 V the trim bench then read a full scale of 0.5 uA at every trim code. While VBN is low the stack sinks nothing, and all of I_T flows through the sense resistor into that diode, which rose to 0.70 V at 7 uA. The pair's reference input followed it, the tail node reached 1.05 V, and the tail device was left with 30 mV and almost no current to lift VBN. The set point now comes from its own copy of the diode with its own 1 uA, which carries no error current and stays at 0.44 V, so the pair keeps its tail and pulls VBN up whatever the sense node does. The two diodes are equal, so the copy costs no DC error beyond their mismatch.
+
+bias_amp: the stack drain pole sat near the crossover
+-----------------------------------------------------
+
+With a 100 kOhm sense resistor and a 1 uA tail, the bias loop crossed over at 816 kHz with 49.6 degrees of phase margin at tt. The stack drain carries about 1 pF, mostly the gates of the trim mirror's on switches (86 um by 1 um), and the resistive path to it (the resistor and the return diode, about 100 kOhm) put that pole near 1.3 MHz. A 50 kOhm resistor and a 0.5 uA tail halve the loop gain, and the loop now crosses over at 460 kHz with 70 degrees at tt on the schematic.

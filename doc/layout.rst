@@ -16,7 +16,7 @@ A ptap tie row with its Metal1 VSS rail runs along every row boundary and serves
 Floor plan
 ----------
 
-The map has 18 rows and 19 columns: the dummy ring, then 16 unit columns split at the centre by the reference column, which holds the 16 copies of MB and MC (drains on VBN, and every MB drain and MC source on one node). The group map of the units is the one printed in the netlist and is symmetric about the centre. MD and two dummies of the same size sit in a 4 um channel between rows 7 and 8 of the reference column, with a tie row on each side of the channel. The 40 um by 40 um VCAS capacitor lies over the centre of the array.
+The map has 18 rows and 19 columns: the dummy ring, then 16 unit columns split at the centre by the reference column, which holds the 16 copies of MB and MC (drains on STACK_DRAIN, and every MB drain and MC source on one node). The group map of the units is the one printed in the netlist and is symmetric about the centre. MD and two dummies of the same size sit in a 4 um channel between rows 7 and 8 of the reference column, with a tie row on each side of the channel. The 40 um by 40 um VCAS capacitor lies over the centre of the array.
 
 The grid is 152 um by 328 um. With the outer tie rows and the straps on them, the array measures 152.06 um by 328.4 um, 49,937 um2, within the budget of 0.05 mm2. Switch cells are meant to sit below the bottom edge.
 
@@ -31,7 +31,7 @@ The grid is 152 um by 328 um. With the outer tie rows and the straps on them, th
    * - Metal2
      - VBN over MB and VCAS over MC, 0.4 um wide along every unit row, and the drain stubs
    * - Metal3
-     - VBN and VCAS spines in both edge columns and in the reference column, the spine of the reference's shared node, and one 0.24 um drain track for each group present in a column, down to the buses
+     - VBN and VCAS spines in both edge columns, the STACK_DRAIN and VCAS spines and the spine of the reference's shared node in the reference column, and one 0.24 um drain track for each group present in a column, down to the buses
    * - Metal4
      - 20 group buses, 0.4 um wide on a 0.8 um pitch over the bottom dummy row, each as long as the columns it serves
    * - Metal5
@@ -51,9 +51,12 @@ Ports
    * - Port
      - Layer
      - Place
-   * - VBN, VCAS
+   * - STACK_DRAIN, VCAS
      - Metal3
      - bottom end of their spines in the reference column
+   * - VBN
+     - Metal3
+     - bottom end of its spine in the left edge column
    * - VSS
      - Metal5
      - lower left corner of the grid

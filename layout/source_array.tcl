@@ -16,7 +16,7 @@ set y_mid 9.44
 set y_vbn 13.4
 set x_gate 1.28
 set x_bypass 6.78
-set spine {VBN 1.5 MID 3.0 VCAS 5.5}
+set spine {STACK_DRAIN 1.5 MID 3.0 VCAS 5.5}
 set edge_spine {VBN 2.0 VCAS 5.0}
 
 proc um {value} {format %.3fum $value}
@@ -117,7 +117,7 @@ proc reference_wiring {x y} {
     global y_drain y_mid x_bypass spine
     gate_vias $x $y
     drain_stub $x $y
-    via 2 [expr {$x + [dict get $spine VBN]}] [expr {$y + $y_drain}]
+    via 2 [expr {$x + [dict get $spine STACK_DRAIN]}] [expr {$y + $y_drain}]
     set mid_x [expr {$x + [dict get $spine MID]}]
     rect m2 [expr {$mid_x - 0.15}] [expr {$y + $y_mid - 0.14}] [expr {$x + $x_bypass + 0.15}] [expr {$y + $y_mid + 0.14}]
     via 1 [expr {$x + $x_bypass}] [expr {$y + $y_mid}]
@@ -245,7 +245,7 @@ for {set row -1} {$row <= $last_row} {incr row} {
 }
 foreach y $tie_rows {tie_row $y $width}
 
-# VBN and VCAS along every unit row, spines at both edges and at the centre
+# VBN and VCAS along every unit row, spines at both edges, and VCAS and the stack's drain at the centre
 set core_top [expr {[row_y 0] + $pitch_y}]
 set edges [list -1 $last_col]
 for {set row 0} {$row < $last_row} {incr row} {
@@ -258,7 +258,6 @@ for {set row 0} {$row < $last_row} {incr row} {
             via 2 [expr {[column_x $col] + $offset}] [expr {$y + $y_net}]
         }
     }
-    via 2 [expr {[column_x $centre] + [dict get $spine VBN]}] [expr {$y + $y_vbn}]
     via 2 [expr {[column_x $centre] + [dict get $spine VCAS]}] [expr {$y + $y_vcas}]
 }
 foreach col $edges {
@@ -320,6 +319,8 @@ foreach {net offset} $spine {
     set x [expr {[column_x $centre] + $offset}]
     label_port $net m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
 }
+set x [expr {[column_x -1] + [dict get $edge_spine VBN]}]
+label_port VBN m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
 label_port VSS m5 0 0 1.0 1.0
 foreach net $groups {
     set y [dict get $bus_y $net]

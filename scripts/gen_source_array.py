@@ -71,7 +71,7 @@ def placements(groups):
     for row in range(SIZE):
         for col in range(COLUMNS):
             if col == REFERENCE_COLUMN:
-                places.append(("ref", row, col, 0, "VBN"))
+                places.append(("ref", row, col, 0, "STACK_DRAIN"))
             else:
                 places.append(("unit", row, col, 0, groups[(row, unit_column(col))]))
 
@@ -118,10 +118,10 @@ def write_netlist(out, groups, places):
     out("* a ring of dummy units surrounds the 16 by 17 positions\n")
     out("\n")
 
-    out(".subckt source_array VBN VCAS VSS " + " ".join(NAMES) + "\n")
+    out(".subckt source_array VBN VCAS STACK_DRAIN VSS " + " ".join(NAMES) + "\n")
 
     out("\n* bias\n")
-    out("xbias VBN VCAS VSS bias_gen\n")
+    out("xbias VBN VCAS STACK_DRAIN VSS bias_gen\n")
 
     out("\n* units\n")
     for kind, row, col, _, net in places:

@@ -4,10 +4,11 @@
 
 * reference and trim
 xvtoi VDD VSS VREF vbp vtoi
-xtrim VDD VSS vbp TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vbn vcas trim_mirror
+xtrim VDD VSS vbp TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 stack_drain vcas trim_mirror
 
-* unit array with its bias generator
-xarray vbn vcas VSS d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14
+* unit array with its bias generator, whose reference stack is regulated by bias_amp
+xbias_amp VDD VSS vbp stack_drain vbn bias_amp
+xarray vbn vcas stack_drain VSS d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14
 + d_b0 d_b1 d_b2 d_b3 d_dump source_array
 
 * decoder output buffers

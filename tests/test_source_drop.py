@@ -39,7 +39,7 @@ def diode(boxes, labels, x):
 def rail_case(folder, units, reference=10.0, parallel=False, pin=True, diodes=()):
     """A Metal2 rail from a VSS pin at x = 0 past the reference finger and the units (source x positions)."""
     boxes, labels = defaultdict(list), []
-    stack(boxes, labels, reference, "VBN")
+    stack(boxes, labels, reference, "STACK_DRAIN")
     for x in units:
         stack(boxes, labels, x, "DRAIN")
     for x in diodes:

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {stack cascode: 16 unit copies, 32 fingers of 5 um} 110 -90 0 0 0.2 0.2 {}
+T {stack cascode: 16 unit copies, 32 fingers of 5 um
+drain held by bias_amp near the units' drains, so it stays saturated when hot} 110 -90 0 0 0.2 0.2 {}
 T {stack bottom: 16 unit copies, 16 fingers of 5 um
 no cap on vbn, it would slow the kick's decay} 110 90 0 0 0.2 0.2 {}
 T {cascode gate diode: w/l 0.55, ic 4.5 at 2 uA, 23x the cascode's current density.
@@ -44,7 +45,7 @@ l=40e-6
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -80 0 1 {name=p1 lab=VBN}
+C {devices/lab_pin.sym} 20 -80 0 1 {name=p1 lab=STACK_DRAIN}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=p2 lab=VCAS}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=p3 lab=VSS}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=p4 lab=mid}
@@ -60,4 +61,5 @@ C {devices/lab_pin.sym} 300 10 0 1 {name=p17 lab=VCAS}
 C {devices/lab_pin.sym} 300 70 0 1 {name=p18 lab=VSS}
 C {devices/iopin.sym} -200 -200 0 0 {name=p10 lab=VBN}
 C {devices/iopin.sym} -200 -170 0 0 {name=p11 lab=VCAS}
-C {devices/iopin.sym} -200 -140 0 0 {name=p12 lab=VSS}
+C {devices/iopin.sym} -200 -140 0 0 {name=p19 lab=STACK_DRAIN}
+C {devices/iopin.sym} -200 -110 0 0 {name=p12 lab=VSS}

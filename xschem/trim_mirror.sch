@@ -17,8 +17,8 @@ T {always on, matches the switched groups} 200 -170 0 0 0.2 0.2 {}
 T {trim inverters, static} 400 -30 0 0 0.2 0.2 {}
 T {hold pull-up, 0.1 to 0.2 uA} 1600 -520 0 0 0.2 0.2 {}
 T {vcas sense, sized as the cascode gate diode} 1600 -370 0 0 0.2 0.2 {}
-T {vbn hold, 2u long to keep its leak near 6 nA at ff and 85 C} 1600 -220 0 0 0.2 0.2 {}
-T {vcas slews at about a third of the rate of vbn. left alone, vbn runs ahead while the stack cascode is still off, and the units then carry twice their current. the hold keeps vbn low until vcas is near its working value.} 1600 -60 0 0 0.2 0.2 {}
+T {stack drain hold, 2u long to keep its leak near 6 nA at ff and 85 C} 1600 -220 0 0 0.2 0.2 {}
+T {vcas slews at about a third of the rate of vbn. left alone, vbn runs ahead while the stack cascode is still off, and the units then carry twice their current. the hold pulls the stack drain low until vcas is near its working value, and bias_amp, reading a drain far below its set point, keeps vbn low meanwhile.} 1600 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -100 -470 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -100 -440 0 0 {name=p3 lab=VBP}

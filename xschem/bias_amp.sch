@@ -1,0 +1,72 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tail 0.5 uA, w/l 0.55 against the vbp diode. more gm would bring the crossover
+up to the stack drain pole, which the trim switches load with about 1 pF} 250 -420 0 0 0.2 0.2 {}
+T {input pair, weak inversion, bulk on tail for headroom at ss 1.08 V} 100 -300 0 0 0.2 0.2 {}
+T {mirror load, 16 um2. v_dssat is 0.10 to 0.13 V, just under vbn at ff 85 C} 100 -50 0 0 0.2 0.2 {}
+T {set point and return biases, 1 uA each} 600 -430 0 0 0.2 0.2 {}
+T {set point: a long diode near its zero-tc bias, 0.39 to 0.49 V over the corners,
+so the stack cascode keeps at least 80 mV above v_dssat and the pair its tail at ss 1.08 V} 600 -170 0 0 0.2 0.2 {}
+T {sense resistor 50k. the amplifier reads the error current across it and the return
+diode, about 100k in all, and the stack's drain sees the same resistance to a fixed
+level, so its pole (about 1 pF) stays near 3 times the crossover} 1000 -320 0 0 0.2 0.2 {}
+T {return diode, a copy of the set point. it takes all of i_t through the sense resistor
+while vbn is low after the hold and then rises to 0.7 V, so the pair's reference comes from
+its own copy, which keeps the tail working and the amplifier pulling vbn up} 850 -30 0 0 0.2 0.2 {}
+C {iopin.sym} -100 -500 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -100 -470 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -100 -440 0 0 {name=p3 lab=VBP}
+C {iopin.sym} -100 -410 0 0 {name=p4 lab=STACK_DRAIN}
+C {opin.sym} -100 -380 0 0 {name=p5 lab=VBN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MT l=4u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=VBP}
+C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=TAIL}
+C {lab_pin.sym} 220 -400 0 0 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=M1 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -280 0 0 {name=l5 lab=TAIL}
+C {lab_pin.sym} 80 -250 0 0 {name=l6 lab=STACK_DRAIN}
+C {lab_pin.sym} 120 -220 0 0 {name=l7 lab=N1}
+C {lab_pin.sym} 120 -250 0 0 {name=l8 lab=TAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=M2 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -280 0 0 {name=l9 lab=TAIL}
+C {lab_pin.sym} 280 -250 0 0 {name=l10 lab=SET}
+C {lab_pin.sym} 320 -220 0 0 {name=l11 lab=VBN}
+C {lab_pin.sym} 320 -250 0 0 {name=l12 lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -130 0 0 {name=l13 lab=N1}
+C {lab_pin.sym} 80 -100 0 0 {name=l14 lab=N1}
+C {lab_pin.sym} 120 -70 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 120 -100 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 0 {name=l17 lab=VBN}
+C {lab_pin.sym} 280 -100 0 0 {name=l18 lab=N1}
+C {lab_pin.sym} 320 -70 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 320 -100 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -400 0 0 {name=MS l=4u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 670 -430 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 630 -400 0 0 {name=l22 lab=VBP}
+C {lab_pin.sym} 670 -370 0 0 {name=l23 lab=SET}
+C {lab_pin.sym} 670 -400 0 0 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -100 0 0 {name=MR l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 -130 0 0 {name=l25 lab=SET}
+C {lab_pin.sym} 630 -100 0 0 {name=l26 lab=SET}
+C {lab_pin.sym} 670 -70 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 670 -100 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1050 -250 0 0 {name=RS w=0.5e-6 l=97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 -280 0 0 {name=l29 lab=STACK_DRAIN}
+C {lab_pin.sym} 1050 -220 0 0 {name=l30 lab=RETURN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -400 0 0 {name=MQ l=4u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 -430 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 830 -400 0 0 {name=l32 lab=VBP}
+C {lab_pin.sym} 870 -370 0 0 {name=l33 lab=RETURN}
+C {lab_pin.sym} 870 -400 0 0 {name=l34 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -100 0 0 {name=MQR l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 -130 0 0 {name=l35 lab=RETURN}
+C {lab_pin.sym} 830 -100 0 0 {name=l36 lab=RETURN}
+C {lab_pin.sym} 870 -70 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 870 -100 0 0 {name=l38 lab=VSS}
