@@ -36,3 +36,13 @@ Diode current after a step to code 0
 ------------------------------------
 
 The steps bench first judged the current of the next stage's diode. After 255 to 0 that current was still 0.6 LSB above its final value 300 ns after the edge, with IDUMP at VDD and at 0.6 V and with either switch drive. Once the macro stops sinking, the diode discharges its 2 pF in weak inversion, and its current falls as C n U_T / t, about 0.24 µA at 300 ns, whatever the macro does. The bench now judges the current into the IOUT pin, which is the macro's output, and prints the diode's times beside it.
+
+bias_amp: the set point shared the sense resistor's return
+----------------------------------------------------------
+
+The first bias_amp returned its sense resistor to the same long NMOS diode that gave the input pair its set point. At tt and 1.08 V the trim bench then read a full scale of 0.5 uA at every trim code. While VBN is low the stack sinks nothing, and all of I_T flows through the sense resistor into that diode, which rose to 0.70 V at 7 uA. The pair's reference input followed it, the tail node reached 1.05 V, and the tail device was left with 30 mV and almost no current to lift VBN. The set point now comes from its own copy of the diode with its own 1 uA, which carries no error current and stays at 0.44 V, so the pair keeps its tail and pulls VBN up whatever the sense node does. The two diodes are equal, so the copy costs no DC error beyond their mismatch.
+
+bias_amp: the stack drain pole sat near the crossover
+-----------------------------------------------------
+
+With a 100 kOhm sense resistor and a 1 uA tail, the bias loop crossed over at 816 kHz with 49.6 degrees of phase margin at tt. The stack drain carries about 1 pF, mostly the gates of the trim mirror's on switches (86 um by 1 um), and the resistive path to it (the resistor and the return diode, about 100 kOhm) put that pole near 1.3 MHz. A 50 kOhm resistor and a 0.5 uA tail halve the loop gain, and the loop now crosses over at 460 kHz with 70 degrees at tt on the schematic.
