@@ -19,9 +19,10 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-* next stage: the unit array with its bias generator, group drains held where IOUT sits
+* next stage: the unit array with its regulated bias generator, group drains held where IOUT sits
 vdrain drain 0 0.6
-xarray it icas 0 drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
+xbias_amp vdd 0 vbp it vbn bias_amp
+xarray vbn icas it 0 drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
 + drain drain drain drain drain source_array
 
 .control

@@ -32,11 +32,18 @@ IOUT_FIT = 0.6
 IOUT_HIGH = 1.0
 SIGMA_UNITS = 256
 
-# How the bench's I_T and I_CAS reach the reference stack of bias_gen and source_array. A regulated
-# stack changes the ports, the node that I_T enters and the amplifier's instance, and nothing else.
-BIAS_PORTS = "vbn vcas 0"
-IT_NODE = "vbn"
-BIAS_AMP = ""
+# How the bench's I_T and I_CAS reach the reference stack of bias_gen and source_array: I_T enters the
+# stack's drain, and bias_amp drives VBN. bias_amp and switch_bias take their own bias from VBP, which
+# the V-to-I converter gives in every block run; I_T and I_CAS still come from the bench.
+BIAS_PORTS = "vbn vcas stack_drain 0"
+IT_NODE = "stack_drain"
+BIAS_AMP = "xbias_amp vdd 0 vbp stack_drain vbn bias_amp"
+BIAS_LINE = """.include {root}/spice/vtoi.spice
+vref_source vref_source 0 {vref}
+rref vref_source vref 10k
+xvtoi vdd 0 vref vbp vtoi
+xswitch_bias vdd 0 vbp vh switch_bias"""
+NODESET = ".nodeset v(vbp)=0.72 v(xvtoi.gate)=0.52 v(xvtoi.fb)=0.25 v(vbn)=0.22 v(vcas)=0.35 v(stack_drain)=0.44"
 
 # macro runs, none of which gives a parameter: (label, trim code, code, IOUT voltage), in the order run.
 # The fit point checks the bench's bias feed, and the cases after it make fs_error_pct.
@@ -76,7 +83,7 @@ vit it {it_node} 0
 vicas icas vcas 0
 xbias {bias_ports} bias_gen
 {bias_amp}
-.nodeset v(vbp)=0.72 v(xvtoi.gate)=0.52 v(xvtoi.fb)=0.25 v(vbn)=0.22 v(vcas)=0.35
+{nodeset}
 
 .control
 op
@@ -112,11 +119,12 @@ vout iout 0 {iout}
 iit vdd {it_node} {i_t}
 iicas vdd vcas {i_cas}
 {bias_amp}
+{bias_line}
 
 xarray {bias_ports} a_t0 a_t1 a_t2 a_t3 a_t4 a_t5 a_t6 a_t7 a_t8 a_t9 a_t10 a_t11 a_t12 a_t13 a_t14
 + a_b0 a_b1 a_b2 a_b3 a_dump source_array
 {switches}
-.nodeset v(vbn)=0.22 v(vcas)=0.35
+{nodeset}
 
 .control
 {runs}
@@ -132,8 +140,9 @@ iit vdd {it_node} {i_t}
 iicas vdd vcas {i_cas}
 xbias {bias_ports} bias_gen
 {bias_amp}
+{bias_line}
 {units}
-.nodeset v(vbn)=0.22 v(vcas)=0.35
+{nodeset}
 
 .control
 op
@@ -201,6 +210,10 @@ def need(values, keys, name):
     return [values[key] for key in keys]
 
 
+def bias_line():
+    return BIAS_LINE.format(root=ROOT, vref=VREF)
+
+
 def trim_pins(code):
     return TRIM_PINS.format(**{f"bit{bit}": (code >> bit) & 1 for bit in range(5)})
 
@@ -219,7 +232,7 @@ def mismatch_header():
 def reference():
     values = simulate("reference", REFERENCE.format(header=HEADER, netlist=NETLIST, root=ROOT, vref=VREF,
                                                     trim_pins=trim_pins(NOMINAL_TRIM), it_node=IT_NODE,
-                                                    bias_ports=BIAS_PORTS, bias_amp=BIAS_AMP))
+                                                    bias_ports=BIAS_PORTS, bias_amp=BIAS_AMP, nodeset=NODESET))
     codes = range(32)
     i_ref = need(values, [f"i_ref_{k}" for k in codes], "reference")
     i_t = np.array(need(values, [f"i_t_{k}" for k in codes], "reference"))
@@ -232,9 +245,9 @@ def reference():
 def groups(i_t, i_cas):
     """Group currents at each fit trim code with IOUT at IOUT_FIT, and IOUT at IOUT_HIGH at the nominal code."""
     names = GROUPS + ["dump"]
-    switches = [f"vd_{name} a_{name} d_{name} 0\nxsw_{name} vdd d_{name} iout dump vdd 0 switch_cell" for name in GROUPS]
+    switches = [f"vd_{name} a_{name} d_{name} 0\nxsw_{name} vdd d_{name} iout dump vh vdd 0 switch_cell" for name in GROUPS]
     switches.append("vd_dump a_dump d_dump 0\n* the dump unit's switch is held low, as in the macro\n"
-                    "xsw_dump 0 d_dump iout dump vdd 0 switch_cell")
+                    "xsw_dump 0 d_dump iout dump vh vdd 0 switch_cell")
 
     runs = [(f"trim{NOMINAL_TRIM}", NOMINAL_TRIM, IOUT_FIT), ("high", NOMINAL_TRIM, IOUT_HIGH)]
     runs += [(f"trim{code}", code, IOUT_FIT) for code in FIT_TRIMS if code != NOMINAL_TRIM]
@@ -248,6 +261,7 @@ def groups(i_t, i_cas):
     values = simulate("array", ARRAY.format(header=HEADER, netlist=NETLIST, iout=IOUT_FIT,
                                             i_t=f"{i_t[NOMINAL_TRIM]:.9g}", i_cas=f"{i_cas[NOMINAL_TRIM]:.9g}",
                                             it_node=IT_NODE, bias_ports=BIAS_PORTS, bias_amp=BIAS_AMP,
+                                            bias_line=bias_line(), nodeset=NODESET,
                                             switches="\n".join(switches), runs="\n".join(control)))
 
     currents = {}
@@ -267,7 +281,8 @@ def unit_sigma(i_t, i_cas):
     reads = "\n".join(f"let i_{k} = -i(vd_{k})\necho \"i_{k} = $&i_{k}\"" for k in range(SIGMA_UNITS))
     values = simulate("sigma", SIGMA.format(header=mismatch_header(), netlist=NETLIST, units=units, reads=reads,
                                             i_t=f"{i_t:.9g}", i_cas=f"{i_cas:.9g}", it_node=IT_NODE,
-                                            bias_ports=BIAS_PORTS, bias_amp=BIAS_AMP))
+                                            bias_ports=BIAS_PORTS, bias_amp=BIAS_AMP, bias_line=bias_line(),
+                                            nodeset=NODESET))
     currents = np.array(need(values, [f"i_{k}" for k in range(SIGMA_UNITS)], "sigma"))
     if not currents.min() > 0:
         fail("the sigma simulation gave a unit current that is not positive, see sigma.log")

@@ -9,6 +9,8 @@ xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive t
 hsense sense 0 vpin 1
 
 * KLU gives wrong .noise results, so the sparse solver is chosen
+* the rppd resistors are named one by one below: R_SET, the op-amp's nulling resistor, bias_amp's sense
+* resistor and switch_bias's level resistor
 .option sparse
 
 .control
@@ -21,6 +23,7 @@ setplot noise1
 let f = frequency
 let total = onoise_spectrum^2
 let rppd = onoise_n.xdut.xvtoi.xstage.xrset.nr1^2 + onoise_n.xdut.xvtoi.xamp.xrz.nr1^2
++ + onoise_n.xdut.xbias_amp.xrs.nr1^2 + onoise_n.xdut.xswbias.xrx.nr1^2
 if abs(f[10] - 1k) gt 1
   echo "noise: no point at 1 kHz"
   quit 1
@@ -36,6 +39,7 @@ noise v(sense) vref_source dec 20 0.1 10 1
 setplot noise3
 let total = onoise_spectrum^2
 let rppd = onoise_n.xdut.xvtoi.xstage.xrset.nr1^2 + onoise_n.xdut.xvtoi.xamp.xrz.nr1^2
++ + onoise_n.xdut.xbias_amp.xrs.nr1^2 + onoise_n.xdut.xswbias.xrx.nr1^2
 let rppd_lf_pct = mean(rppd*frequency)/mean(total*frequency)*100
 set rppd_lf_pct = "$&rppd_lf_pct"
 setplot noise4
