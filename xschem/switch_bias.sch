@@ -9,7 +9,10 @@ T {switch replica: 1.5x the switch at 1.5x a segment's current,
 so vh sits one switch v_gs above x} 50 -30 0 0 0.2 0.2 {}
 T {x = 0.4 V, a fixed multiple of vref through the r_set ratio,
 which keeps every on switch saturated above it and the cascodes clear of 0.3 V} 50 110 0 0 0.2 0.2 {}
-T {vh decoupling, 2.4 pF, takes the gate charge of the edges} 350 -30 0 0 0.2 0.2 {}
+T {vh decoupling, 9.6 pF: the rising gates of a full-scale step draw about 0.12 pC,
+which leaves a dip of about 12 mV} 350 -30 0 0 0.2 0.2 {}
+T {x bypass, 2.4 pF: rx would otherwise set vh's impedance at the edges,
+and vh then recovered with a time constant of about 130 ns} 350 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=MP
 l=5u
 w=56u
@@ -37,9 +40,12 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=p8 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=RX w=1e-6 l=162e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 110 0 0 {name=p9 lab=X}
 C {devices/lab_pin.sym} 0 170 0 0 {name=p10 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CH model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CH model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=p11 lab=VH}
 C {devices/lab_pin.sym} 300 30 0 0 {name=p12 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 140 0 0 {name=CX model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 110 0 0 {name=p17 lab=X}
+C {devices/lab_pin.sym} 300 170 0 0 {name=p18 lab=VSS}
 C {devices/ipin.sym} -250 -120 0 0 {name=p13 lab=VBP}
 C {devices/opin.sym} -250 -90 0 0 {name=p14 lab=VH}
 C {devices/iopin.sym} -250 -60 0 0 {name=p15 lab=VDD}
