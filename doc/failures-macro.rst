@@ -30,7 +30,9 @@ With the switch gates driven to VDD, 0 to 255 at tt with IDUMP at VDD was still 
 
 The pull-ups of the drivers were first left at 0.6 µm. From VH they were weaker than from VDD against the same late pull-downs, and the gates crossed at 40 % of VH, where both switches are nearly off. They are 2 µm wide, which puts the crossing at 70 to 79 % of VH over the three corners.
 
-With this drive the steps row holds at tt and slow with IDUMP at VDD and at 0.6 V, and at fast with IDUMP at VDD (187 ns). At fast with IDUMP at 0.6 V, 0 to 255 is still open. IOUT stays 0.75 LSB above its final value 300 ns after the edge and outside 0.5 LSB at the end of the window, while VBN is 0.087 mV and VCAS 0.69 mV above their values at code 255. The same step gave +0.40 LSB at 300 ns at tt (inside the band), against -0.17 LSB with the gates driven to VDD, so the new drive adds a kick of its own in the positive sense, which has not yet been traced.
+With this drive alone, 0 to 255 at fast with IDUMP at 0.6 V stayed 0.75 LSB above its final value 300 ns after the edge. The 19 switch gates that rise at a full-scale step draw about 0.12 pC from VH, which dipped by 42 mV on its 2.4 pF. The level resistor RX (40 kOhm) sat in series with the replica's 1/g_m, so VH recovered with a time constant of about 130 ns, every group drain followed it as a source follower, and the drains' recharge flowed through the IOUT pin. VH now has 9.6 pF, and a 2.4 pF capacitor across RX takes the resistor out of VH's impedance at the edges. The dip is about 11 mV and the case settles in 25 ns.
+
+That took away a kick that had partly hidden another. With IDUMP at VDD the steps then read 335 ns at tt, 343 ns at slow and 358 ns at fast, 0.6 to 0.7 LSB short 300 ns after 0 to 255, with VBN 0.06 to 0.09 mV and VCAS 2.2 to 3.5 mV low. The switch's drain-induced shift is about 0.04 V/V even at 0.8 um length (28 mV at 0.3 um, 22 mV at 0.8 um between a drain at 0.6 V and at 1.2 V, from a DC sweep of one switch at tt), so a longer switch did not help, and a lower VH level or a wider switch left the same 28 mV. The dump switches now return to IDUMP through one shared cascode (dump_cascode, 10 um by 1 um with its gate on VDD), which holds their drains near 0.67 V at full-scale dump current, close to IOUT's level with the next stage's diode. The worst step is then 34 ns at tt, 230 ns at slow and 32 ns at fast with IDUMP at VDD, and 28, 195 and 26 ns with IDUMP at 0.6 V (``signoff sim signoff/baysteer.toml steps --corner tt,slow,fast``, 2026-12-26, array extracted). The cascode costs IDUMP little range: at code 0 and tt the dump current falls by 0.26 % as IDUMP goes from 1.2 V down to 0.3 V, in a DC sweep run by hand on the compliance bench's netlist.
 
 Diode current after a step to code 0
 ------------------------------------

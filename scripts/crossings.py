@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-BENCHES = ["reference", "refstart", "loop", "compliance", "margin", "trim", "switch"]
+BENCHES = ["reference", "refstart", "loop", "compliance", "margin", "trim", "switch", "bias_loop", "noise"]
 
 # the margin bench reads operating points of devices by their schematic names, which the
 # extracted array renumbers
