@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and calculation against the specification and its locked limits. A second reading of the plan added S1 and S2, and a review of the drawn core, the model and the logic added R8 to R12. Each finding below names the fix taken and the test or run that covers it. Severity is high where a row could pass with the circuit not doing its job, and medium where a budget was wrong.
+The plan was reviewed before any design work, by reading and calculation against the specification and its locked limits. A second reading of the plan added S1 and S2, a review of the drawn core, the model and the logic added R8 to R12, and a review of the margins and the modes, made once the specification's rows were met, added R13 to R20. Each finding below names the fix taken and the test or run that covers it. Severity is high where a row could pass with the circuit not doing its job, and medium where a budget was wrong.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,43 @@ The plan was reviewed before any design work, by reading and calculation against
      - low
      - The mismatch records draw each group's error in Python from the unit σ(I)/I that the model bench measures at each corner (256 separate units with the kit's statistical models), with a recorded seed, and pass the errors to the model as instance parameters. The records are labelled model estimates.
      - model records (make model-records)
+   * - R13
+     - Large code steps settled slowly, and the only settling row was the step that cancels its own kick. 300 ns after 0 to 255 IOUT was 1.58 LSB short at tt and 2.38 LSB at fast, because a group's drain swung between about 0.75 V on the dump side and IOUT's 0.59 V, and the swing reached VCAS and VBN through the cascodes' overlap.
+     - high
+     - The switch drivers pull up to VH (switch_bias), one switch V_GS above a fixed 0.4 V, so the on switch runs saturated on either side. The dump switches return to IDUMP through one cascode (dump_cascode) that holds their drains near IOUT's level, which takes out the switch's own drain-induced shift. VH carries 9.6 pF, with 2.4 pF across its level resistor. VBN is driven by bias_amp.
+     - steps bench (project row steps, at most 300 ns at every corner, with IDUMP at VDD and at 0.6 V), judged at the IOUT pin against the operating point at each final code
+   * - R14
+     - At ff and 85 C the reference stack's cascode ran linear (VBN 143 mV), so the units carried 3 to 5 % more than I_T/16 depending on the trim code and trim_high fell to 120.2 %.
+     - medium
+     - bias_amp holds the stack's drain at a set point near the units' drain potential (0.39 to 0.49 V over the corners) and drives VBN. The stack cascode keeps 81 mV above V_DSsat at fast, 172 mV at tt and 252 mV at slow, and the stack bottom runs within 5 mV of the probed unit's.
+     - margin bench (stack_cascode_mv, with ``--schematic``), trim rows and trim_high_low_supply, the crossings, and the project row bias_loop_phase_margin (at least 55 degrees at every corner)
+   * - R15
+     - model_agreement was taken where the model's parameters were fitted, so it read 0.001 % by construction, and one unit share for every trim code was 1.4 % low at trim code 0 and 0.7 % high at 31 at the fast corner.
+     - high
+     - The unit share is a quadratic in the trim gain, fitted at trim codes 0, 16 and 31, and the output conductance is taken between IOUT of 1.0 and 0.6 V. The model is compared with the whole macro on transistors at trim codes 7 and 26, codes 64, 128 and 192, and IOUT at 0.3 V, none of which gives a parameter, and the worst of them is the figure.
+     - model bench (model_agreement at every corner, with each case's error printed)
+   * - R16
+     - A wake from power-down that restarts the reference from zero takes as long as the start after a supply ramp.
+     - high
+     - Open: the power-down mode is not built yet.
+     - listed in signoff/pending (power_down)
+   * - R17
+     - bias_amp would overshoot on a wake, because its sense node runs to the rail while the hold is on.
+     - high
+     - Open with the power-down mode. On the start after a supply ramp the hold keeps VBN low until VCAS is up, and the separate set-point diode keeps bias_amp's tail alive when it lets go.
+     - startup_peak row at both ramps (at most 1.2 % in the runs of this revision); the wake rows come with the power-down mode
+   * - R18
+     - The power-down budget of 10 nA cannot hold, because the start-up pull-up and the powered decoder leak.
+     - high
+     - Open: the power-down mode is not built yet.
+     - listed in signoff/pending (power_down)
+   * - R19
+     - The new transient benches would break CI's time if each step had a deck of its own.
+     - medium
+     - The four steps run back to back in one deck, driven from static codes through the kit buffers with 0.2 ns edges, with a 1 ns maximum step inside each 400 ns window and at most 20 ns between. One steps run takes about 3.5 to 4.5 minutes of one core on the extracted array.
+     - CI wall time (see the README). The bench time table (make times) was not measured again.
+   * - R20
+     - benches/refstart.sp compared with ``<`` in control-block ``if`` lines, which ngspice reads as redirection, so its dead-start branch could not act.
+     - low
+     - The comparisons use ``lt``. With the start-up kick device taken out of vi_stage in a copy of the bench's netlist (run by hand at tt), the 1 us ramp left I_REF at 0.01 uA and the bench printed the whole run, 300 us, as the start-up time.
+     - refstart bench

@@ -2,12 +2,14 @@
 
 baysteer is a trimmed 8-bit current-steering DAC hard macro on IHP SG13G2. It sets the LED pulse current of a heart-rate patch, sinking code × 0.4 µA into IOUT with a full scale of 102.4 µA (256 LSB), from one 1.08 to 1.32 V rail over -20 to 85 °C. It is built from sg13_lv devices only. Leaf cells are xschem schematics, the levels above them are SPICE, and the decoder is synthesisable SystemVerilog. The source array (the 256 units, the bias generator's reference stack, cascode gate diode and VCAS capacitor, and a ring of dummies) is drawn in common centroid by a Magic Tcl script, and every testbench of the macro simulates it as extracted from that layout. The other blocks are simulated from their schematics with estimated wire loads. A Verilog-A model, whose parameters come from block runs at each corner, serves the records that are too long for transistors, and the decoder is routed on its own by the kit's OpenROAD flow. The baysteer datasheet (in doc/) gives the pins, operating conditions, results, trim procedure and main curves.
 
-A V-to-I converter forces the external reference VREF (0.25 V) across an rppd resistor and mirrors the resulting 8 µA into a 5-bit trim mirror. The trimmed current I_T feeds the reference stack of a high-swing cascode bias generator, whose VBN and VCAS drive 256 unit sinks. A small amplifier (bias_amp) holds the stack's drain near the units' own drain potential and drives VBN, so that the stack stays an exact copy of a unit at every corner. Fifteen thermometer segments of 16 units carry CODE[7:4], groups of 8, 4, 2 and 1 units carry CODE[3:0], and one dump unit is always steered to IDUMP, so IOUT plus IDUMP is the full scale at every code. The cascode gate diode of the bias generator is sized for the moderate inversion where the units run, which keeps the unit's bottom device in saturation at the slow, cold corner where a square-law quarter-size diode does not.
+A V-to-I converter forces the external reference VREF (0.25 V) across an rppd resistor and mirrors the resulting 8 µA into a 5-bit trim mirror. The trimmed current I_T feeds the reference stack of a high-swing cascode bias generator, whose VBN and VCAS drive 256 unit sinks. A small amplifier (bias_amp) holds the stack's drain near the units' own drain potential and drives VBN, so that the stack stays an exact copy of a unit at every corner. Fifteen thermometer segments of 16 units carry CODE[7:4], groups of 8, 4, 2 and 1 units carry CODE[3:0], and one dump unit is always steered to IDUMP, so IOUT plus IDUMP is the full scale at every code. The switch drivers pull the switch gates up to VH (switch_bias), one switch V_GS above 0.4 V, so the on switch runs saturated and its group's drain sits near 0.4 V on either side, and the dump switches return to IDUMP through one cascode (dump_cascode) that holds them near IOUT's level. A group's drain therefore hardly moves when it changes sides, and every large code step settles within 300 ns. The cascode gate diode of the bias generator is sized for the moderate inversion where the units run, which keeps the unit's bottom device in saturation at the slow, cold corner where a square-law quarter-size diode does not.
 
 ```
-VREF ─► opamp ─► vi_stage ─ VBP ─► trim_mirror ─ I_T, I_CAS ─► bias_gen ─ VBN, VCAS ─► 256 unit_cell
-                  (rppd)            TRIM[4:0]                  (in source_array)         │ 20 group drains
-CODE[7:0], CLK, RST_N ─► decoder (registered) ─ T[14:0], B[3:0] ─► sg13g2_buf_2 ─► 20 switch_cell ─► IOUT, IDUMP
+VREF ─► opamp ─► vi_stage ─ VBP ─► trim_mirror ─ I_T ─► bias_amp ─ VBN ─┐
+                  (rppd)    │       TRIM[4:0]   └ I_CAS ──────── VCAS ──┴► bias_gen and 256 unit_cell
+                            └► switch_bias ─ VH                             (source_array) │ 20 group drains
+CODE[7:0], CLK, RST_N ─► decoder (registered) ─ T[14:0], B[3:0] ─► sg13g2_buf_2 ─► 20 switch_cell ─► IOUT
+                                                                                    └► dump_cascode ─► IDUMP
 ```
 
 ## Pins
@@ -99,7 +101,7 @@ Records that are too long for CI are make targets: `make times` (CPU, wall and l
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: opamp, vi_stage, trim_mirror, bias_gen, bias_amp, unit_cell, switch_cell, switch_bias |
+| xschem/ | leaf cells: opamp, vi_stage, trim_mirror, bias_gen, bias_amp, unit_cell, switch_cell, switch_bias, dump_cascode |
 | spice/ | vtoi.spice, source_array.spice (typed out by scripts/gen_source_array.py) and baysteer.spice |
 | layout/ | the Magic script that draws source_array and the map of drawn positions that it reads |
 | rtl/ | the decoder |
