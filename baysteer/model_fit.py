@@ -4,6 +4,8 @@ import re
 SEGMENTS = 15
 BITS = 4
 TRIM_BITS = 5
+TRIM_SEGMENTS = 7
+TRIM_CODES = 32
 
 
 class ModelFitError(ValueError):
@@ -70,6 +72,41 @@ def trim_bits(trim):
     if not 0 <= trim <= 31 or int(trim) != trim:
         raise ModelFitError(f"{trim} is not a 5-bit trim code")
     return {bit: (trim >> bit) & 1 for bit in range(TRIM_BITS)}
+
+
+def trim_lines(trim):
+    """Levels of the trim mirror's switched groups: TRIM1 and TRIM0 as bits, segment k on while TRIM[4:2] exceeds k."""
+    bits = trim_bits(trim)
+    lines = {"bit0": bits[0], "bit1": bits[1]}
+    lines |= {f"segment{k}": int(k < trim // 4) for k in range(TRIM_SEGMENTS)}
+    return lines
+
+
+def trim_gains(gains):
+    """Trim gain parameters from I_T / I_REF at the 32 trim codes, in code order.
+
+    The fit is exact at codes 0, 1, 2 and every multiple of 4, which are the only codes it reads."""
+    try:
+        gains = _finite(gains, "the trim gains")
+    except (TypeError, ValueError) as error:
+        raise ModelFitError(f"the trim gains are not numbers: {error}") from None
+    if len(gains) != TRIM_CODES:
+        raise ModelFitError(f"the trim gain fit needs {TRIM_CODES} codes, got {len(gains)}")
+    if not gains[0] > 0:
+        raise ModelFitError(f"the trim gain at code 0 is not positive: {gains[0]}")
+
+    parameters = {"gain_fixed": gains[0], "gain_bit0": gains[1] - gains[0], "gain_bit1": gains[2] - gains[0]}
+    for k in range(TRIM_SEGMENTS):
+        parameters[f"gain_segment{k}"] = gains[4 * (k + 1)] - gains[4 * k]
+    if falling := [name for name, value in parameters.items() if not value > 0]:
+        raise ModelFitError(f"the trim gain does not rise with {', '.join(falling)}: {gains}")
+    return parameters
+
+
+def trim_gain(parameters, trim):
+    """Trim gain at a trim code, as the model decodes it."""
+    return parameters["gain_fixed"] + sum(parameters[f"gain_{name}"] * level
+                                          for name, level in trim_lines(trim).items())
 
 
 def macro_control(cases):

@@ -12,7 +12,7 @@ import numpy as np
 
 from baysteer.linearity import endpoint_fit
 from baysteer.model_fit import (ModelFitError, case_errors, code_lines, macro_control, read_currents,
-                                relative_conductance, share_curve, worst)
+                                relative_conductance, share_curve, trim_gain, trim_gains, worst)
 from baysteer.model_records import code_levels
 from benches.trimmed import macro_deck, run_macro
 
@@ -294,13 +294,12 @@ def unit_sigma(i_t, i_cas):
 
 def fit(i_ref, i_t, currents, fit_out, high_out):
     gain = i_t / i_ref
-    parameters = {"transconductance": i_ref / VREF, "gain_fixed": gain[0]}
-    for bit in range(5):
-        parameters[f"gain_bit{bit}"] = gain[1 << bit] - gain[0]
-
-    # the trim gain is a fixed part plus one weight a bit, exact at codes 0, 1, 2, 4, 8 and 16
-    bits = np.array([[(code >> bit) & 1 for bit in range(5)] for code in range(32)])
-    modelled = parameters["gain_fixed"] + bits @ np.array([parameters[f"gain_bit{bit}"] for bit in range(5)])
+    parameters = {"transconductance": i_ref / VREF}
+    try:
+        parameters |= trim_gains(gain)
+    except ModelFitError as error:
+        fail(str(error))
+    modelled = np.array([trim_gain(parameters, code) for code in range(32)])
 
     # the share is placed on the modelled gain, so that the model meets each fit code's sum
     shares = {code: sum(currents[code].values()) / 256 / i_t[code] for code in FIT_TRIMS}

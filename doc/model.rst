@@ -3,7 +3,7 @@ Behavioural model
 
 model/baysteer.va is a static Verilog-A model of the macro for OpenVAF. Its pins are those of the SPICE level ``baysteer``, so the decoder's registered lines T14 to T0 and B3 to B0 are its code pins. ``make all`` compiles it to build/model/baysteer.osdi, which ngspice loads with ``pre_osdi`` in a control block ahead of the circuit, or through the ``osdi`` key of [spice] in signoff/baysteer.toml.
 
-The reference current is the transconductance times V(VREF). The trim gain is a fixed part plus one weight for each trim bit that is high, and the unit current is I_REF times that gain times the unit's share of I_T. The share is not constant over the trim codes, because the units and the reference stack do not track exactly as I_T changes, so it is taken as unit × (1 + unit_slope × x + unit_curvature × x²), with x = gain / gain_nominal − 1. Group k of n_k units (16 for T14 to T0, and 8, 4, 2 and 1 for B3 to B0) carries n_k times the unit current times (1 + error_k). IOUT sinks the sum of the groups whose lines are high, and IDUMP sinks the others and the dump unit. Both currents are scaled by 1 + relative_conductance × (V − vref_out), with V the voltage of the pin against VSS.
+The reference current is the transconductance times V(VREF). The trim gain is a fixed part plus one weight for each switched group of the trim mirror that is on (TRIM1 and TRIM0, and the seven thermometer segments that TRIM[4:2] turns on, segment k while the value of TRIM[4:2] exceeds k), and the unit current is I_REF times that gain times the unit's share of I_T. The share is not constant over the trim codes, because the units and the reference stack do not track exactly as I_T changes, so it is taken as unit × (1 + unit_slope × x + unit_curvature × x²), with x = gain / gain_nominal − 1. Group k of n_k units (16 for T14 to T0, and 8, 4, 2 and 1 for B3 to B0) carries n_k times the unit current times (1 + error_k). IOUT sinks the sum of the groups whose lines are high, and IDUMP sinks the others and the dump unit. Both currents are scaled by 1 + relative_conductance × (V − vref_out), with V the voltage of the pin against VSS.
 
 A pin counts as high through a tanh about half of V(VDD) with a width of 20 mV, because OpenVAF is continuous in time only. The model draws no current from VDD, VREF or the digital pins, and it has no dynamics.
 
@@ -22,10 +22,14 @@ A pin counts as high through a tanh about half of V(VDD) with a width of 20 mV, 
      -
      - I_T / I_REF at trim code 0
      - trim mirror at code 0
-   * - gain_bit0 to gain_bit4
+   * - gain_bit0, gain_bit1
      -
-     - added gain of each trim bit
-     - trim mirror at codes 1, 2, 4, 8 and 16, less code 0
+     - added gain of TRIM0 and TRIM1
+     - trim mirror at codes 1 and 2, less code 0
+   * - gain_segment0 to gain_segment6
+     -
+     - added gain of trim segment k
+     - trim mirror at code 4k + 4, less code 4k
    * - unit
      -
      - unit current / I_T at trim code 16
@@ -64,7 +68,7 @@ The model bench (``signoff sim signoff/baysteer.toml model --corner CORNER``, be
 - source_array with its 20 switch cells, its reference stack fed from bench current sources. Every select line is high, IDUMP is held at VDD, and each group is read through a 0 V source between its drain and its switch. One deck runs four operating points in turn with ``alter``: the code-16 I_T and I_CAS of the first run with IOUT at 0.6 V and at 1.0 V, then the code-0 and code-31 currents with IOUT at 0.6 V.
 - 256 separate unit_cell instances on a bias_gen fed at the code-16 currents, each drain held at 0.6 V, with the kit's statistical sg13_lv models and the header's seed. σ(I)/I of the unit is the sample standard deviation over the mean.
 
-The share at a trim code is the sum of the 20 group currents over 256 times that code's I_T. The trim mirror at codes 0, 1, 2, 4, 8 and 16, the unit share at codes 0, 16 and 31 and the conductance between 1.0 V and 0.6 V are therefore the only points that set parameters. The bench current sources stand where the trim mirror's outputs meet bias_gen, and a regulated reference stack changes only the bias ports, the node that I_T enters and the amplifier's instance, which are kept together at the head of benches/model.py.
+The share at a trim code is the sum of the 20 group currents over 256 times that code's I_T. The trim mirror at codes 0, 1, 2 and every multiple of 4, the unit share at codes 0, 16 and 31 and the conductance between 1.0 V and 0.6 V are therefore the only points that set parameters. The bench current sources stand where the trim mirror's outputs meet bias_gen, and a regulated reference stack changes only the bias ports, the node that I_T enters and the amplifier's instance, which are kept together at the head of benches/model.py.
 
 Comparison with the transistors
 -------------------------------

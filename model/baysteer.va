@@ -24,13 +24,17 @@ module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
     // reference: I_REF = transconductance * V(VREF)
     parameter real transconductance = 32e-6 from (0:inf);
 
-    // trim: gain = I_T / I_REF = gain_fixed + sum of the selected bit gains
+    // trim: gain = I_T / I_REF = gain_fixed + the gains of TRIM1, TRIM0 and of the segments that TRIM[4:2] turns on
     parameter real gain_fixed = 0.62 from (0:inf);
     parameter real gain_bit0 = 0.0113 from [0:inf);
     parameter real gain_bit1 = 0.0225 from [0:inf);
-    parameter real gain_bit2 = 0.0451 from [0:inf);
-    parameter real gain_bit3 = 0.0901 from [0:inf);
-    parameter real gain_bit4 = 0.1803 from [0:inf);
+    parameter real gain_segment0 = 0.0451 from [0:inf);
+    parameter real gain_segment1 = 0.0451 from [0:inf);
+    parameter real gain_segment2 = 0.0451 from [0:inf);
+    parameter real gain_segment3 = 0.0451 from [0:inf);
+    parameter real gain_segment4 = 0.0451 from [0:inf);
+    parameter real gain_segment5 = 0.0451 from [0:inf);
+    parameter real gain_segment6 = 0.0451 from [0:inf);
 
     // array: unit current as a share of I_T, a quadratic in the trim gain about gain_nominal,
     // and the relative error of every group
@@ -65,11 +69,23 @@ module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
     parameter real threshold_width = 0.02 from (0:inf);
 
     real i_ref, gain, offset, share, i_unit, selected, dumped, weight, high;
+    real trim4, trim3, trim2;
 
     analog begin
         i_ref = transconductance*V(VREF, VSS);
-        gain = gain_fixed + gain_bit0*`HIGH(TRIM0) + gain_bit1*`HIGH(TRIM1) + gain_bit2*`HIGH(TRIM2)
-             + gain_bit3*`HIGH(TRIM3) + gain_bit4*`HIGH(TRIM4);
+
+        // segment k is on while TRIM[4:2] exceeds k, decoded as the trim mirror's gates do
+        trim4 = `HIGH(TRIM4);
+        trim3 = `HIGH(TRIM3);
+        trim2 = `HIGH(TRIM2);
+        gain = gain_fixed + gain_bit0*`HIGH(TRIM0) + gain_bit1*`HIGH(TRIM1)
+             + gain_segment0*(1 - (1 - trim4)*(1 - trim3)*(1 - trim2))
+             + gain_segment1*(1 - (1 - trim4)*(1 - trim3))
+             + gain_segment2*(trim4 + (1 - trim4)*trim3*trim2)
+             + gain_segment3*trim4
+             + gain_segment4*trim4*(1 - (1 - trim3)*(1 - trim2))
+             + gain_segment5*trim4*trim3
+             + gain_segment6*trim4*trim3*trim2;
         offset = gain/gain_nominal - 1;
         share = unit*(1 + unit_slope*offset + unit_curvature*offset*offset);
         i_unit = i_ref*gain*share;

@@ -11,14 +11,15 @@ DECK = """model check
 vdd vdd 0 1.2
 vref vref 0 0.25
 vtrim4 trim4 0 {trim4}
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
+vtrim3 trim3 0 {trim3}
+vtrim2 trim2 0 {trim2}
+vtrim1 trim1 0 {trim1}
 vtrim0 trim0 0 {trim0}
 vhigh high 0 1.2
 vlow low 0 0
 n1 vdd 0 vref iout dump trim4 trim3 trim2 trim1 trim0 {lines} fit
-.model fit baysteer transconductance=32e-6 gain_fixed=0.6 gain_bit0=0.01 gain_bit4=0.2 unit=0.0625
+.model fit baysteer transconductance=32e-6 gain_fixed=0.6 gain_bit0=0.01 gain_segment0=0.05 gain_segment1=0.05
++ gain_segment2=0.05 gain_segment3=0.05 unit=0.0625
 + error_b0=0.1 error_t14=-0.05 relative_conductance=0.01 vref_out=0.6 {curve}
 vout iout 0 {iout}
 vdump dump 0 1.2
@@ -34,11 +35,12 @@ echo "dump = $&dump"
 """
 
 
-def run(tmp_path, lines, trim4="1.2", trim0="0", iout=0.6, curve=""):
+def run(tmp_path, lines, trim4="1.2", trim0="0", iout=0.6, curve="", trim3="0", trim2="0", trim1="0"):
     if not OSDI.is_file():
         pytest.fail(f"{OSDI} is not built: run make all")
     deck = tmp_path / "check.sp"
-    deck.write_text(DECK.format(lines=" ".join(lines), trim4=trim4, trim0=trim0, iout=iout, osdi=OSDI, curve=curve))
+    deck.write_text(DECK.format(lines=" ".join(lines), trim4=trim4, trim3=trim3, trim2=trim2, trim1=trim1, trim0=trim0,
+                                iout=iout, osdi=OSDI, curve=curve))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
     values = dict(re.findall(r"^(out|dump) = (\S+)$", result.stdout, re.MULTILINE))
     assert result.returncode == 0 and len(values) == 2, result.stdout + result.stderr
@@ -85,3 +87,15 @@ def test_share_follows_the_trim_gain(tmp_path):
     # gain 0.81 lies 0.0125 above: 1 + 0.4*0.0125 + 2*0.0125^2
     high, _ = run(tmp_path, ["high"] * 19, trim0="1.2", curve=CURVE)
     assert high == pytest.approx((255 - 0.8 + 0.1) * UNIT * 0.81 / 0.8 * (1 + 0.005 + 0.0003125), rel=2e-5)
+
+
+# segment k weighs 0.01 (k + 1) and TRIM1 0.02, so a segment decoded at the wrong code moves the gain
+SEGMENTS = " ".join(f"gain_segment{k}={0.01 * (k + 1):g}" for k in range(7)) + " gain_bit1=0.02"
+
+
+@pytest.mark.parametrize("trim, gain", [(0, 0.6), (3, 0.63), (4, 0.61), (8, 0.63), (13, 0.67), (22, 0.77),
+                                        (27, 0.84), (31, 0.91)])
+def test_trim_segments_follow_trim_4_to_2(tmp_path, trim, gain):
+    levels = {f"trim{bit}": "1.2" if (trim >> bit) & 1 else "0" for bit in range(5)}
+    out, _ = run(tmp_path, ["high"] * 19, curve=SEGMENTS, **levels)
+    assert out == pytest.approx((255 - 0.8 + 0.1) * UNIT * gain / 0.8, rel=1e-5)

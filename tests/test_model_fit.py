@@ -4,7 +4,8 @@ import subprocess
 import pytest
 
 from baysteer.model_fit import (ModelFitError, case_errors, code_lines, macro_control, read_currents,
-                                relative_conductance, share, share_curve, trim_bits, worst)
+                                relative_conductance, share, share_curve, trim_bits, trim_gain, trim_gains,
+                                trim_lines, worst)
 from conftest import ROOT
 
 CURVE = {"unit": 0.0625, "unit_slope": -0.05, "unit_curvature": 0.06, "gain_nominal": 0.8}
@@ -77,6 +78,65 @@ def test_trim_bits():
     assert trim_bits(26) == {0: 0, 1: 1, 2: 0, 3: 1, 4: 1}
     with pytest.raises(ModelFitError):
         trim_bits(32)
+
+
+def test_trim_lines():
+    assert trim_lines(0) == {"bit0": 0, "bit1": 0, **{f"segment{k}": 0 for k in range(7)}}
+    assert trim_lines(13) == {"bit0": 1, "bit1": 0, **{f"segment{k}": int(k < 3) for k in range(7)}}
+    assert trim_lines(16) == {"bit0": 0, "bit1": 0, **{f"segment{k}": int(k < 4) for k in range(7)}}
+    assert set(trim_lines(31).values()) == {1}
+    with pytest.raises(ModelFitError):
+        trim_lines(32)
+
+
+# a unit of 0.0113 with distinct segments, so that a segment taken from the wrong codes shows
+KNOWN = {"gain_fixed": 0.62, "gain_bit0": 0.0113, "gain_bit1": 0.0227,
+         **{f"gain_segment{k}": 0.045 + 0.001 * k for k in range(7)}}
+
+
+def test_trim_gain_at_known_codes():
+    assert trim_gain(KNOWN, 0) == pytest.approx(0.62)
+    assert trim_gain(KNOWN, 3) == pytest.approx(0.654)
+    assert trim_gain(KNOWN, 4) == pytest.approx(0.665)
+    assert trim_gain(KNOWN, 13) == pytest.approx(0.62 + 0.045 + 0.046 + 0.047 + 0.0113)
+    assert trim_gain(KNOWN, 31) == pytest.approx(0.99)
+
+
+def test_trim_gains_recover_the_parameters():
+    fitted = trim_gains([trim_gain(KNOWN, code) for code in range(32)])
+    assert fitted == pytest.approx(KNOWN, rel=1e-12)
+
+
+def test_trim_gains_of_a_linear_law():
+    # 55 fixed units and one unit a code: each segment is four units and TRIM1 two
+    fitted = trim_gains([(55 + code) / 71 for code in range(32)])
+    assert fitted["gain_fixed"] == pytest.approx(55 / 71)
+    assert fitted["gain_bit0"] == pytest.approx(1 / 71)
+    assert fitted["gain_bit1"] == pytest.approx(2 / 71)
+    for k in range(7):
+        assert fitted[f"gain_segment{k}"] == pytest.approx(4 / 71), k
+
+
+def test_trim_gains_read_only_their_codes():
+    gains = [(55 + code) / 71 for code in range(32)]
+    gains[15] *= 1.01
+    fitted = trim_gains(gains)
+    assert trim_gain(fitted, 15) == pytest.approx(70 / 71)
+    assert trim_gain(fitted, 16) == pytest.approx(gains[16])
+
+
+@pytest.mark.parametrize("gains", [
+    [(55 + code) / 71 for code in range(31)],
+    [(55 + code) / 71 for code in range(33)],
+    [(55 + code) / 71 if code != 8 else math.nan for code in range(32)],
+    [(55 + code) / 71 if code != 2 else "0.8" + "x" for code in range(32)],
+    [(86 - code) / 71 for code in range(32)],
+    [(55 + code) / 71 if code != 0 else 0.0 for code in range(32)],
+    [(55 + code) / 71 if code != 12 else 0.0 for code in range(32)],
+])
+def test_trim_gains_refuse_bad_runs(gains):
+    with pytest.raises(ModelFitError):
+        trim_gains(gains)
 
 
 MACRO = """control check
