@@ -209,6 +209,8 @@ The attempts that stay within the trim mirror:
 
 With the 30-sample worst step held to 1.45 %, mismatch (up to 0.07 % at the carry from 15 to 16 over 30 samples) leaves a nominal step of at most 1.38 %, which gives trim_high of at most 120.7 % even where nothing compresses. The aim of trim_high of at least 121 % at every corner together with a worst step of at most 1.45 % is therefore not reached. It needs a stack cascode that stays in saturation at 85 C, which is a change to the bias generator. One such change was tried in a trial deck and is not in the design: I_T enters the stack cascode's drain, a diode-connected NMOS of 1 um by 4 um drops from there to VBN, and a diode of one unit bottom's size sinks VBN's share. The stack cascode's drain then sits 230 to 400 mV above VBN, the stack bottom runs within 5 mV of the unit bottoms at every corner, and trim_high is 121.00 % at fast, 121.03 % at tt and 121.03 % at slow. The diode takes about 1/17 of I_T, so the untrimmed full scale falls by about 6 % (96.1 uA at tt) and would have to be restored in the trim mirror or in R_SET, and the bias generator needs a port for I_T apart from VBN. Once the range is restored, the step could be won back in the trim mirror with a thermometer-coded TRIM[4:3], which puts 15 units instead of 31 across the worst step. The trim_high row (at least 120 %) is met at every corner and crossing.
 
+The regulated stack closed this. bias_amp now holds the stack cascode's drain at a set point near the units' drain potential and drives VBN, so the stack cascode keeps 81 mV above its V_DSsat at fast (margin bench, ``--schematic``, 2026-12-26) and the stack bottom runs within 5 mV of the units'. The trim bench on the extracted array then gave trim_high of 121.13 % at fast and 121.12 % at fast and 1.08 V, and 121.12 % at tt, against the trim mirror's own 121.1 % (``signoff sim signoff/baysteer.toml trim``, 2026-12-26, before the top trim bits were thermometer-coded). The crossings of this revision are under Crossings of the ranges. The text above records the earlier state and its attempts.
+
 Model records
 -------------
 
