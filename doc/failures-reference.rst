@@ -87,11 +87,22 @@ a plain ngspice run of the kit models or in the ``loop``, ``reference`` and
        with the same load gave 5.8 nA at tt but took the loop's phase
        margin from 83 to 61 degrees, so the smaller pair was kept, at
        70 degrees.
+   * - The largest trim step over 30 mismatch samples was 1.4777 % at the
+       slow corner, 0.022 % under the 1.5 % limit.
+     - The switched groups were binary (1, 2, 4, 8 and 16 units). At the
+       carry from code 15 to 16, 15 units turn off and 16 turn on, so the
+       mismatch of 31 units lands on one step and σ(step) is
+       √31 · σ_u / 71 of the code-16 full scale.
+     - TRIM[4:2] drive seven thermometer segments of 4 units through a
+       static decoder in the cell, and TRIM1 and TRIM0 keep their groups
+       of 2 and 1 units. The worst carries (from code 4k + 3 to 4k + 4)
+       swap 7 units, so σ(step) falls by √(7/31). The units, the
+       switch density and the trim law are unchanged.
 
 Results
 -------
 
-Figures of the schematic, trim code 16, from ``signoff sim``.
+Figures of the schematic, trim code 16, from ``signoff sim``. The trim rows of the tt column come from the reference testbench on the thermometer-coded trim mirror (``signoff sim signoff/baysteer.toml reference refstart --corner tt``, 2026-12-26, commit 13120e7). The slow and fast trim rows were taken on the binary trim mirror before it, whose trim law was the same.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +116,7 @@ Figures of the schematic, trim code 16, from ``signoff sim``.
      - 8.96
      - 7.20
    * - I_T at codes 0, 16, 31 (uA)
-     - 4.95, 6.39, 7.75
+     - 4.96, 6.41, 7.76
      - 5.54, 7.15, 8.66
      - 4.45, 5.75, 6.96
    * - I_T at code 0 and 31 (% of code 16)
@@ -153,8 +164,14 @@ Figures of the schematic, trim code 16, from ``signoff sim``.
      - 0
      - 0
 
-With two mismatch samples the largest trim step is 1.425 % (tt), 1.425 %
-(slow) and 1.423 % (fast), against the specification's 1.5 %. The slow
+With the two fixed-seed mismatch samples of the trim testbench the largest
+trim step is 1.430 % at tt (sample 2, at the carry from code 3 to 4),
+against the specification's 1.5 %. That run
+(``signoff sim signoff/baysteer.toml trim --corner tt``, 2026-12-26,
+commit 13120e7) is of the schematic with source_array extracted. The
+binary trim mirror gave 1.425 % (tt), 1.425 % (slow) and 1.423 % (fast)
+on its own draws. The 30-sample records of both are in Records kept
+outside CI, Trim step over 30 mismatch samples. The slow
 process at 85 C and the fast process at 1.08 V and -20 C were also run on
 all three testbenches, and all of them work there. A rerun of the start-up testbench at slow with a five to twenty times
 finer time step gave the same start-up times within 0.1 us. The crossings of the

@@ -19,7 +19,33 @@ In all, one pass over every bench at the three corners took 41 minutes of wall t
 Trim step over 30 mismatch samples
 ----------------------------------
 
-``make trim-samples`` runs the trim bench with ``signoff sim --samples 30`` at tt, slow and fast, on the schematic, and prints the largest step between adjacent trim codes of each sample (the trim_step row's figure). Its run on 2026-12-25 (pinned to two cores with ``taskset -c 0,1 make trim-samples``), on the circuit of this revision with the VBN hold in the trim mirror, gave:
+``make trim-samples`` runs the trim bench with ``signoff sim --samples 30`` at tt, slow and fast, and prints the largest step between adjacent trim codes of each sample (the trim_step row's figure). Samples 1 and 2 are the fixed-seed samples of the trim_step row.
+
+The trim mirror thermometer-codes TRIM[4:2] into seven segments of 4 units, so the worst carry (from code 4k + 3 to 4k + 4) swaps 7 units, where the binary carry from 15 to 16 swapped 31. Its run at tt, ``signoff sim signoff/baysteer.toml trim --corner tt --samples 30 -j 2 --out build/trim-samples-tt`` on 2026-12-26 at commit 13120e7, on the schematic with source_array extracted (capacitance only), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step over 30 samples
+     - Range over the samples
+     - Worst sample
+   * - tt
+     - 1.4399 %
+     - 1.4073 to 1.4399 %
+     - 6, from code 7 to 8
+   * - slow
+     - not run
+     -
+     -
+   * - fast
+     - not run
+     -
+     -
+
+The nominal step is 1.4075 % at tt, so mismatch adds at most 0.032 %, against 0.060 % with the binary groups. Over the 30 samples of the same run (read from each sample's trim_codes.txt), the step at the seven carries deviates from the nominal by 0.0116 % (one sigma), which is √7 σ_u / 71 with σ_u = 0.31 %, and the other steps by 0.0059 %. The same samples give trim_low of 77.33 to 77.59 % and trim_high of 121.01 to 121.25 %. The slow and fast corners have not yet been run on this circuit. At tt a run took 75 s to 7 minutes of one core, depending on how many of its operating points needed gmin stepping. At slow every point needs it, about 15 s each, so the 31 runs take about two hours with two at a time.
+
+The binary trim mirror with the VBN hold, in the run of 2026-12-25 on the schematic array (pinned to two cores with ``taskset -c 0,1 make trim-samples``), gave:
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +67,7 @@ Trim step over 30 mismatch samples
      - 1.3504 to 1.4075 %
      - 19
 
-All 90 samples meet the trim_step limit of 1.5 %, the worst with 0.022 % to spare. The nominal step is 1/71 of the full scale, 1.408 %, so mismatch adds at most about 0.07 %. The margin is thin, and the trim units (90 um2 each, see Budgets changed during design) are not to be made smaller.
-
-The previous run, on the circuit without the hold, gave 1.4647 %, 1.4724 % and 1.4043 % at tt, slow and fast. The three hold devices change the order of the mismatch draws, so the samples differ from those of that run. Slow sample 19 rerun with the hold's sense and gate tied to VSS, the devices left in place, gives the same 1.4777 %, so the hold itself does not move the step.
+All 90 of those samples met the trim_step limit of 1.5 %, the worst with 0.022 % to spare, which is why the top trim bits were thermometer-coded. The trim units (90 um2 each, see Budgets changed during design) are not to be made smaller. The run before it, on the circuit without the hold, gave 1.4647 %, 1.4724 % and 1.4043 % at tt, slow and fast. The hold does not move the step: slow sample 19 rerun with the hold's sense and gate tied to VSS, the devices left in place, gave the same 1.4777 %. Every change of the trim mirror's devices changes the order of the mismatch draws, so the samples of the three runs differ.
 
 Crossings of the ranges
 -----------------------
@@ -207,7 +231,7 @@ The attempts that stay within the trim mirror:
      - 121 % needs a step of 1.46 %
      - The range above code 16 is 15 steps, and the fast corner keeps 0.957 of it. The 30-sample worst step would be about 1.53 %, over the 1.5 % limit.
 
-With the 30-sample worst step held to 1.45 %, mismatch (up to 0.07 % at the carry from 15 to 16 over 30 samples) leaves a nominal step of at most 1.38 %, which gives trim_high of at most 120.7 % even where nothing compresses. The aim of trim_high of at least 121 % at every corner together with a worst step of at most 1.45 % is therefore not reached. It needs a stack cascode that stays in saturation at 85 C, which is a change to the bias generator. One such change was tried in a trial deck and is not in the design: I_T enters the stack cascode's drain, a diode-connected NMOS of 1 um by 4 um drops from there to VBN, and a diode of one unit bottom's size sinks VBN's share. The stack cascode's drain then sits 230 to 400 mV above VBN, the stack bottom runs within 5 mV of the unit bottoms at every corner, and trim_high is 121.00 % at fast, 121.03 % at tt and 121.03 % at slow. The diode takes about 1/17 of I_T, so the untrimmed full scale falls by about 6 % (96.1 uA at tt) and would have to be restored in the trim mirror or in R_SET, and the bias generator needs a port for I_T apart from VBN. Once the range is restored, the step could be won back in the trim mirror with a thermometer-coded TRIM[4:3], which puts 15 units instead of 31 across the worst step. The trim_high row (at least 120 %) is met at every corner and crossing.
+With the 30-sample worst step held to 1.45 %, mismatch (up to 0.07 % at the carry from 15 to 16 over 30 samples) leaves a nominal step of at most 1.38 %, which gives trim_high of at most 120.7 % even where nothing compresses. The aim of trim_high of at least 121 % at every corner together with a worst step of at most 1.45 % is therefore not reached. It needs a stack cascode that stays in saturation at 85 C, which is a change to the bias generator. One such change was tried in a trial deck and is not in the design: I_T enters the stack cascode's drain, a diode-connected NMOS of 1 um by 4 um drops from there to VBN, and a diode of one unit bottom's size sinks VBN's share. The stack cascode's drain then sits 230 to 400 mV above VBN, the stack bottom runs within 5 mV of the unit bottoms at every corner, and trim_high is 121.00 % at fast, 121.03 % at tt and 121.03 % at slow. The diode takes about 1/17 of I_T, so the untrimmed full scale falls by about 6 % (96.1 uA at tt) and would have to be restored in the trim mirror or in R_SET, and the bias generator needs a port for I_T apart from VBN. The trim mirror has since thermometer-coded TRIM[4:2], which puts 7 units instead of 31 across the worst step (see Trim step over 30 mismatch samples). The trim_high row (at least 120 %) is met at every corner and crossing.
 
 Model records
 -------------

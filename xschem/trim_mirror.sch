@@ -20,7 +20,7 @@ T {segment k is on while TRIM[4:2] exceeds k, so the carry from 3 to 4 swaps 7 u
 T {switches 1u/1u per unit, equal drop in every group, long against leakage} 200 -190 0 0 0.2 0.2 {}
 T {always on, matches the switched groups} 200 -170 0 0 0.2 0.2 {}
 T {trim inverters, static} 400 -30 0 0 0.2 0.2 {}
-T {segment decoder, static: pmos 0.3u/0.5u and nmos 0.3u/0.13u leak least of each type at ff and 85 C} 800 -60 0 0 0.2 0.2 {}
+T {segment decoder, static, 0.3u wide: at ff and 85 C a 0.5u long pmos leaks a tenth of a 0.13u one, while the nmos leaks least at 0.13u} 800 -60 0 0 0.2 0.2 {}
 T {hold pull-up, 0.1 to 0.2 uA} 2400 -520 0 0 0.2 0.2 {}
 T {vcas sense, sized as the cascode gate diode} 2400 -370 0 0 0.2 0.2 {}
 T {stack drain hold, 2u long to keep its leak near 6 nA at ff and 85 C} 2400 -220 0 0 0.2 0.2 {}
