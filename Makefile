@@ -136,11 +136,11 @@ logic-routed: flow
 
 PLOT_VENV := build/plots/venv
 PLOT_PYTHON := $(PLOT_VENV)/bin/python
-PLOT_BENCHES := linearity trim compliance settle startup
+PLOT_BENCHES := linearity trim compliance steps startup
 PLOT_linearity := --corner slow --samples 2
 PLOT_trim := --corner tt,slow,fast --samples 0
 PLOT_compliance := --corner tt,slow,fast
-PLOT_settle := --corner fast
+PLOT_steps := --corner slow
 PLOT_startup := --corner slow
 PLOT_CIRCUIT := $(NETLISTS) spice/source_array.spice build/gds/source_array.gds build/cosim/decoder $(STIMULI) \
   benches/macro.inc benches/load.inc

@@ -111,5 +111,14 @@ let vbn_mv = (vbn_after - $vbn_top)*1e3
 let vcas_mv = (vcas_after - $vcas_top)*1e3
 echo "vbn_mv = $&vbn_mv"
 echo "vcas_mv = $&vcas_mv"
+
+* the step from code 0 kept for the datasheet plot
+let final_255 = $finals[1]
+echo "edge_s $&edge_0" > steps.txt
+echo "final_a $&final_255" >> steps.txt
+echo "full_scale_a $full_scale" >> steps.txt
+set wr_singlescale
+set wr_vecnames = false
+wrdata steps.dat i(vpin)
 .endc
 .end

@@ -202,41 +202,32 @@ def plot_compliance(runs, path):
     finish(figure, "Full scale against output voltage (code 255, trim code 16)", run, path)
 
 
-def plot_settle(runs, path):
-    run = Run(runs, "settle")
+def plot_steps(runs, path):
+    run = Run(runs, "steps")
     cases = run.cases()
-    if len(cases) != 1:
-        raise PlotError(f"{run.folder} holds {len(cases)} runs, and the plot shows one")
-    corner = cases[0]
-    folder = run.case(corner)
-    time, current = read_columns(folder / "settle.dat", 2)
-    settings = read_settings(folder / "settle.txt", ("edge_s", "final_a"))
-    final, edge = settings["final_a"], settings["edge_s"]
-    lsb = final / 128
-
-    # last entry into the band, interpolated as the bench's last crossing
-    error = np.abs(current - final) - 0.5 * lsb
-    outside = np.flatnonzero((error > 0) & (time > edge))
-    if outside.size == 0 or outside[-1] == len(time) - 1:
-        raise PlotError(f"{folder}/settle.dat does not end inside the 0.5 LSB band")
-    last = outside[-1]
-    share = error[last] / (error[last] - error[last + 1])
-    settled = time[last] + share * (time[last + 1] - time[last]) - edge
-
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
-    window = (time > edge - 50e-9) & (time < edge + 300e-9)
-    axes.plot((time[window] - edge) * 1e9, (current[window] - final) / lsb, linewidth=0.9, color="tab:blue",
-              label=f"{corner}: code 128 settles at {final * 1e6:.2f} uA")
+    for case, colour in zip(cases, ("tab:blue", "tab:orange", "tab:red", "tab:purple")):
+        folder = run.case(case)
+        time, current = read_columns(folder / "steps.dat", 2)
+        settings = read_settings(folder / "steps.txt", ("edge_s", "final_a", "full_scale_a"))
+        edge, final = settings["edge_s"], settings["final_a"]
+        lsb = settings["full_scale_a"] / 256
+        window = (time > edge - 50e-9) & (time < edge + 400e-9)
+        if not np.any(window):
+            raise PlotError(f"{folder}/steps.dat holds no samples around the edge at {edge * 1e9:.0f} ns")
+        dump = "IDUMP at VDD" if case.endswith("vdd") else "IDUMP at 0.6 V"
+        axes.plot((time[window] - edge) * 1e9, (current[window] - final) / lsb, linewidth=0.9, color=colour,
+                  label=f"{case.split('_')[0]}, {dump}: code 255 at {final * 1e6:.2f} uA")
     axes.axhspan(-0.5, 0.5, color="tab:green", alpha=0.15, label="0.5 LSB band")
     axes.axvline(0, color="black", linewidth=0.6, linestyle="--")
-    axes.axvline(settled * 1e9, color="tab:green", linewidth=0.8,
-                 label=f"inside the band {settled * 1e9:.1f} ns after the edge")
-    axes.set_xlabel("time from the clock edge (ns)")
-    axes.set_ylabel("IOUT less its final value (LSB)")
-    axes.set_xlim(-50, 300)
+    axes.axvline(300, color="dimgray", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("time from the code edge (ns)")
+    axes.set_ylabel("IOUT pin current less its final value (LSB)")
+    axes.set_xlim(-50, 400)
+    axes.set_ylim(-3, 3)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="lower right")
-    finish(figure, "Code 127 to 128 into the next stage's diode and 2 pF", run, path)
+    finish(figure, "Code 0 to 255 into the next stage's diode and 2 pF", run, path)
 
 
 def plot_startup(runs, path):
@@ -375,7 +366,7 @@ PLOTS = {
     "dnl_histogram": plot_dnl_histogram,
     "trim_law": plot_trim,
     "compliance": plot_compliance,
-    "settling": plot_settle,
+    "steps": plot_steps,
     "startup": plot_startup,
     "source_array_pins": plot_layout,
 }
