@@ -43,7 +43,8 @@ vref_source vref_source 0 {vref}
 rref vref_source vref 10k
 xvtoi vdd 0 vref vbp vtoi
 xswitch_bias vdd 0 vbp vh switch_bias"""
-NODESET = ".nodeset v(vbp)=0.72 v(xvtoi.gate)=0.52 v(xvtoi.fb)=0.25 v(vbn)=0.22 v(vcas)=0.35 v(stack_drain)=0.44"
+NODESET = (".nodeset v(vbp)=0.72 v(xvtoi.gate)=0.52 v(xvtoi.fb)=0.25 v(vbn)=0.22 v(vcas)=0.35 v(stack_drain)=0.44\n"
+           "+ v(xbias_amp.tail)=0.68 v(xbias_amp.n1)=0.13 v(xbias_amp.set)=0.42 v(xbias_amp.return)=0.42")
 
 # macro runs, none of which gives a parameter: (label, trim code, code, IOUT voltage), in the order run.
 # The fit point checks the bench's bias feed, and the cases after it make fs_error_pct.

@@ -4,17 +4,19 @@
 
 baysteer is a trimmed 8-bit current-steering DAC hard macro on IHP SG13G2, built from sg13_lv devices only. It sinks CODE × 0.4 µA into IOUT from the next stage's PMOS diode input, from one 1.08 to 1.32 V rail over -20 to 85 °C. The full scale is defined as 256 LSB (102.4 µA), so code 255 sinks 102.0 µA. The full scale is set once on the tester with the 5-bit trim code and then holds over supply and temperature.
 
-A V-to-I converter forces the external reference VREF (0.25 V) across an rppd resistor, and the resulting current of about 8 µA is copied into a 5-bit binary-weighted trim mirror. The trimmed current I_T (6.4 µA at trim code 16) feeds a high-swing cascode bias generator, whose gate voltages VBN and VCAS drive 256 unit sinks of 0.4 µA each. Fifteen thermometer segments of 16 units carry CODE[7:4], and binary groups of 8, 4, 2 and 1 units carry CODE[3:0]. One further unit is steered to IDUMP at all times, so the array sinks 256 units at every code and IOUT plus IDUMP is the full scale.
+A V-to-I converter forces the external reference VREF (0.25 V) across an rppd resistor, and the resulting current of about 8 µA is copied into a 5-bit trim mirror. The trimmed current I_T (6.4 µA at trim code 16) feeds the reference stack of a high-swing cascode bias generator, whose gate voltages VBN and VCAS drive 256 unit sinks of 0.4 µA each. A small amplifier (bias_amp) holds the stack's drain at a set point near the units' own drain potential and drives VBN, so the stack stays a copy of a unit at every corner and trim code. Fifteen thermometer segments of 16 units carry CODE[7:4], and binary groups of 8, 4, 2 and 1 units carry CODE[3:0]. One further unit is steered to IDUMP at all times, so the array sinks 256 units at every code and IOUT plus IDUMP is the full scale.
 
 The cascode gate diode of the bias generator is sized for the moderate inversion in which the units run (inversion coefficient about 0.7). This keeps the bottom device of every unit in saturation at IOUT = 0.3 V at the slow, cold corner, where a square-law quarter-size diode leaves it about 95 mV below its V_DSsat.
 
 ```
-VREF ─► opamp ─► vi_stage ─ VBP ─► trim_mirror ─ I_T, I_CAS ─► bias_gen ─ VBN, VCAS ─► 256 unit_cell
-                  (rppd)            TRIM[4:0]                  (in source_array)         │ 20 group drains
-CODE[7:0], CLK, RST_N ─► decoder (registered) ─ T[14:0], B[3:0] ─► sg13g2_buf_2 ─► 20 switch_cell ─► IOUT, IDUMP
+VREF ─► opamp ─► vi_stage ─ VBP ─► trim_mirror ─ I_T ─► bias_amp ─ VBN ─┐
+                  (rppd)    │       TRIM[4:0]   └ I_CAS ──────── VCAS ──┴► bias_gen and 256 unit_cell
+                            └► switch_bias ─ VH                             (source_array) │ 20 group drains
+CODE[7:0], CLK, RST_N ─► decoder (registered) ─ T[14:0], B[3:0] ─► sg13g2_buf_2 ─► 20 switch_cell ─► IOUT
+                                                                                    └► dump_cascode ─► IDUMP
 ```
 
-The decoder registers all 19 lines on the rising edge of CLK, so every line of a new code changes on the same edge. Each switch cell steers its group's drain to IOUT or IDUMP, and its driver crosses the two gates above mid-rail so that both switches are never off together. The drivers pull the gates up to VH rather than to VDD. VH is one switch V_GS above 0.4 V (a fixed multiple of VREF through the ratio of two rppd resistors), so the on switch runs saturated and holds its group's drain near 0.4 V whether it steers to IOUT or to IDUMP. A group's drain then moves by only about 30 mV when the group changes sides, which keeps the kick on VCAS small after a large code step.
+The decoder registers all 19 lines on the rising edge of CLK, so every line of a new code changes on the same edge. Each switch cell steers its group's drain to IOUT or IDUMP, and its driver crosses the two gates above mid-rail so that both switches are never off together. The drivers pull the gates up to VH rather than to VDD. VH is one switch V_GS above 0.4 V (a fixed multiple of VREF through the ratio of two rppd resistors), so the on switch runs saturated and holds its group's drain near 0.4 V whether it steers to IOUT or to IDUMP. The dump switches return to IDUMP through one shared cascode (dump_cascode, gate on VDD), which holds them near 0.67 V at full-scale dump current, close to IOUT's level with the next stage's diode, so the switch's own drain-induced shift is nearly the same on both sides. A group's drain then hardly moves when the group changes sides, which keeps the kicks on VCAS and VBN small after a large code step.
 
 ## Pins
 
@@ -24,13 +26,13 @@ The decoder registers all 19 lines on the rising edge of CLK, so every line of a
 | VSS | ground | 0 V | ground, and the return of the full scale |
 | VREF | analog input | 0.25 V, source resistance up to 10 kΩ | reference voltage |
 | IOUT | analog output | 0.3 to 1.0 V | sinks CODE × 0.4 µA |
-| IDUMP | analog | 0.3 V to VDD | sinks (256 − CODE) × 0.4 µA, returned to VDD outside the macro |
+| IDUMP | analog | 0.3 V to VDD | sinks (256 − CODE) × 0.4 µA, best returned to VDD |
 | CLK | digital input | up to 3.3 MHz | decoder clock, rising edge |
 | RST_N | digital input | active low | asynchronous reset of the decoder to code 0 |
 | CODE[7:0] | digital input | set up before the rising edge of CLK | DAC code |
 | TRIM[4:0] | digital input | static | trim code, 16 is nominal |
 
-IDUMP sinks current and must be fed from a node between 0.3 V and VDD outside the macro (the testbenches use a VDD-level source of its own), so the VDD pin carries no part of the full scale. The SPICE level of the macro (cell `baysteer`) has the registered decoder outputs T14 to T0 and B3 to B0 as its code pins, because the decoder is simulated from its SystemVerilog.
+IDUMP sinks current and must be fed from a node between 0.3 V and VDD outside the macro (the testbenches use a VDD-level source of its own), so the VDD pin carries no part of the full scale. It is best returned to VDD. The dump cascode then holds the dump switches near IOUT's level by itself, and the dump current falls by only 0.26 % as IDUMP goes from 1.2 V down to 0.3 V (code 0, tt, a DC sweep run by hand on the compliance bench's netlist on 2026-12-26). A return near IOUT's own potential (0.6 V in the steps bench) settles large steps at least as fast. The SPICE level of the macro (cell `baysteer`) has the registered decoder outputs T14 to T0 and B3 to B0 as its code pins, because the decoder is simulated from its SystemVerilog.
 
 ## Operating conditions
 
@@ -52,7 +54,7 @@ The figures of this datasheet were simulated at the corners below, which combine
 | slow | ss | 1.08 V | -20 °C | lowest (highest untrimmed current) |
 | fast | ff | 1.32 V | 85 °C | highest |
 
-The testbenches load IOUT with a sg13_lv_pmos diode (w = 20 µm, l = 0.5 µm, ng = 4) from its own VDD-level source and 2 pF, drive VREF through 10 kΩ and the trim pins through 1 kΩ, and feed IDUMP from its own VDD-level source. The highest code rate is set by the settling limit of 300 ns. The function bench loads a new code every 500 ns.
+The testbenches load IOUT with a sg13_lv_pmos diode (w = 20 µm, l = 0.5 µm, ng = 4) from its own VDD-level source and 2 pF, drive VREF through 10 kΩ and the trim pins through 1 kΩ, and feed IDUMP from its own VDD-level source. The highest code rate follows from the slowest of the large steps (0 to 255, 255 to 0, 192 to 254 and 254 to 192, in the steps bench), which settle to 0.5 LSB within 300 ns at every corner with IDUMP at VDD and at 0.6 V. A new code can therefore be loaded every 300 ns (3.3 MHz). The function bench loads a new code every 500 ns.
 
 ## Electrical characteristics
 
@@ -86,7 +88,7 @@ Note that at 85 °C the unit cascode runs slightly below saturation with IOUT at
 
 ## Trim
 
-Full scale is linear in the trim code. The trim mirror has a fixed group of 55 units and switched groups of 1, 2, 4, 8 and 16 units, so the full scale at code k is (55 + k) / 71 of that at code 16. One step is 1.41 % of the code-16 full scale, and the codes span 77.5 % to 121.1 % in the trim mirror. The bias generator compresses the upper end at 85 °C, to 120.2 % at the fast corner.
+Full scale is linear in the trim code. The trim mirror has a fixed group of 55 units, switched groups of 1 and 2 units for TRIM0 and TRIM1, and seven segments of 4 units that TRIM[4:2] switch as a thermometer code (segment k is on while TRIM[4:2] exceeds k), so the full scale at code k is (55 + k) / 71 of that at code 16. One step is 1.41 % of the code-16 full scale, and the codes span 77.5 % to 121.1 %. The thermometer-coded top bits put 7 units across the worst carry (3 to 4) in place of the 31 of a binary carry from 15 to 16, which keeps mismatch out of the largest step. With the reference stack regulated by bias_amp, the full scale follows the trim mirror at every corner, 85 °C included.
 
 The production procedure takes one measurement at 27 °C and VDD = 1.2 V:
 
@@ -161,7 +163,8 @@ Every pin is at the bottom edge. The positions below are the centres of the pin 
 | Pin | Layer | x | y |
 |---|---|---|---|
 | VSS | Metal5 | 0.5 | 0.5 |
-| VBN | Metal3 | 73.5 | 0.25 |
+| VBN | Metal3 | 2.0 | 0.25 |
+| STACK_DRAIN | Metal3 | 73.5 | 0.25 |
 | VCAS | Metal3 | 77.5 | 0.25 |
 | D_T0 | Metal4 | 8.6 | 1.2 |
 | D_T1 | Metal4 | 16.6 | 2.0 |
