@@ -3,15 +3,15 @@ baysteer array: current of each group alone, drains at 0.28 V, bias of trim code
 
 vdd vdd 0 {vdd}
 
-* trim mirror at code 16: 71 units for I_T and 22 for I_CAS, 3 um by 30 um each. Its gate line
-* stands in for VBP, from which bias_amp takes its own bias
+* trim mirror at code 16: 71 units for I_T and 22 for I_CAS, 3 um by 30 um each
 iref ref 0 {i_trim}
 xmref ref ref vdd vdd sg13_lv_pmos w=213u l=30u ng=71
-xmt stack_drain ref vdd vdd sg13_lv_pmos w=213u l=30u ng=71
+xmt vbn ref vdd vdd sg13_lv_pmos w=213u l=30u ng=71
 xmcas vcas ref vdd vdd sg13_lv_pmos w=66u l=30u ng=22
-xamp vdd 0 ref stack_drain vbn bias_amp
 
-xdut vbn vcas stack_drain 0 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14
+* the array is judged alone, so its stack is diode-connected here in place of bias_amp's loop; the
+* groups' ratios to one another, which make DNL, do not depend on how VBN is driven
+xdut vbn vcas vbn 0 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14
 + d_b0 d_b1 d_b2 d_b3 d_dump source_array
 
 * every group drain held where the on switch leaves it
@@ -38,7 +38,7 @@ vdump d_dump 0 {vdrain}
 
 * starting guesses near the live state: without them the operating point falls back to gmin
 * stepping, which takes minutes on the extracted array
-.nodeset v(vbn)=0.22 v(vcas)=0.35 v(stack_drain)=0.44
+.nodeset v(vbn)=0.22 v(vcas)=0.35
 
 * no switch here, so no group leaks when off and zero is exactly 0
 .control

@@ -27,3 +27,19 @@ The plan's budgets were design targets, not limits. Where a first-cut block show
      - at least 130 mV
      - 116 mV at the fast corner
      - At 85 C the bottom device, the cascode and the switch together need close to 0.3 V. The compliance row still holds at the fast corner (0.61 % against 1 %, array bench), so the budget stays open and is printed by the margin bench rather than changed. The margin bench also prints the cascode's V_DS less its V_DSsat, which is -9.5 mV at trim code 16 and -4.8 mV at code 31 at the fast corner (``signoff sim signoff/baysteer.toml margin --corner fast``, 2026-12-25). The cascode is then below saturation, so the compliance bench prints the macro's output conductance at IOUT = 0.3 V and 0.6 V for the behavioural model (see Records kept outside CI).
+   * - Supply current at typical
+     - about 37 uA
+     - about 41 uA
+     - bias_amp draws about 2.5 uA, within its 5 uA. The switch drive level VH is not in the plan and takes about 9.6 uA from VBP, so that its replica keeps a low impedance against the gate charge of a large step. The supply bench gave 41.3 uA at tt (``signoff sim signoff/baysteer.toml supply --corner tt``, 2026-12-26), against the specification's 80 uA.
+   * - Unit cascode V_DS at IOUT = 0.3 V, with the stack regulated
+     - at least 130 mV
+     - 105 mV at the fast corner
+     - With the reference stack an exact copy of a unit at its drain set point, the units no longer carry the 3 to 5 % excess that the linear stack cascode gave them at 85 C, and VCAS sits lower against them. The margin bench gives the unit cascode 27 mV under its V_DSsat at the fast corner with IOUT at 0.3 V (trim code 16), while the fall of full scale from 1.0 V to 0.3 V stays at 0.24 % there and 0.31 % at ss, 85 C and 1.08 V (compliance bench, 2026-12-26).
+   * - Op-amp input pair and load area
+     - 8 um2 a device
+     - 32 um2 a device
+     - The flicker noise of the op-amp's input pair and NMOS load set the output noise below 10 Hz (12.6 nA rms at tt against 10 nA). Four times the area at the same W/L lowers it to under 8.5 nA at every corner, and the V-to-I loop's phase margin falls from 83 to 70 degrees at tt (67 degrees at fast).
+   * - Capacitors outside the array
+     - the Miller capacitor only
+     - 12 pF more
+     - The switch drive level VH carries 9.6 pF and its level resistor 2.4 pF of cap_cmim, about 8,000 um2, which can sit over the trim mirror's devices.

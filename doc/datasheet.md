@@ -249,7 +249,8 @@ The following has not been simulated or checked:
 - the kit's DRC and LVS on the routed decoder, and the decoder's testbench on the routed netlist with cell delays (Icarus leaves out the cells' timing paths)
 - the macro with source_array extracted with resistance (the VSS resistance is covered by the array's own DNL row on the resistive extraction and by the source-drop figure)
 - a layout of the V-to-I converter, trim mirror, switch cells and buffers, and of the macro's top level (the decoder is routed on its own by the flow, outside any macro layout)
-- noise of any kind
+- the output noise in transient, since ngspice's devices are silent there (the noise figures are .noise estimates at code 255, see Noise)
+- the steps bench at the crossings of the ranges (it runs at the three sign-off corners only)
 - the crossings of the supply, temperature, process and resistor ranges with the extracted array (they were run on the schematic, see Records kept outside CI, Crossings of the ranges)
 - the trimmed full scale over mismatch samples on transistors, since the trimmed bench runs without mismatch (the model's trim record covers the array's mismatch)
 - the decoder and its flip-flops at a supply below its range
