@@ -43,7 +43,7 @@ The trim mirror thermometer-codes TRIM[4:2] into seven segments of 4 units, so t
      -
      -
 
-The nominal step is 1.4075 % at tt, so mismatch adds at most 0.032 %, against 0.060 % with the binary groups. Over the 30 samples of the same run (read from each sample's trim_codes.txt), the step at the seven carries deviates from the nominal by 0.0116 % (one sigma), which is √7 σ_u / 71 with σ_u = 0.31 %, and the other steps by 0.0059 %. The same samples give trim_low of 77.33 to 77.59 % and trim_high of 121.01 to 121.25 %. The slow and fast corners have not yet been run on this circuit. At tt a run took 75 s to 7 minutes of one core, depending on how many of its operating points needed gmin stepping. At slow every point needs it, about 15 s each, so the 31 runs take about two hours with two at a time.
+The nominal step is 1.4075 % at tt, so mismatch adds at most 0.032 %, against 0.060 % with the binary groups. Over the 30 samples of the same run (read from each sample's trim_codes.txt), the step at the seven carries deviates from the nominal by 0.0116 % (one sigma), which is √7 σ_u / 71 with σ_u = 0.31 %, and the other steps by 0.0059 %. The same samples give trim_low of 77.33 to 77.59 % and trim_high of 121.01 to 121.25 %. The slow and fast corners have not been run on this circuit. At tt a run then took 75 s to 7 minutes of one core, depending on how many of its operating points needed gmin stepping. Since bias_amp's inner nodes get starting guesses in the macro's fixture, a trim run at tt or fast takes about one minute with no gmin stepping. At slow every operating point still needs it, about 20 s each at -20 C, so a run takes about 12 minutes and the 31 runs about six hours of one core, which did not fit the time that was left for this revision.
 
 The binary trim mirror with the VBN hold, in the run of 2026-12-25 on the schematic array (pinned to two cores with ``taskset -c 0,1 make trim-samples``), gave:
 

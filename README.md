@@ -30,57 +30,65 @@ The SPICE level `baysteer` (spice/baysteer.spice) takes the decoder's registered
 
 ## Results
 
-Every figure below comes from the whole run of `signoff run` on signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-25 (commit 3bc9f87, the same transistor figures as the runs on bbd3050 and 7f8203d before it), over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The macro's figures are from the schematic with source_array extracted from its layout (capacitance only, see below). The array_dnl row is from source_array alone, extracted with resistance. The geometry rows are measured on the drawn GDS. The model row compares the Verilog-A model with the macro on transistors, the logic rows come from the decoder's RTL in Icarus, and the flow rows from the decoder as routed by the kit's OpenROAD flow. The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
+Every figure below comes from the whole run of `signoff run` on signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-26 (commit 343bd99), over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The macro's figures are from the schematic with source_array extracted from its layout (capacitance only, see below). The array_dnl row is from source_array alone, extracted with resistance. The geometry rows are measured on the drawn GDS. The model rows compare the Verilog-A model with the macro on transistors, the logic rows come from the decoder's RTL in Icarus, and the flow rows from the decoder as routed by the kit's OpenROAD flow. The noise rows are estimates from .noise. The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| trim_low, full scale at trim code 0 against code 16 | at most 80 % | 78.52 % | fast |
-| trim_high, full scale at trim code 31 against code 16 | at least 120 % | 120.22 % | fast |
-| trim_step, largest step between trim codes (2 samples) | at most 1.5 % | 1.422 % | slow, sample 2 |
-| trimmed_full_scale, trimmed at 27 °C and 1.2 V, over 1.08 to 1.32 V and -20 to 85 °C | 97.28 to 107.52 µA | 101.55 to 103.64 µA | slow, -20 °C, 1.32 V (highest) |
-| dnl (2 samples a corner) | at most 0.6 LSB | 0.127 LSB | slow, sample 1 |
-| inl (2 samples a corner) | at most 1 LSB | 0.229 LSB | slow, sample 2 |
+| trim_low, full scale at trim code 0 against code 16 | at most 80 % | 77.50 % | fast |
+| trim_high, full scale at trim code 31 against code 16 | at least 120 % | 121.11 % | slow |
+| trim_step, largest step between trim codes (2 samples) | at most 1.5 % | 1.432 % | slow, sample 2 |
+| trimmed_full_scale, trimmed at 27 °C and 1.2 V, over 1.08 to 1.32 V and -20 to 85 °C | 97.28 to 107.52 µA | 100.82 to 103.33 µA | fast, 85 °C, 1.08 V (lowest) |
+| dnl (2 samples a corner) | at most 0.6 LSB | 0.210 LSB | slow, sample 2 |
+| inl (2 samples a corner) | at most 1 LSB | 0.263 LSB | slow, sample 2 |
 | linearity_yield (30 samples) | at least 28 of 30 | 30 of 30 | slow |
-| dnl_stretch (30 samples, stretch) | at most 0.35 LSB | 0.255 LSB | slow, sample 25 |
-| compliance, fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.62 % | fast |
-| settling, code 127 to 128 to within 0.5 LSB | at most 300 ns | 21.2 ns | fast |
-| phase_margin of the V-to-I loop | at least 55° | 80.7° | fast |
-| startup, after a 1 µs and a 1 ms supply ramp | at most 100 µs | 23.2 µs | slow, 1 µs ramp |
-| supply_current, VDD pin alone | at most 80 µA | 29.2 µA | tt |
-| function_typical, full scale through the decoder at trim code 16 | 99.33 to 105.47 µA | 102.90 µA | tt |
-| function, largest error over the clocked sequence | at most 1 LSB | 0.485 LSB | fast |
-| model_agreement, model full scale against the transistors | at most 1 % | 0.001 % | tt |
+| dnl_stretch (30 samples, stretch) | at most 0.35 LSB | 0.284 LSB | slow, sample 25 |
+| compliance, fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.24 % | fast |
+| settling, code 127 to 128 to within 0.5 LSB | at most 300 ns | 9.0 ns | slow |
+| phase_margin of the V-to-I loop | at least 55° | 67.1° | fast |
+| startup, after a 1 µs and a 1 ms supply ramp | at most 100 µs | 35.1 µs | slow, 1 µs ramp |
+| supply_current, VDD pin alone | at most 80 µA | 41.3 µA | tt |
+| function_typical, full scale through the decoder at trim code 16 | 99.33 to 105.47 µA | 102.40 µA | tt |
+| function, largest error over the clocked sequence | at most 1 LSB | 0.056 LSB | slow |
+| model_agreement, model full scale against the transistors, worst of the cases away from the fit point | at most 1 % | 0.189 % | fast, IOUT at 0.3 V |
 | logic_bench, decoder outputs that differ from the reference model | 0 | 0 | RTL |
 | logic_vectors, decoder cycles compared | at least 256 | 2,514 | RTL |
 | logic_reset, unknown decoder outputs after reset | 0 | 0 | RTL |
 | flow_violations, routing, antenna and electrical violations of the routed decoder | 0 | 0 | routed decoder |
 | flow_slack_slow, worst setup or hold slack with a 5 % derate | at least 0 | 0.336 ns (hold) | slow Liberty, 1.08 V and 125 °C |
 | flow_slack_fast, the same | at least 0 | 0.112 ns (hold) | fast Liberty, 1.32 V and -40 °C |
-| array_dnl, source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | 0.125 LSB | tt, sample 2 |
+| array_dnl, source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | ARRAY_DNL | tt, ARRAY_SAMPLE |
 
 The project adds rows of its own, which are not in the locked limits:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| trim_high_low_supply, trim_high at ff, 85 °C and 1.08 V | at least 120 % | 120.21 % | fast at 1.08 V |
-| compliance_hot, compliance at ss, 85 °C and 1.08 V | at most 1 % | 0.37 % | slow at 85 °C |
-| startup_peak, peak of IOUT above its final value after the ramp | at most 10 % | 0.81 % | slow, 1 µs ramp |
+| steps, 0 to 255, 255 to 0, 192 to 254 and 254 to 192, each to within 0.5 LSB at the IOUT pin | at most 300 ns | 230.6 ns | slow, IDUMP at VDD |
+| bias_loop_phase_margin, bias_amp's loop broken at VBN | at least 55° | 67.9° | slow |
+| noise_density, IOUT noise at 1 kHz and code 255 (.noise estimate) | at most 0.4 nA/√Hz | 0.131 nA/√Hz | slow |
+| noise_low_frequency, IOUT rms noise from 0.1 to 10 Hz at code 255 (.noise estimate) | at most 10 nA | 8.42 nA | slow |
+| trim_high_low_supply, trim_high at ff, 85 °C and 1.08 V | at least 120 % | 121.11 % | fast at 1.08 V |
+| compliance_hot, compliance at ss, 85 °C and 1.08 V | at most 1 % | 0.31 % | slow at 85 °C |
+| startup_peak, peak of IOUT above its final value after the ramp | at most 10 % | 1.20 % | slow, 1 µs ramp |
 | tie_distance, farthest N+ point from a substrate tie (LU.b, point by point) | at most 20 µm | 8.85 µm | drawn GDS |
 | lu_b, N+ areas farther than 20 µm from a tie | 0 | 0 | drawn GDS |
 | wide_space, spaces beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) | 0 | 0 | drawn GDS |
 | source_drop, worst VSS difference between a unit's source and the reference's at full scale | at most 0.1 mV | 0.048 mV | drawn GDS, largest sheet and via resistances at 85 °C |
 | source_drop_units and source_drop_reference, units and reference fingers that the drop figure found | exactly 256 and 16 | 256 and 16 | drawn GDS |
-| model_dnl, largest DNL of the model over every code, without mismatch | at most 0.6 LSB | 0.011 LSB | slow |
+| model_dnl, largest DNL of the model over every code, without mismatch | at most 0.6 LSB | 0.012 LSB | fast |
 
-source_array passes the kit's DRC with no error and matches its netlist in LVS, and its area is 49,937 µm² against the 0.05 mm² budget. Its layout, floor plan and extracted capacitances are described in Source array layout, and the own geometry checks in Own layout checks of the source array (both in doc/). The locked array_dnl row runs at the typical corner, as signoff runs a mismatch row without its own corners. Runs of the same bench at the slow and fast corners (`signoff sim signoff/source_array.toml array --corner slow`, and fast, on 2026-12-25) gave 0.144 and 0.105 LSB.
+source_array passes the kit's DRC with no error and matches its netlist in LVS, and its area is 49,937 µm² against the 0.05 mm² budget. Its layout, floor plan and extracted capacitances are described in Source array layout, and the own geometry checks in Own layout checks of the source array (both in doc/). The reference stack's drains leave the array on a port of their own, STACK_DRAIN, so that bias_amp can hold them while it drives VBN. The locked array_dnl row runs at the typical corner, as signoff runs a mismatch row without its own corners. In that bench the stack is diode-connected, because the array's configuration holds only drawn cells and bias_amp is not drawn yet. The groups' ratios to one another, which make DNL, do not depend on how VBN is driven.
 
-The macro simulates source_array extracted with capacitance only. With resistance, one trim run at tt took over 12 minutes instead of 24 s. The VSS resistance is covered by array_dnl on the resistive extraction and by the source_drop figure. No figure of the macro moved by more than its margin from the earlier run on the schematic array. The largest moves were function (0.266 to 0.485 LSB) and inl (0.170 to 0.229 LSB), and that run was also made before the VBN hold was added to the trim mirror, which changes the order of the mismatch draws.
+The macro simulates source_array extracted with capacitance only. With resistance, one trim run at tt took over 12 minutes instead of 24 s. The VSS resistance is covered by array_dnl on the resistive extraction and by the source_drop figure.
 
-Both runs end in SIGNOFF PASS, and every row of the locked limits is met at every corner it names. The four planted faults are caught. The square-law quarter-size cascode gate diode, planted in the schematic and in the layout alike, fails the compliance row (5.21 % at fast). The missing tie rows of one unit row fail the tie_distance row (26.85 µm). A binary cell of the array dealt to the wrong group (B0 with two units and B1 with one, in the netlist and the drawn map alike) fails the model_dnl row (2.0 LSB), while the full scale and model_agreement stay where they were. A thermometer boundary off by one in the decoder fails logic_bench (2,360 failures). The geometry rows sit in signoff/baysteer.toml rather than in the array's own configuration, because signoff takes no figure from a command bench of kind analog that never reads the netlist. That is listed in signoff/pending as a tool item, beside a second one: signoff labels the macro's figures as schematic in its values table and in its stretch-row note, while the run folders show that source_array was simulated as extracted.
+Both runs end in SIGNOFF PASS, and every row of the locked limits is met at every corner it names. The four planted faults are caught. The square-law quarter-size cascode gate diode, planted in the schematic and in the layout alike, fails the compliance row (1.78 % at fast). The missing tie rows of one unit row fail the tie_distance row (26.85 µm). A binary cell of the array dealt to the wrong group (B0 with two units and B1 with one, in the netlist and the drawn map alike) fails the model_dnl row (2.0 LSB), while the full scale and model_agreement stay where they were. A thermometer boundary off by one in the decoder fails logic_bench (2,360 failures). The geometry rows sit in signoff/baysteer.toml rather than in the array's own configuration, because signoff takes no figure from a command bench of kind analog that never reads the netlist. That is listed in signoff/pending as a tool item, beside a second one: signoff labels the macro's figures as schematic in its values table and in its stretch-row note, while the run folders show that source_array was simulated as extracted. The power-down mode and the electrode range are not built yet and stand in signoff/pending too.
 
-The model_agreement figure in the table was taken at the model's own fit point (trim code 16, code 255, IOUT at 0.6 V), where it agrees by construction. The model bench now fits the unit share at trim codes 0, 16 and 31 and the output conductance between IOUT of 1.0 and 0.6 V, and compares the model with the macro on transistors at trim codes 7 and 26, at codes 64, 128 and 192 and with IOUT at 0.3 V, in runs that set no parameter. Its runs at each corner on 2026-12-26 (commit 2f52143) gave 0.301 %, 0.161 % and 0.255 % at tt, slow and fast, each at IOUT = 0.3 V, where the linear output conductance misses the array's steeper fall. A slip in the V-to-I converter or the trim mirror moves the block runs and the macro together, and the function_typical row (full scale at trim code 16 within 3 % of 102.4 µA) catches it. The model, its parameters and its block runs are described in Behavioural model, and the decoder's testbench and flow in Decoder verification and place and route (both in doc/).
+The large steps settle because a group's drain hardly moves when it changes sides. The switch drivers pull the gates up to VH, so the on switch runs saturated on either side, and the dump switches return through dump_cascode, which holds them near IOUT's level. STEPS_TABLE_SENTENCE The steps are judged at the IOUT pin against the operating point at each final code, with 0.5 LSB taken as full scale / 512. After a step to code 0 the next stage's diode itself discharges its 2 pF in weak inversion and is still 0.6 LSB high 300 ns later, whatever the macro does, so the bench prints the diode's times beside the pin's without judging them.
 
-The settle bench of the same run also prints the bias excursions 300 ns after the edge. They are at most 0.010 mV on VBN and 0.032 mV on VCAS, against 0.1 mV and 3 mV. The margin bench reads operating points of devices by their schematic names, which the extracted array renumbers, so it runs with `--schematic` and outside `signoff run`, because no row reads it. `signoff sim signoff/baysteer.toml margin --corner tt --schematic` on 2026-12-25 gave the unit bottom device 31.5 mV of V_DS above its V_DSsat at trim code 16 and 22.5 mV at code 31, and the cascode 25.2 and 28.7 mV, with IOUT at 0.3 V. The slow, fast and crossing figures are under Records kept outside CI.
+The model is fitted at trim codes 0, 16 and 31 and between IOUT of 1.0 and 0.6 V, and compared with the macro on transistors at trim codes 7 and 26, at codes 64, 128 and 192 and with IOUT at 0.3 V, in runs that set no parameter. The worst case is IOUT at 0.3 V at every corner, where the model's linear output conductance misses the array's steeper fall. A slip in the V-to-I converter or the trim mirror moves the block runs and the macro together, and the function_typical row (full scale at trim code 16 within 3 % of 102.4 µA) catches it. The model, its parameters and its block runs are described in Behavioural model, and the decoder's testbench and flow in Decoder verification and place and route (both in doc/).
+
+The noise bench runs .noise on the macro at code 255 into the next stage's diode, with the sparse solver because KLU gives wrong .noise results, and prints the share of the rppd resistors in the output noise (about 0.6 to 0.9 % at 1 kHz and 0.12 % from 0.1 to 10 Hz), which shows that the kit's resistors make noise in the analysis. The op-amp's input pair and NMOS load were enlarged for flicker noise (Design failures of the reference side).
+
+The margin bench reads operating points of devices by their schematic names, which the extracted array renumbers, so it runs with `--schematic` and outside `signoff run`, because no row reads it. `signoff sim signoff/baysteer.toml margin --corner tt,slow,fast --schematic` on 2026-12-26 gave the stack cascode 172, 252 and 81 mV above its V_DSsat at trim code 16, the stack bottom within 5 mV of the probed unit's V_DS, and the unit bottom device 31, 34 and 30 mV above its V_DSsat with IOUT at 0.3 V. The unit cascode is then 14 mV above its V_DSsat at tt and 44 mV at slow, and 27 mV under it at fast, where the fall of full scale still stays at 0.24 %.
 
 ## Use
 

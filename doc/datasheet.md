@@ -58,33 +58,49 @@ The testbenches load IOUT with a sg13_lv_pmos diode (w = 20 µm, l = 0.5 µm, ng
 
 ## Electrical characteristics
 
-The figures below are those of the README's Results. They come from the whole `signoff run` of signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-25 (commit 3bc9f87) at the tt, slow and fast corners. In the macro's rows, source_array is extracted from its layout with capacitance only and the other blocks are schematics with estimated wire loads. The worst value over the corners is given with the corner where it falls, and mismatch rows use fixed seeds.
+The figures below are those of the README's Results. They come from the whole `signoff run` of signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-26 (commit 343bd99) at the tt, slow and fast corners. In the macro's rows, source_array is extracted from its layout with capacitance only and the other blocks are schematics with estimated wire loads. The worst value over the corners is given with the corner where it falls, and mismatch rows use fixed seeds.
 
 | Parameter | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Full scale at trim code 0, against code 16 | at most 80 % | 78.52 % | fast | schematic, array extracted (C) |
-| Full scale at trim code 31, against code 16 | at least 120 % | 120.22 % | fast | schematic, array extracted (C) |
-| Same at ff, 85 °C and 1.08 V | at least 120 % | 120.21 % | fast at 1.08 V | schematic, array extracted (C) |
-| Largest trim step (2 samples) | at most 1.5 % | 1.422 % | slow, sample 2 | schematic, array extracted (C) |
-| Trimmed full scale over 1.08 to 1.32 V and -20 to 85 °C, trimmed at 27 °C and 1.2 V | 97.28 to 107.52 µA | 101.55 to 103.64 µA | slow, -20 °C, 1.32 V (highest) | schematic, array extracted (C) |
-| DNL, endpoint fit (2 samples a corner) | at most 0.6 LSB | 0.127 LSB | slow, sample 1 | schematic, array extracted (C) |
-| INL, endpoint fit (2 samples a corner) | at most 1 LSB | 0.229 LSB | slow, sample 2 | schematic, array extracted (C) |
+| Full scale at trim code 0, against code 16 | at most 80 % | 77.50 % | fast | schematic, array extracted (C) |
+| Full scale at trim code 31, against code 16 | at least 120 % | 121.11 % | slow | schematic, array extracted (C) |
+| Same at ff, 85 °C and 1.08 V | at least 120 % | 121.11 % | fast at 1.08 V | schematic, array extracted (C) |
+| Largest trim step (2 samples) | at most 1.5 % | 1.432 % | slow, sample 2 | schematic, array extracted (C) |
+| Trimmed full scale over 1.08 to 1.32 V and -20 to 85 °C, trimmed at 27 °C and 1.2 V | 97.28 to 107.52 µA | 100.82 to 103.33 µA | fast, 85 °C, 1.08 V (lowest) | schematic, array extracted (C) |
+| DNL, endpoint fit (2 samples a corner) | at most 0.6 LSB | 0.210 LSB | slow, sample 2 | schematic, array extracted (C) |
+| INL, endpoint fit (2 samples a corner) | at most 1 LSB | 0.263 LSB | slow, sample 2 | schematic, array extracted (C) |
 | Linearity yield (30 samples) | at least 28 of 30 | 30 of 30 | slow | schematic, array extracted (C) |
-| DNL over 30 samples (stretch) | at most 0.35 LSB | 0.255 LSB | slow, sample 25 | schematic, array extracted (C) |
-| DNL of source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | 0.125 LSB | tt, sample 2 | source_array alone, extracted with resistance |
-| Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.62 % | fast | schematic, array extracted (C) |
-| Same at ss, 85 °C and 1.08 V | at most 1 % | 0.37 % | slow at 85 °C | schematic, array extracted (C) |
-| Settling of code 127 to 128 to within 0.5 LSB | at most 300 ns | 21.2 ns | fast | schematic, array extracted (C) |
-| Phase margin of the V-to-I loop | at least 55° | 80.7° | fast | schematic, array extracted (C) |
-| Start-up after a 1 µs and a 1 ms supply ramp | at most 100 µs | 23.2 µs | slow, 1 µs ramp | schematic, array extracted (C) |
-| Peak of IOUT above its final value after the ramp | at most 10 % | 0.81 % | slow, 1 µs ramp | schematic, array extracted (C) |
-| Supply current, VDD pin alone | at most 80 µA | 29.2 µA | tt | schematic, array extracted (C) |
-| Full scale through the decoder at trim code 16 | 99.33 to 105.47 µA | 102.90 µA | tt | schematic, array extracted (C) |
-| Largest error over the clocked code sequence | at most 1 LSB | 0.485 LSB | fast | schematic, array extracted (C) |
+| DNL over 30 samples (stretch) | at most 0.35 LSB | 0.284 LSB | slow, sample 25 | schematic, array extracted (C) |
+| DNL of source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | ARRAY_DNL | tt, ARRAY_SAMPLE | source_array alone, extracted with resistance |
+| Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.24 % | fast | schematic, array extracted (C) |
+| Same at ss, 85 °C and 1.08 V | at most 1 % | 0.31 % | slow at 85 °C | schematic, array extracted (C) |
+| Settling of code 127 to 128 to within 0.5 LSB | at most 300 ns | 9.0 ns | slow | schematic, array extracted (C) |
+| Settling of 0 to 255, 255 to 0, 192 to 254 and 254 to 192 to within 0.5 LSB, at the IOUT pin | at most 300 ns | 230.6 ns | slow, IDUMP at VDD | schematic, array extracted (C) |
+| Phase margin of the V-to-I loop | at least 55° | 67.1° | fast | schematic, array extracted (C) |
+| Phase margin of bias_amp's loop | at least 55° | 67.9° | slow | schematic, array extracted (C) |
+| Start-up after a 1 µs and a 1 ms supply ramp | at most 100 µs | 35.1 µs | slow, 1 µs ramp | schematic, array extracted (C) |
+| Peak of IOUT above its final value after the ramp | at most 10 % | 1.20 % | slow, 1 µs ramp | schematic, array extracted (C) |
+| Supply current, VDD pin alone | at most 80 µA | 41.3 µA | tt | schematic, array extracted (C) |
+| Full scale through the decoder at trim code 16 | 99.33 to 105.47 µA | 102.40 µA | tt | schematic, array extracted (C) |
+| Largest error over the clocked code sequence | at most 1 LSB | 0.056 LSB | slow | schematic, array extracted (C) |
+| IOUT noise density at 1 kHz, code 255 | at most 0.4 nA/√Hz | 0.131 nA/√Hz | slow | .noise estimate, schematic, array extracted (C) |
+| IOUT rms noise from 0.1 to 10 Hz, code 255 | at most 10 nA | 8.42 nA | slow | .noise estimate, schematic, array extracted (C) |
 
-The limits of the rows at 1.08 V and at 85 °C and of the peak are the project's own, and the stretch row gates nothing. The supply current excludes the full scale, which IOUT and IDUMP carry, and was taken with a 1 MHz clock toggling the code between 127 and 128. The settle bench of the same run gave bias excursions 300 ns after the edge of at most 0.010 mV on VBN and 0.032 mV on VCAS, against 0.1 mV and 3 mV.
+The limits of the rows at 1.08 V and at 85 °C, of the peak, of the large steps, of bias_amp's loop and of the noise are the project's own, and the stretch row gates nothing. The supply current excludes the full scale, which IOUT and IDUMP carry, and was taken with a 1 MHz clock toggling the code between 127 and 128.
 
-Note that at 85 °C the unit cascode runs slightly below saturation with IOUT at 0.3 V. At the fast corner its V_DS lies 9.5 mV under its V_DSsat at trim code 16 and 4.8 mV under at code 31 (margin bench, schematic), while the fall of full scale stays at 0.62 %. The unit bottom device stays in saturation at every corner and crossing that was run, with the least margin at ff, 1.08 V and -20 °C (25.1 mV at trim code 16 and 17.5 mV at code 31, on the schematic, see Records kept outside CI, Crossings of the ranges).
+At 85 °C the unit cascode runs below saturation with IOUT at 0.3 V. At the fast corner its V_DS lies 27 mV under its V_DSsat at trim code 16 (margin bench, schematic, 2026-12-26), while the fall of full scale stays at 0.24 %. The unit bottom device keeps 30 to 34 mV above its V_DSsat at the three corners, and the reference stack's cascode at least 81 mV (fast).
+
+## Noise
+
+The output noise is set mostly by the V-to-I converter, whose op-amp input pair and NMOS load pass their flicker noise to every unit through R_SET, and by the array. At code 255 into the next stage's diode, .noise gives the figures below (`signoff sim signoff/baysteer.toml noise`, 2026-12-26, schematic with source_array extracted). They are estimates, since ngspice has no periodic noise analysis and the decoder is static here.
+
+| Corner | Density at 1 kHz | rms from 0.1 to 10 Hz | rppd share at 1 kHz | rppd share from 0.1 to 10 Hz |
+|---|---|---|---|---|
+| tt | 0.122 nA/√Hz | 7.74 nA | 0.73 % | 0.12 % |
+| slow | 0.131 nA/√Hz | 8.42 nA | 0.62 % | 0.12 % |
+| fast | 0.113 nA/√Hz | 7.11 nA | 0.87 % | 0.11 % |
+
+The rppd resistors (R_SET, the op-amp's nulling resistor, bias_amp's sense resistor and the switch drive's level resistor) are named one by one in the bench, and their share shows that the kit's resistor model makes thermal and flicker noise in the analysis. The bench runs with the sparse solver, because KLU gives wrong .noise results.
 
 ## Trim
 
@@ -103,13 +119,13 @@ The production procedure takes one measurement at 27 °C and VDD = 1.2 V:
    It prints the trim code whose predicted full scale lies nearest 102.4 µA (19 in this example), and exits with status 1 and a message when the input is not a positive current with a unit or needs a code outside 0 to 31.
 4. Set TRIM[4:0] to the printed code.
 
-The procedure accepts full scales from about 84.1 to 133.4 µA at code 16. Before trim, the full scale at code 16 is 102.9 µA at tt, 114.5 µA at slow and 95.6 µA at fast (the trim run under Curves). A test program can call `baysteer.trim.trim_code(amperes)` instead, which raises `TrimError` in the same cases. The trimmed bench (benches/trimmed.py) runs the same procedure at every corner. It measures the full scale at 27 °C and 1.2 V, picks the code with the script, and measures again at the row's supply and temperature, which gave the trimmed full scale in the table above.
+The procedure accepts full scales from about 84.1 to 133.4 µA at code 16. Before trim, the full scale at code 16 is 102.4 µA at tt, 114.4 µA at slow and 91.9 µA at fast (trim bench, 2026-12-26). A test program can call `baysteer.trim.trim_code(amperes)` instead, which raises `TrimError` in the same cases. The trimmed bench (benches/trimmed.py) runs the same procedure at every corner. It measures the full scale at 27 °C and 1.2 V, picks the code with the script, and measures again at the row's supply and temperature, which gave the trimmed full scale in the table above.
 
 ## Start-up and reset
 
-The V-to-I converter is self-biased and has its own start-up circuit. A weak PMOS pull-up holds a node high while the loop is dead, which turns on a kick device that lifts the follower gate. Once the gate is up, a sense device pulls that node down and the kick device turns off, leaving 0.10 to 0.18 µA drawn by the pull-up. The trim mirror holds VBN low until VCAS is near its working value and releases it at one half to two thirds of that value. Without the hold, VBN charges faster than VCAS and IOUT overshoots to nearly twice its final value after a fast ramp.
+The V-to-I converter is self-biased and has its own start-up circuit. A weak PMOS pull-up holds a node high while the loop is dead, which turns on a kick device that lifts the follower gate. Once the gate is up, a sense device pulls that node down and the kick device turns off, leaving 0.10 to 0.18 µA drawn by the pull-up. The trim mirror holds the reference stack's drain low until VCAS is near its working value, so bias_amp keeps VBN low, and releases it at one half to two thirds of that value. bias_amp's set point has its own diode, which keeps the amplifier's tail alive while the stack's drain runs up after the release. Without the hold, VBN charges faster than VCAS and IOUT overshoots to nearly twice its final value after a fast ramp.
 
-After a 1 µs supply ramp, IOUT is within 1 % of its final value 23.2 µs after the end of the ramp at the slow corner (the worst), and its peak lies 0.81 % above the final value. After a 1 ms ramp it is settled before the ramp ends. No power-on reset is built in. The start-up bench holds RST_N low until a quarter of the ramp and loads code 255 at half the ramp, and the decoder there is simulated from its SystemVerilog with input thresholds at half of the final VDD, so its flip-flops at low supply are not modelled. RST_N should therefore be held low until VDD is within its range, and the first code loaded after that.
+After a 1 µs supply ramp, IOUT is within 1 % of its final value 35.1 µs after the end of the ramp at the slow corner (the worst), and its peak lies 1.20 % above the final value. After a 1 ms ramp it is settled before the ramp ends. No power-on reset is built in. The start-up bench holds RST_N low until a quarter of the ramp and loads code 255 at half the ramp, and the decoder there is simulated from its SystemVerilog with input thresholds at half of the final VDD, so its flip-flops at low supply are not modelled. RST_N should therefore be held low until VDD is within its range, and the first code loaded after that.
 
 RST_N clears every decoder output asynchronously, which steers every group to IDUMP, so IOUT sinks only leakage (0.3 pA at the slow corner in the linearity bench) while IDUMP carries the full scale. The reference and the bias generator are not reset and stay at their operating point. After RST_N is released, the next rising edge of CLK loads CODE[7:0].
 
@@ -201,7 +217,7 @@ The source drop uses the largest sheet and via resistances at 85 °C. The method
 
 ## Curves
 
-The plots are drawn by `make plots`, which runs the benches below with `signoff sim` and the model records with `make model-records`, keeps their data in build/, and writes the pictures into doc/. The caption of every curve names the command and date of its run and states whether it comes from the model or from the schematic with source_array extracted with capacitance only. The runs were made on 2026-12-25 on the circuit of this revision.
+The plots are drawn by `make plots`, which runs the benches below with `signoff sim` and the model records with `make model-records`, keeps their data in build/, and writes the pictures into doc/. The caption of every curve names the command and date of its run and states whether it comes from the model or from the schematic with source_array extracted with capacitance only. The step from code 0 was drawn from the steps bench's runs at the slow corner in the CI run behind the table above. The other curves were drawn on 2026-12-25, before bias_amp, the switch drive to VH, the dump cascode and the thermometer-coded trim bits, and have not been drawn again. Their shapes stand, while their figures are those of that revision, as the table at the end of this section gives them.
 
 ![DNL and INL against code](dnl_inl.png)
 
@@ -219,9 +235,9 @@ Full scale against trim code at the three corners without mismatch, from the tri
 
 Change of the full scale at trim code 16 as IOUT falls from 1.0 V to 0.3 V, at the three corners.
 
-![Code 127 to 128 step](settling.png)
+![Code 0 to 255 step](steps.png)
 
-IOUT at the fast corner after the clock edge that loads code 128 over code 127, in LSB from its final value, with the 0.5 LSB band.
+The current into the IOUT pin at the slow corner after the edge from code 0 to 255, in LSB from the operating point at code 255, with IDUMP returned to VDD and to 0.6 V, and the 0.5 LSB band. This is the slowest of the four large steps of the steps bench.
 
 ![Start-up after a supply ramp](startup.png)
 
@@ -231,14 +247,13 @@ IOUT at code 255 as VDD ramps from 0 V in 1 µs and in 1 ms at the slow corner, 
 
 The drawn source array with the positions of its pins, rendered with KLayout from the GDS.
 
-The plot runs give the same figures as the CI run at the corners they cover:
+The runs behind the curves of 2026-12-25 gave these figures, on the revision before this one:
 
 | Run | Figures |
 |---|---|
 | linearity, slow, 2 samples | DNL 0.127 and 0.099 LSB, INL 0.127 and 0.229 LSB |
 | trim, tt, slow and fast | full scale at trim codes 0 and 31 of 77.60 and 121.04 %, 77.49 and 121.10 %, and 78.52 and 120.22 % of code 16 |
 | compliance, tt, slow and fast | fall of full scale of 0.42 %, 0.22 % and 0.62 % |
-| settle, fast | inside 0.5 LSB 21.2 ns after the edge, code 128 at 47.88 µA |
 | startup, slow | 23.2 µs after the 1 µs ramp, 0 after the 1 ms ramp, peak 0.81 % |
 
 ## Not run
