@@ -90,3 +90,14 @@ operating point, because Newton's method did not converge from every node at
 0 V. The testbench
 now sets VBN to 0.22 V and VCAS to 0.35 V as node sets, as the macro's
 testbenches do, and a sample takes under two minutes.
+
+The array testbench with the regulated stack
+--------------------------------------------
+
+When bias_amp came in, the array testbench fed the reference stack through
+it, and its own run passed. In the whole run of signoff/source_array.toml the
+array_dnl row then failed, because a configuration of kind analog judges a
+row only on drawn cells, and bias_amp has no layout yet. The testbench now
+ties the stack's drain port to VBN, which diode-connects the stack as
+before. The row judges the array alone, and the groups' ratios to one
+another, which make DNL, do not depend on how VBN is driven.

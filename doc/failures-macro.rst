@@ -8,6 +8,8 @@ Operating points fell back to gmin stepping
 
 Every operating point of the macro needed dynamic gmin stepping, and each took about 3 s, so the 32 operating points of the trim bench took over 2 minutes a run. Newton iteration from zero did not find the live state of the self-biased reference within its iteration limit, and 400 iterations did not help either. The shared bench fixture now sets ``.nodeset`` values near the live state on VBP, the follower gate and source, VBN and VCAS. The operating points then converge directly, and the trim bench takes about 70 s a run. A node set does not choose the state of the reference where two exist, so the start-up bench, which starts from a supply at 0 V, is what shows that the reference reaches the live state by itself.
 
+With bias_amp in the loop, every operating point of a mismatch sample needed gmin stepping again, and a trim run at tt took about 7 minutes, at fast about 12. Taking bias_amp out of a copy of the deck, with the stack diode-connected, removed every gmin step, so the amplifier's inner nodes were what Newton iteration could not find from the fixture's guesses. The fixture now also sets its tail, mirror, set-point and return nodes, with VH and the dump bus, near their working levels, and the macro's options allow 500 iterations before gmin stepping. A trim run at fast then takes about 50 s with no gmin step. At -20 C every operating point still needs gmin stepping, even from guesses set to the converged values of that corner, and the cause there was not found.
+
 Bench multiplexer read a parameter as a constant 1
 --------------------------------------------------
 
