@@ -14,12 +14,14 @@ vdump dump 0 {vdd}
 vref_source vref_source 0 0.25
 rref vref_source vref 10k
 
-* trim pins through 1 kOhm
-vtrim4 trim4_source 0 {vdd*(floor(trim/16) - 2*floor(trim/32))}
-vtrim3 trim3_source 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
-vtrim2 trim2_source 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
-vtrim1 trim1_source 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
-vtrim0 trim0_source 0 {vdd*(trim - 2*floor(trim/2))}
+* trim pins through 1 kOhm, each bit taken from the code on trim_code so that a DC sweep of vtrim_code
+* steps the trim code with the last solution as the next guess (+0.5 keeps floor off the integers)
+vtrim_code trim_code 0 {trim}
+btrim4 trim4_source 0 v = {vdd}*(floor((v(trim_code) + 0.5)/16) - 2*floor((v(trim_code) + 0.5)/32))
+btrim3 trim3_source 0 v = {vdd}*(floor((v(trim_code) + 0.5)/8) - 2*floor((v(trim_code) + 0.5)/16))
+btrim2 trim2_source 0 v = {vdd}*(floor((v(trim_code) + 0.5)/4) - 2*floor((v(trim_code) + 0.5)/8))
+btrim1 trim1_source 0 v = {vdd}*(floor((v(trim_code) + 0.5)/2) - 2*floor((v(trim_code) + 0.5)/4))
+btrim0 trim0_source 0 v = {vdd}*(floor(v(trim_code) + 0.5) - 2*floor((v(trim_code) + 0.5)/2))
 rtrim4 trim4_source trim4 1k
 rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k

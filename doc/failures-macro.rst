@@ -10,6 +10,8 @@ Every operating point of the macro needed dynamic gmin stepping, and each took a
 
 With bias_amp in the loop, every operating point of a mismatch sample needed gmin stepping again, and a trim run at tt took about 7 minutes, at fast about 12. Taking bias_amp out of a copy of the deck, with the stack diode-connected, removed every gmin step, so the amplifier's inner nodes were what Newton iteration could not find from the fixture's guesses. The fixture now also sets its tail, mirror, set-point and return nodes, with VH and the dump bus, near their working levels, and the macro's options allow 500 iterations before gmin stepping. A trim run at fast then takes about 50 s with no gmin step. At -20 C every operating point still needs gmin stepping, even from guesses set to the converged values of that corner, and the cause there was not found.
 
+The trim bench still took about 12 minutes a run at slow, since it solved one operating point for each of the 32 trim codes and each one gmin-stepped at -20 C for about 20 s. The bench now sweeps the trim code in one DC analysis: the five trim pins are behavioural sources that take their bits from the voltage of a code source, so each code starts from the last code's solution. Some points of the sweep still fall back to gmin stepping (three to five of them a run at slow, six to eight at tt), and a run took about 1.5 minutes at slow, 3 to 6 minutes at tt and 35 to 50 s at fast in ``signoff sim signoff/baysteer.toml trim`` on 2026-12-26, where the operating points had taken about 12 minutes, 2 minutes and 50 s. Its figures were the same to the printed digits: at slow without mismatch, trim_low 77.4867 %, trim_high 121.107 % and a trim step of 1.40723 % either way, and at slow sample 2 a trim step of 1.43198 %, as in the last sign-off run with operating points. A sweep in eighths of a code, with the pins ramped linearly between adjacent codes, was tried on copies of three of those runs: 110 s and 74 s at tt and 131 s at slow, with one to five gmin steps each. It was not taken, since it made slow longer for a smaller gain at tt.
+
 Bench multiplexer read a parameter as a constant 1
 --------------------------------------------------
 
