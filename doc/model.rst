@@ -109,7 +109,7 @@ The model deck holds one instance of the model for each case with static trim an
 Results
 -------
 
-``signoff sim signoff/baysteer.toml model --corner CORNER`` on 2026-12-26 at commit 2f52143. The transistor figures are from the schematic with source_array extracted (capacitance only), the parameters from the block runs of the same run.
+``signoff sim signoff/baysteer.toml model --corner CORNER``, run by ``make model-records`` on 2026-12-26 at commit a4db69a (the circuit of the CI run behind the README's Results), with bias_amp, the switch drive, the dump cascode and the thermometer-coded trim bits in the macro. The transistor figures are from the schematic with source_array extracted (capacitance only), the parameters from the block runs of the same run. The errors below are the bench's, with their sign.
 
 .. list-table::
    :header-rows: 1
@@ -119,64 +119,64 @@ Results
      - slow
      - fast
    * - Transistors, full scale at the fit point
-     - 102.901 µA
-     - 114.541 µA
-     - 95.586 µA
+     - 102.379 µA
+     - 114.403 µA
+     - 91.898 µA
    * - Model, full scale at the fit point
-     - 102.900 µA
-     - 114.542 µA
-     - 95.586 µA
+     - 102.382 µA
+     - 114.405 µA
+     - 91.905 µA
    * - fit_error_pct
-     - -0.001 %
-     - 0.0009 %
-     - 0.0001 %
+     - 0.0029 %
+     - 0.0018 %
+     - 0.0078 %
    * - error_iout300mv_pct
-     - 0.301 %
-     - 0.161 %
-     - 0.255 %
+     - 0.139 %
+     - 0.124 %
+     - 0.189 %
    * - error_code192_pct, code128, code64
-     - -0.0006, -0.0006, -0.0008 %
-     - 0, 0.0002, 0 %
-     - 0, 0, -0.0004 %
+     - 0.0034, 0.0031, 0.0031 %
+     - 0.0015, 0.0014, 0.0014 %
+     - 0.0075, 0.0078, 0.0078 %
    * - error_trim26_pct, error_trim7_pct
-     - -0.007, 0.005 %
-     - -0.002, -0.0001 %
-     - -0.026, 0.023 %
+     - 0.0017, 0.0040 %
+     - 0, 0.0020 %
+     - 0.0038, 0.0096 %
    * - model.fs_error_pct (model_agreement, at most 1 %)
-     - 0.301 %
-     - 0.161 %
-     - 0.255 %
+     - 0.139 %
+     - 0.124 %
+     - 0.189 %
    * - model.dnl_lsb (model_dnl, at most 0.6 LSB)
-     - 0.0054 LSB
-     - 0.0109 LSB
-     - 0.0016 LSB
+     - 0.0104 LSB
+     - 0.0095 LSB
+     - 0.0115 LSB
    * - Unit share at trim codes 0, 16 and 31
-     - 0.062984, 0.062867, 0.062816
-     - 0.062634, 0.062609, 0.062591
-     - 0.065900, 0.065015, 0.064520
+     - 0.062437, 0.062412, 0.062397
+     - 0.062400, 0.062378, 0.062365
+     - 0.062436, 0.062402, 0.062387
    * - unit_slope, unit_curvature
-     - -0.00599, 0.0100
-     - -0.00154, 0.00096
-     - -0.0478, 0.0560
+     - -0.00147, 0.00134
+     - -0.00126, 0.00110
+     - -0.00177, 0.00291
    * - relative_conductance
-     - 0.00178 /V
-     - 0.00081 /V
-     - 0.00526 /V
+     - 0.00078 /V
+     - 0.00066 /V
+     - 0.00085 /V
    * - Unit σ(I)/I
-     - 1.31 %
-     - 1.48 %
-     - 1.13 %
-   * - Wall time of the bench
-     - 17 s
-     - 78 s
-     - 21 s
+     - 1.40 %
+     - 1.57 %
+     - 1.22 %
+   * - Wall time of the bench, shared with other runs on the machine
+     - 164 s
+     - 254 s
+     - 42 s
 
-The trim gain's fit is exact at codes 0, 1, 2, 4, 8 and 16, and lies within 0.016 % of the block run at every code and corner.
+The trim gain's fit lies within 0.0043 % of the block run at every code and corner (gain_residual_pct, the largest over the 32 codes).
 
-At the fast corner the share falls by 2.1 % from trim code 0 to 31. With one share for every code, as the model had before, it would be 0.67 % low at trim code 7 and 0.54 % high at 26 (1.34 % low at code 0 and 0.77 % high at 31), against 0.023 % and -0.026 % with the quadratic. At tt and slow the share moves by 0.27 % and 0.07 % over the codes.
+With bias_amp holding the stack's drain at the units' level, the share moves by 0.065, 0.055 and 0.079 % from trim code 0 to 31 at tt, slow and fast. In the run of commit 2f52143, before bias_amp, it fell by 2.1 % at the fast corner, where the stack's cascode ran linear (Design review, R14), and one share for every code would have been 1.34 % low at code 0 and 0.77 % high at 31 there. The quadratic is kept, and the cases at trim codes 7 and 26 now agree within 0.01 %.
 
-The worst case at every corner is IOUT at 0.3 V, where the model sinks too much. In the same runs the macro's relative slope between 0.6 V and 0.3 V is 0.0118, 0.0061 and 0.0137 /V at tt, slow and fast, 2.6 to 7.6 times the array's between 1.0 V and 0.6 V, so a linear conductance fitted above 0.6 V misses the fall towards 0.3 V by 0.16 to 0.30 %. This is not confined to 85 °C (the fast corner), where the unit cascode runs below saturation at 0.3 V, since the largest error falls at tt. The error is well inside the 1 % of model_agreement, and a model used near the bottom of the output range should be read with it in mind.
+The worst case at every corner is IOUT at 0.3 V, where the model sinks too much. Its conductance is linear and fitted between IOUT of 1.0 and 0.6 V. Taken from the errors of the same runs, the macro falls by 0.16, 0.14 and 0.21 % from 0.6 V to 0.3 V at tt, slow and fast, about seven times what the model's relative conductance gives, as the unit cascode nears the edge of saturation there. The error is well inside the 1 % of model_agreement, and a model used near the bottom of the output range should be read with it in mind.
 
-Every operating point of the macro at -20 °C needs gmin stepping, so each of the seven macro runs costs about 9 s at slow, which makes the slow bench about four times as long as the tt one. The earlier bench took 10 s, 22 s and 11 s.
+Every operating point of the macro at -20 °C needs gmin stepping, which makes the slow bench the longest. In the run of commit 2f52143 the bench took 17 s, 78 s and 21 s on an otherwise idle machine.
 
 The model agrees at the fit point because its group currents are measured on the same extracted array with bias_gen at the trim mirror's own current. Note that a slip in the V-to-I or the trim mirror moves the block runs and the macro alike, so the function and trim rows catch it, not model_agreement. The model_dnl row holds the model's own |DNL| to the specification's 0.6 LSB at every corner, so that a wrong unit count in a group fails on the model as well (fault binary_unit_swap).

@@ -137,19 +137,19 @@ Its parameters come from block runs at the corner of use (`signoff sim signoff/b
 
 | Corner | Full scale at trim code 16, transistors | Largest difference from the transistors | Case | Other cases | Model, largest DNL | Unit σ(I)/I |
 |---|---|---|---|---|---|---|
-| tt | 102.901 µA | 0.301 % | IOUT at 0.3 V | within 0.007 % | 0.0054 LSB | 1.31 % |
-| slow | 114.541 µA | 0.161 % | IOUT at 0.3 V | within 0.002 % | 0.0109 LSB | 1.48 % |
-| fast | 95.586 µA | 0.255 % | IOUT at 0.3 V | within 0.026 % | 0.0016 LSB | 1.13 % |
+| tt | 102.379 µA | 0.139 % | IOUT at 0.3 V | within 0.004 % | 0.0104 LSB | 1.40 % |
+| slow | 114.403 µA | 0.124 % | IOUT at 0.3 V | within 0.002 % | 0.0095 LSB | 1.57 % |
+| fast | 91.898 µA | 0.189 % | IOUT at 0.3 V | within 0.010 % | 0.0115 LSB | 1.22 % |
 
-These are from the model bench run on 2026-12-26 at each corner (commit 2f52143). The transistor figures are from the schematic with source_array extracted (capacitance only). The specification allows 1 % between model and transistors. The model's output conductance is linear, so it sinks slightly too much near the bottom of the output range.
+These are from the model bench run by `make model-records` on 2026-12-26 at each corner (commit a4db69a). The transistor figures are from the schematic with source_array extracted (capacitance only). The specification allows 1 % between model and transistors. The model's output conductance is linear, so it sinks slightly too much near the bottom of the output range.
 
-The records below are model estimates from `make model-records` (2026-12-26, commit 2f52143). Each of 300 samples a corner draws every group's error from the unit's σ(I)/I at that corner (numpy seed 1 at tt, 2 at slow, 3 at fast), and 1,000 parts a corner go through the production trim procedure.
+The records below are model estimates from the same `make model-records` run. Each of 300 samples a corner draws every group's error from the unit's σ(I)/I at that corner (numpy seed 1 at tt, 2 at slow, 3 at fast), and 1,000 parts a corner go through the production trim procedure.
 
 | Corner | Worst DNL, 300 samples | Worst INL, 300 samples | Samples meeting DNL and INL | Trimmed full scale, 1,000 parts |
 |---|---|---|---|---|
-| tt | 0.298 LSB | 0.420 LSB | 300 | 101.68 to 103.12 µA |
-| slow | 0.291 LSB | 0.491 LSB | 300 | 102.97 to 103.62 µA |
-| fast | 0.238 LSB | 0.366 LSB | 300 | 103.27 to 104.56 µA |
+| tt | 0.322 LSB | 0.447 LSB | 300 | 102.13 to 102.66 µA |
+| slow | 0.311 LSB | 0.522 LSB | 300 | 102.82 to 103.52 µA |
+| fast | 0.266 LSB | 0.393 LSB | 300 | 100.65 to 101.18 µA |
 
 The trim record draws only the array's mismatch, since no block run measures the spread of the reference, the op-amp offset or the trim units.
 
@@ -217,7 +217,7 @@ The source drop uses the largest sheet and via resistances at 85 °C. The method
 
 ## Curves
 
-The plots are drawn by `make plots`, which runs the benches below with `signoff sim` and the model records with `make model-records`, keeps their data in build/, and writes the pictures into doc/. The caption of every curve names the command and date of its run and states whether it comes from the model or from the schematic with source_array extracted with capacitance only. The step from code 0 was drawn from the steps bench's runs at the slow corner in the CI run behind the table above. The other curves were drawn on 2026-12-25, before bias_amp, the switch drive to VH, the dump cascode and the thermometer-coded trim bits, and have not been drawn again. Their shapes stand, while their figures are those of that revision, as the table at the end of this section gives them.
+The plots are drawn by `make plots`, which runs the benches below with `signoff sim` and the model records with `make model-records`, keeps their data in build/, and writes the pictures into doc/. The caption of every curve names the command and date of its run and states whether it comes from the model or from the schematic with source_array extracted with capacitance only. Every curve was drawn on 2026-12-26 from runs at commit a4db69a, the circuit of the CI run behind the table above, and the table at the end of this section gives the figures of those runs.
 
 ![DNL and INL against code](dnl_inl.png)
 
@@ -247,14 +247,16 @@ IOUT at code 255 as VDD ramps from 0 V in 1 µs and in 1 ms at the slow corner, 
 
 The drawn source array with the positions of its pins, rendered with KLayout from the GDS.
 
-The runs behind the curves of 2026-12-25 gave these figures, on the revision before this one:
+The runs behind the curves gave these figures:
 
 | Run | Figures |
 |---|---|
-| linearity, slow, 2 samples | DNL 0.127 and 0.099 LSB, INL 0.127 and 0.229 LSB |
-| trim, tt, slow and fast | full scale at trim codes 0 and 31 of 77.60 and 121.04 %, 77.49 and 121.10 %, and 78.52 and 120.22 % of code 16 |
-| compliance, tt, slow and fast | fall of full scale of 0.42 %, 0.22 % and 0.62 % |
-| startup, slow | 23.2 µs after the 1 µs ramp, 0 after the 1 ms ramp, peak 0.81 % |
+| linearity, slow, 2 samples | DNL 0.113 and 0.210 LSB, INL 0.157 and 0.263 LSB |
+| trim, tt, slow and fast | full scale at trim codes 0 and 31 of 77.49 and 121.11 %, 77.49 and 121.11 %, and 77.50 and 121.11 % of code 16 |
+| compliance, tt, slow and fast | fall of full scale of 0.19 %, 0.17 % and 0.24 % |
+| steps, slow | 0 to 255 within 0.5 LSB at 230.6 ns with IDUMP at VDD and at 195.1 ns with IDUMP at 0.6 V |
+| startup, slow | 35.1 µs after the 1 µs ramp, 0 after the 1 ms ramp, peak 1.20 % |
+| model records, tt, slow and fast | worst DNL over 300 samples of 0.322, 0.311 and 0.266 LSB |
 
 ## Not run
 
@@ -265,8 +267,8 @@ The following has not been simulated or checked:
 - the macro with source_array extracted with resistance (the VSS resistance is covered by the array's own DNL row on the resistive extraction and by the source-drop figure)
 - a layout of the V-to-I converter, trim mirror, switch cells and buffers, and of the macro's top level (the decoder is routed on its own by the flow, outside any macro layout)
 - the output noise in transient, since ngspice's devices are silent there (the noise figures are .noise estimates at code 255, see Noise)
-- the steps bench at the crossings of the ranges (it runs at the three sign-off corners only)
-- the crossings of the supply, temperature, process and resistor ranges with the extracted array (they were run on the schematic, see Records kept outside CI, Crossings of the ranges)
+- the transient benches (settle, steps, start-up, function) and the linearity benches at the crossings of the supply, temperature, process and resistor ranges: they run at the three sign-off corners only, and the crossings run the short block benches (see Records kept outside CI, Crossings of the ranges), where the refstart bench covers the reference's start
+- the margin bench with the extracted array, since it reads devices by their schematic names (it runs on the schematic, at the corners and at the crossings)
 - the trimmed full scale over mismatch samples on transistors, since the trimmed bench runs without mismatch (the model's trim record covers the array's mismatch)
 - the decoder and its flip-flops at a supply below its range
 - the curves at other corners than those given under Curves
