@@ -121,9 +121,8 @@ def macro_control(cases):
     lines += [line.format(label=cases[0][0]) for line in read]
     for label, trim, code, iout in cases[1:]:
         lines.append("")
-        trim_bits(trim)  # refuses a code outside 0 to 31
-        # the trim pins follow the code on vtrim_code (benches/macro.inc)
-        lines.append(f"alter vtrim_code dc = {trim}")
+        for bit, high in trim_bits(trim).items():
+            lines.append(f"alter vtrim{bit} dc = {'$supply' if high else 0}")
         # the decoder lines sit inside the code_drive instance xcode
         for name, high in code_lines(code).items():
             lines.append(f"alter v.xcode.v{name} dc = {'$supply' if high else 0}")

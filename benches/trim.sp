@@ -1,6 +1,8 @@
 baysteer trim: full scale at code 255 over the 32 trim codes
 .param trim=16 code=255
-.include benches/macro.inc
+.include benches/macro_supplies.inc
+.include benches/trim_sweep.inc
+.include benches/macro_dut.inc
 .include benches/code_drive.inc
 .param tmask={pow(2, floor(code/16)) - 1} bmask={code - 16*floor(code/16)}
 xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive tmask={tmask} bmask={bmask}

@@ -143,12 +143,16 @@ MACRO = """control check
 .param vdd=1.2 trim=16 code=255
 .include {root}/benches/code_drive.inc
 vdd vdd 0 {{vdd}}
-vtrim_code trim_code 0 16
+vtrim4 trim4 0 {{vdd}}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive tmask=32767 bmask=15
 * code times 1 uA, scaled by 1 + trim/32 and by the IOUT voltage
 bcode iout 0 i = 1e-6*v(iout)*(16*(v(t0)+v(t1)+v(t2)+v(t3)+v(t4)+v(t5)+v(t6)+v(t7)+v(t8)+v(t9)+v(t10)+v(t11)+v(t12)+v(t13)+v(t14))
 + + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0))/v(vdd)
-+ * (1 + v(trim_code)/32)
++ * (1 + (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0))/v(vdd)/32)
 vout iout 0 0.6
 .control
 {control}
