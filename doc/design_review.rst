@@ -90,7 +90,7 @@ The plan was reviewed before any design work, by reading and calculation against
    * - R14
      - At ff and 85 C the reference stack's cascode ran linear (VBN 143 mV), so the units carried 3 to 5 % more than I_T/16 depending on the trim code and trim_high fell to 120.2 %.
      - medium
-     - bias_amp holds the stack's drain at a set point near the units' drain potential (0.39 to 0.49 V over the corners) and drives VBN. The stack cascode keeps 81 mV above V_DSsat at fast, 172 mV at tt and 252 mV at slow, and the stack bottom runs within 5 mV of the probed unit's.
+     - bias_amp holds the stack's drain at a set point near the units' drain potential (0.39 to 0.49 V over the corners) and drives VBN. The stack cascode keeps 81 mV above V_DSsat at fast, 172 mV at tt and 252 mV at slow, and at least 80.4 mV at the crossings of the ranges (ff, 1.08 V and 85 C), and the stack bottom runs within 9 mV of the probed unit's. trim_high is 121.10 % or more at every corner and crossing run.
      - margin bench (stack_cascode_mv, with ``--schematic``), trim rows and trim_high_low_supply, the crossings, and the project row bias_loop_phase_margin (at least 55 degrees at every corner)
    * - R15
      - model_agreement was taken where the model's parameters were fitted, so it read 0.001 % by construction, and one unit share for every trim code was 1.4 % low at trim code 0 and 0.7 % high at 31 at the fast corner.

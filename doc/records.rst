@@ -21,7 +21,7 @@ Trim step over 30 mismatch samples
 
 ``make trim-samples`` runs the trim bench with ``signoff sim --samples 30`` at tt, slow and fast, and prints the largest step between adjacent trim codes of each sample (the trim_step row's figure). Samples 1 and 2 are the fixed-seed samples of the trim_step row.
 
-The trim mirror thermometer-codes TRIM[4:2] into seven segments of 4 units, so the worst carry (from code 4k + 3 to 4k + 4) swaps 7 units, where the binary carry from 15 to 16 swapped 31. Its run at tt, ``signoff sim signoff/baysteer.toml trim --corner tt --samples 30 -j 2 --out build/trim-samples-tt`` on 2026-12-26 at commit 13120e7, on the schematic with source_array extracted (capacitance only), gave:
+The trim mirror thermometer-codes TRIM[4:2] into seven segments of 4 units, so the worst carry (from code 4k + 3 to 4k + 4) swaps 7 units, where the binary carry from 15 to 16 swapped 31. ``make trim-samples`` on 2026-12-26 at commit 87757c5, on the schematic with source_array extracted (capacitance only) and with bias_amp, the switch drive and the dump cascode in the macro, gave:
 
 .. list-table::
    :header-rows: 1
@@ -31,19 +31,19 @@ The trim mirror thermometer-codes TRIM[4:2] into seven segments of 4 units, so t
      - Range over the samples
      - Worst sample
    * - tt
-     - 1.4399 %
-     - 1.4073 to 1.4399 %
+     - 1.4400 %
+     - 1.4073 to 1.4400 %
      - 6, from code 7 to 8
    * - slow
-     - not run
-     -
-     -
+     - 1.4419 %
+     - 1.4072 to 1.4419 %
+     - 6, from code 7 to 8
    * - fast
-     - not run
-     -
-     -
+     - 1.4370 %
+     - 1.4080 to 1.4370 %
+     - 6, from code 7 to 8
 
-The nominal step is 1.4075 % at tt, so mismatch adds at most 0.032 %, against 0.060 % with the binary groups. Over the 30 samples of the same run (read from each sample's trim_codes.txt), the step at the seven carries deviates from the nominal by 0.0116 % (one sigma), which is √7 σ_u / 71 with σ_u = 0.31 %, and the other steps by 0.0059 %. The same samples give trim_low of 77.33 to 77.59 % and trim_high of 121.01 to 121.25 %. The slow and fast corners have not been run on this circuit. At tt a run then took 75 s to 7 minutes of one core, depending on how many of its operating points needed gmin stepping. Since bias_amp's inner nodes get starting guesses in the macro's fixture, a trim run at tt or fast takes about one minute with no gmin stepping. At slow every operating point still needs it, about 20 s each at -20 C, so a run takes about 12 minutes and the 31 runs about six hours of one core, which did not fit the time that was left for this revision.
+Every sample is within the aim of 1.45 %. The nominal step is 1.4075 %, 1.4072 % and 1.4090 % at tt, slow and fast, so mismatch adds at most 0.035 %, against 0.060 % with the binary groups. Over the 30 samples of each corner (read from each sample's trim_codes.txt), the step at the seven carries deviates from the nominal by 0.0116 %, 0.0122 % and 0.0109 % (one sigma), which is √7 σ_u / 71 with σ_u = 0.31 %, and the other steps by 0.0055 to 0.0063 %. The same samples give trim_low of 77.32 to 77.60 % and trim_high of 120.99 to 121.25 % over the three corners: without mismatch trim_high is 121.11 % at each corner, and the lowest sample, 120.99 % at slow, falls 0.01 % short of the 121 % aimed at without mismatch. The bench sweeps the trim code in one DC analysis (Design failures at the macro level, Operating points fell back to gmin stepping), so the 93 runs took about 40 minutes on 8 cores, shared with other runs.
 
 The binary trim mirror with the VBN hold, in the run of 2026-12-25 on the schematic array (pinned to two cores with ``taskset -c 0,1 make trim-samples``), gave:
 
@@ -72,17 +72,20 @@ All 90 of those samples met the trim_step limit of 1.5 %, the worst with 0.022 %
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs the reference, refstart, loop, compliance, margin, trim and switch benches once at each corner of benches/crossings.toml. That configuration includes the sign-off configuration and adds twelve crossing corners, so CI, which runs only the configurations in signoff/, never meets them. Each run is ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0 -j 1``, three at a time, and the table gives every figure it printed and the judgement of every row that reads those figures. The resistor and capacitor corners are typical where none is named. The table of this revision comes from one ``make crossings`` run on 2026-12-25, on the schematic, with the VBN hold in the trim mirror.
+``make crossings`` runs the reference, refstart, loop, compliance, margin, trim, switch, bias_loop and noise benches once at each corner of benches/crossings.toml. That configuration includes the sign-off configuration and adds twelve crossing corners, so CI, which runs only the configurations in signoff/, never meets them. Each run is ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0 -j 1``, three at a time, and the table gives every figure it printed and the judgement of every row that reads those figures. The resistor and capacitor corners are typical where none is named. Every bench simulates source_array as extracted (capacitance only), except the margin bench, which reads devices by their schematic names and runs with ``--schematic``.
 
-Every bench ran at every crossing, and every row that reads their figures is met. The findings are:
+The table of this revision comes from one ``make crossings`` run on 2026-12-26 at commit 87757c5, with bias_amp, the switch drive, the dump cascode and the thermometer-coded trim bits in the macro. In that commit the shared macro fixture drove the trim pins of every bench through the behavioural sources that only the trim bench uses now (Design failures at the macro level, Operating points fell back to gmin stepping); at a fixed trim code they give the same pin voltages as the static sources. That run shared the machine with the 30-sample trim runs and the plots, and the trim bench at ff_cold_low and fs_cold ran past its 30-minute limit there. A second try of those two alone had not finished after 26 minutes, when it was stopped: nearly every point of the trim sweep needs gmin stepping at those crossings, about 50 s each. benches/crossings.toml therefore sets patience = 2, which doubles every time-out of its runs and leaves CI's untouched, and the two were run again with ``scripts/crossings.py benches/crossings.toml doc/crossings_table.rst --keep --corner fs_cold --corner ff_cold_low --bench trim --runs 2 --cores 2``, which rewrote only their rows. A run there took 36 to 44 minutes of wall time, with the four runs and a CI run sharing the machine.
 
-- trim_high falls at 85 C at every process: 120.20 % at ff and 1.08 V (as low as at the fast corner), 120.30 % at ff with bcs resistors, 120.45 % at fs, 120.70 % at sf and 120.80 % at ss. At -20 C and 27 C it is 121.04 to 121.13 %. The cause is given under Trim range at the fast corner.
-- At 85 C the unit cascode is below saturation at IOUT = 0.3 V at every process. Its margin at trim code 16 runs from -13.5 mV (ff, 1.08 V) to -37.0 mV (ss), while the fall of full scale stays at 0.37 to 0.60 %. The output conductance at 0.3 V is then 2.4 to 4.7 uS, against 1.3 to 1.7 uS at -20 C.
-- The unit bottom device has the least margin at ff, 1.08 V and -20 C: 25.1 mV at trim code 16 and 17.5 mV at code 31.
-- The reference starts 6.8 to 19.8 us after a 1 us ramp and before the end of a 1 ms ramp, and the V-to-I loop keeps 79.8 to 85.9 degrees of phase margin.
-- The switch gates cross at 56.8 % of VDD or higher on a rising select (fs, -20 C, the lowest), so both switches are never off together.
+Every row that reads the figures of these runs is met. The findings are:
 
-Two cases are worth keeping as project rows of the sign-off configuration: trim_high at the fast corner with ``at = {vdd = [1.08]}``, and compliance at the slow corner with ``at = {temp = [85]}``, where the cascode is furthest below saturation.
+- trim_high is 121.10 to 121.13 % and trim_low 77.47 to 77.50 % at every crossing, so the aims of at least 121 % and at most 79 % hold at every crossing. The run before bias_amp gave 120.20 % at ff, 1.08 V and 85 C.
+- bias_amp keeps the stack's cascode 80.4 mV above its V_DSsat at ff, 1.08 V and 85 C, the least of the crossings, and 252.9 mV at ss, 1.32 V and -20 C; the stack's bottom device runs within 2.4 to 8.7 mV of the probed unit's V_DS. Its loop keeps 62.2 degrees of phase margin at sf and 85 C, the least, and 74.1 at fs and -20 C.
+- At 85 C the unit cascode is below saturation at IOUT = 0.3 V at every process, from -27.6 mV (ff, 1.08 V) to -44.7 mV (ss), while the fall of full scale stays at 0.24 to 0.31 %. The unit bottom device has the least margin at ff, 1.08 V and -20 C: 25.1 mV at trim code 16 and 17.5 mV at code 31.
+- The noise at code 255 is 0.105 to 0.142 nA/√Hz at 1 kHz and 6.6 to 9.1 nA from 0.1 to 10 Hz. The largest, at ss, 1.08 V and 85 C with the highest rppd sheet resistance, leaves 0.9 nA to the 10 nA row.
+- The reference starts 6.6 to 20.0 us after a 1 us ramp and before the end of a 1 ms ramp, and the V-to-I loop keeps 65.6 to 73.8 degrees of phase margin.
+- The switch gates cross at 63.6 % of VDD or higher on a rising select (fs, -20 C, the lowest), so both switches are never off together.
+
+Two cases are kept as project rows of the sign-off configuration: trim_high at the fast corner with ``at = {vdd = [1.08]}``, and compliance at the slow corner with ``at = {temp = [85]}``, where the cascode is furthest below saturation.
 
 .. include:: crossings_table.rst
 
@@ -238,7 +241,7 @@ The regulated stack closed this. bias_amp now holds the stack cascode's drain at
 Model records
 -------------
 
-``make model-records`` (baysteer/model_records.py) runs the model bench at each corner first and reads the parameters and unit σ(I)/I from the model.json that it writes. Everything after that is the Verilog-A model in ngspice, never transistors, so every figure in this section is a model estimate. The run behind the tables was made on 2026-12-26 at commit 2f52143, with the unit share fitted over the trim codes, and took 183 s of wall time for the three corners, most of it in the model bench at slow (Behavioural model, Results). Its files are under build/model/records/: records.json, transfer-CORNER.csv (current, DNL and INL at every code) and mismatch-dnl-CORNER.csv (the DNL of every code for each of the 300 samples).
+``make model-records`` (baysteer/model_records.py) runs the model bench at each corner first and reads the parameters and unit σ(I)/I from the model.json that it writes. Everything after that is the Verilog-A model in ngspice, never transistors, so every figure in this section is a model estimate. The run behind the tables was made by ``make plots`` on 2026-12-26 at commit a4db69a, the circuit of the CI run behind the README's Results, alongside other runs on the machine, so its time is not given. The run of commit 2f52143, before bias_amp, took 183 s of wall time for the three corners on an otherwise idle machine, most of it in the model bench at slow (Behavioural model, Results). Its files are under build/model/records/: records.json, transfer-CORNER.csv (current, DNL and INL at every code) and mismatch-dnl-CORNER.csv (the DNL of every code for each of the 300 samples).
 
 Every code
 ~~~~~~~~~~
@@ -252,16 +255,16 @@ The model with the block-run parameters is swept over the 256 codes at trim code
      - Largest |DNL|
      - Largest |INL|
    * - tt
-     - 0.0054 LSB
-     - 0.0051 LSB
+     - 0.0104 LSB
+     - 0.0098 LSB
    * - slow
-     - 0.0109 LSB
-     - 0.0102 LSB
+     - 0.0095 LSB
+     - 0.0089 LSB
    * - fast
-     - 0.0016 LSB
-     - 0.0015 LSB
+     - 0.0115 LSB
+     - 0.0108 LSB
 
-Without mismatch the segments are equal, and the binary groups carry 0.006 to 0.13 % more than their unit counts, because their switches carry less current and leave their drains higher. The largest |DNL| therefore falls equally at each of the 15 segment boundaries (codes 16, 32 and so on to 240), where the binary groups hand over to one more segment.
+Without mismatch the segments are equal, and the binary groups carry 0.04 to 0.15 % more than their unit counts (read from transfer-CORNER.csv), because their switches carry less current and leave their drains higher. The largest |DNL| therefore falls equally at each of the 15 segment boundaries (codes 16, 32 and so on to 240), where the binary groups hand over to one more segment.
 
 Mismatch samples
 ~~~~~~~~~~~~~~~~
@@ -277,19 +280,19 @@ Each of 300 samples a corner draws the error of every group as the block run's o
      - |INL| mean, σ, worst
      - Meeting 0.6 LSB and 1 LSB
    * - tt
-     - 1.31 %
-     - 0.133, 0.038, 0.298 LSB
-     - 0.185, 0.057, 0.420 LSB
+     - 1.40 %
+     - 0.142, 0.040, 0.322 LSB
+     - 0.198, 0.061, 0.447 LSB
      - 300 of 300
    * - slow
-     - 1.48 %
-     - 0.152, 0.041, 0.291 LSB
-     - 0.209, 0.062, 0.491 LSB
+     - 1.57 %
+     - 0.162, 0.043, 0.311 LSB
+     - 0.222, 0.067, 0.522 LSB
      - 300 of 300
    * - fast
-     - 1.13 %
-     - 0.117, 0.034, 0.238 LSB
-     - 0.161, 0.050, 0.366 LSB
+     - 1.22 %
+     - 0.126, 0.038, 0.266 LSB
+     - 0.173, 0.054, 0.393 LSB
      - 300 of 300
 
 Every sample meets the specification's DNL and INL limits. The stretch limit of 0.35 LSB is met by every sample as well.
@@ -307,16 +310,16 @@ For each process corner the model bench also runs at 27 °C and 1.2 V (``--at te
      - Trimmed full scale, lowest to highest
      - Within 97.28 to 107.52 µA
    * - tt
-     - 15, 16
-     - 101.68 to 103.12 µA
+     - 16
+     - 102.13 to 102.66 µA
      - 1000 of 1000
    * - slow
      - 9
-     - 102.97 to 103.62 µA
+     - 102.82 to 103.52 µA
      - 1000 of 1000
    * - fast
-     - 22, 23
-     - 103.27 to 104.56 µA
+     - 23
+     - 100.65 to 101.18 µA
      - 1000 of 1000
 
-The parts differ only by the array's mismatch, which moves the full scale by about σ_u/16, so the spread within a corner is mostly the trim step. Against the earlier model with one unit share for every trim code, the fast corner's trimmed parts moved down by about 0.4 µA, because the share at trim codes 22 and 23 is 0.4 % below that at code 16 there, while tt and slow moved by 0.02 µA at most. The mismatch of the reference, the op-amp offset and the trim units is not drawn, because no block run measures its sigma yet, and the other crossings of supply and temperature are left to the trimmed_full_scale row on transistors.
+The parts differ only by the array's mismatch, which moves the full scale by about σ_u/16, so the spread within a corner is mostly the trim step. The run of commit 2f52143, before bias_amp, gave 101.68 to 103.12, 102.97 to 103.62 and 103.27 to 104.56 µA. The fast corner's parts now sit about 2.6 % lower. At 85 °C the stack's cascode then ran linear and the units carried 3 to 5 % more than I_T/16 (Design review, R14), an excess that the trim at 27 °C could not see and that bias_amp has taken out. The trimmed_full_scale row on transistors finds its lowest value at the same corner (README, Results). The mismatch of the reference, the op-amp offset and the trim units is not drawn, because no block run measures its sigma yet, and the other crossings of supply and temperature are left to the trimmed_full_scale row on transistors.

@@ -30,7 +30,7 @@ The SPICE level `baysteer` (spice/baysteer.spice) takes the decoder's registered
 
 ## Results
 
-Every figure below comes from the whole run of `signoff run` on signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-26 (commit 343bd99), over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The macro's figures are from the schematic with source_array extracted from its layout (capacitance only, see below). The array_dnl row is from source_array alone, extracted with resistance. The geometry rows are measured on the drawn GDS. The model rows compare the Verilog-A model with the macro on transistors, the logic rows come from the decoder's RTL in Icarus, and the flow rows from the decoder as routed by the kit's OpenROAD flow. The noise rows are estimates from .noise. The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
+Every figure below comes from the whole run of `signoff run` on signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-26 (commit 5ac6186), over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The macro's figures are from the schematic with source_array extracted from its layout (capacitance only, see below). The array_dnl row is from source_array alone, extracted with resistance. The geometry rows are measured on the drawn GDS. The model rows compare the Verilog-A model with the macro on transistors, the logic rows come from the decoder's RTL in Icarus, and the flow rows from the decoder as routed by the kit's OpenROAD flow. The noise rows are estimates from .noise. The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -56,7 +56,7 @@ Every figure below comes from the whole run of `signoff run` on signoff/baysteer
 | flow_violations, routing, antenna and electrical violations of the routed decoder | 0 | 0 | routed decoder |
 | flow_slack_slow, worst setup or hold slack with a 5 % derate | at least 0 | 0.336 ns (hold) | slow Liberty, 1.08 V and 125 °C |
 | flow_slack_fast, the same | at least 0 | 0.112 ns (hold) | fast Liberty, 1.32 V and -40 °C |
-| array_dnl, source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | ARRAY_DNL | tt, ARRAY_SAMPLE |
+| array_dnl, source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | 0.124 LSB | tt, sample 2 |
 
 The project adds rows of its own, which are not in the locked limits:
 
@@ -82,7 +82,7 @@ The macro simulates source_array extracted with capacitance only. With resistanc
 
 Both runs end in SIGNOFF PASS, and every row of the locked limits is met at every corner it names. The four planted faults are caught. The square-law quarter-size cascode gate diode, planted in the schematic and in the layout alike, fails the compliance row (1.78 % at fast). The missing tie rows of one unit row fail the tie_distance row (26.85 µm). A binary cell of the array dealt to the wrong group (B0 with two units and B1 with one, in the netlist and the drawn map alike) fails the model_dnl row (2.0 LSB), while the full scale and model_agreement stay where they were. A thermometer boundary off by one in the decoder fails logic_bench (2,360 failures). The geometry rows sit in signoff/baysteer.toml rather than in the array's own configuration, because signoff takes no figure from a command bench of kind analog that never reads the netlist. That is listed in signoff/pending as a tool item, beside a second one: signoff labels the macro's figures as schematic in its values table and in its stretch-row note, while the run folders show that source_array was simulated as extracted. The power-down mode and the electrode range are not built yet and stand in signoff/pending too.
 
-The large steps settle because a group's drain hardly moves when it changes sides. The switch drivers pull the gates up to VH, so the on switch runs saturated on either side, and the dump switches return through dump_cascode, which holds them near IOUT's level. STEPS_TABLE_SENTENCE The steps are judged at the IOUT pin against the operating point at each final code, with 0.5 LSB taken as full scale / 512. After a step to code 0 the next stage's diode itself discharges its 2 pF in weak inversion and is still 0.6 LSB high 300 ns later, whatever the macro does, so the bench prints the diode's times beside the pin's without judging them.
+The large steps settle because a group's drain hardly moves when it changes sides. The switch drivers pull the gates up to VH, so the on switch runs saturated on either side, and the dump switches return through dump_cascode, which holds them near IOUT's level. The slowest step is 0 to 255 at the slow corner, 230.6 ns with IDUMP at VDD and 195.1 ns with IDUMP at 0.6 V, where 192 to 254 takes 165.4 and 154.9 ns and the two falling steps 20 to 45 ns. At tt every step settles within 33.9 ns and at fast within 32.5 ns. The steps are judged at the IOUT pin against the operating point at each final code, with 0.5 LSB taken as full scale / 512. After a step to code 0 the next stage's diode itself discharges its 2 pF in weak inversion and is still 0.6 LSB high 300 ns later, whatever the macro does, so the bench prints the diode's times beside the pin's without judging them.
 
 The model is fitted at trim codes 0, 16 and 31 and between IOUT of 1.0 and 0.6 V, and compared with the macro on transistors at trim codes 7 and 26, at codes 64, 128 and 192 and with IOUT at 0.3 V, in runs that set no parameter. The worst case is IOUT at 0.3 V at every corner, where the model's linear output conductance misses the array's steeper fall. A slip in the V-to-I converter or the trim mirror moves the block runs and the macro together, and the function_typical row (full scale at trim code 16 within 3 % of 102.4 µA) catches it. The model, its parameters and its block runs are described in Behavioural model, and the decoder's testbench and flow in Decoder verification and place and route (both in doc/).
 
@@ -101,7 +101,7 @@ Two commands do all the set-up on a fresh machine:
 | `make function` | builds the netlists, the stimuli and the decoder for d_cosim, then runs the function bench at the typical corner, which prints IOUT for each code of the clocked sequence |
 | `bash .ci/run` | installs what CI uses, builds everything from source, runs the Python tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending (its test command is `make test`) |
 
-`.ci/run` took 877 s of wall time (14.6 minutes) on 8 cores, on a clean clone with an empty HOME on an otherwise idle machine on 2026-12-25 (commit 3bc9f87, the run behind Results). The macro's spec check was 699 s of it and its four faults 24 s. The run on bbd3050, before the model, the decoder's bench and the flow were added, took 966 s on the same machine, and the run before the array was extracted took 706 s. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners on the schematic array (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
+`.ci/run` took 2171 s of wall time (36.2 minutes) on 8 cores, on a clean clone with an empty HOME on 2026-12-26 (commit 5ac6186, the run behind Results), while two crossing runs of the trim bench (four ngspice processes) shared the machine. The macro's spec check was 1863 s of it and its four faults 193 s. A run of the same commit just before, on an otherwise idle machine, spent 1480 s in the macro's spec check and 191 s on its faults, with the same figures; its source_array configuration then ended in SIGNOFF ERROR, because a stopped earlier run had left files in that configuration's folder of the same checkout. The run of commit e639f05, before the trim bench swept its codes in one DC analysis, took 1892 s and 237 s for the same two. In the run behind Results the longest single runs were the start-up bench's 1 µs ramps, 12 to 17 minutes each under that load. The run on 3bc9f87, before bias_amp, the switch drive, the dump cascode and the steps and noise benches, took 877 s in all. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners on the schematic array (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
 
 Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI), `make trim-samples` (the trim bench on 30 mismatch samples), `make crossings` (the short block benches at the crossings of the supply, temperature, process and resistor ranges that the three corners leave out), `make model-records` (every code, 300 mismatch samples and the production trim over 1,000 parts, on the Verilog-A model), `make plots` (the datasheet's curves, which installs matplotlib with pip), `make logic-routed` (the decoder's testbench on its routed netlist, without cell delays), and `make layout-png` (the picture of the drawn array in doc/, drawn with KLayout's Python module in $PYTHON_EXE).
 

@@ -58,7 +58,7 @@ The testbenches load IOUT with a sg13_lv_pmos diode (w = 20 µm, l = 0.5 µm, ng
 
 ## Electrical characteristics
 
-The figures below are those of the README's Results. They come from the whole `signoff run` of signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-26 (commit 343bd99) at the tt, slow and fast corners. In the macro's rows, source_array is extracted from its layout with capacitance only and the other blocks are schematics with estimated wire loads. The worst value over the corners is given with the corner where it falls, and mismatch rows use fixed seeds.
+The figures below are those of the README's Results. They come from the whole `signoff run` of signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-26 (commit 5ac6186) at the tt, slow and fast corners. In the macro's rows, source_array is extracted from its layout with capacitance only and the other blocks are schematics with estimated wire loads. The worst value over the corners is given with the corner where it falls, and mismatch rows use fixed seeds.
 
 | Parameter | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ The figures below are those of the README's Results. They come from the whole `s
 | INL, endpoint fit (2 samples a corner) | at most 1 LSB | 0.263 LSB | slow, sample 2 | schematic, array extracted (C) |
 | Linearity yield (30 samples) | at least 28 of 30 | 30 of 30 | slow | schematic, array extracted (C) |
 | DNL over 30 samples (stretch) | at most 0.35 LSB | 0.284 LSB | slow, sample 25 | schematic, array extracted (C) |
-| DNL of source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | ARRAY_DNL | tt, ARRAY_SAMPLE | source_array alone, extracted with resistance |
+| DNL of source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | 0.124 LSB | tt, sample 2 | source_array alone, extracted with resistance |
 | Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.24 % | fast | schematic, array extracted (C) |
 | Same at ss, 85 °C and 1.08 V | at most 1 % | 0.31 % | slow at 85 °C | schematic, array extracted (C) |
 | Settling of code 127 to 128 to within 0.5 LSB | at most 300 ns | 9.0 ns | slow | schematic, array extracted (C) |
