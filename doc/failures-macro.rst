@@ -12,7 +12,7 @@ With bias_amp in the loop, every operating point of a mismatch sample needed gmi
 
 The trim bench still took about 12 minutes a run at slow, since it solved one operating point for each of the 32 trim codes and each one gmin-stepped at -20 C for about 20 s. The bench now sweeps the trim code in one DC analysis: the five trim pins are behavioural sources that take their bits from the voltage of a code source, so each code starts from the last code's solution. Some points of the sweep still fall back to gmin stepping (three to five of them a run at slow, six to eight at tt), and a run took about 1.5 minutes at slow, 3 to 6 minutes at tt and 35 to 50 s at fast in ``signoff sim signoff/baysteer.toml trim`` on 2026-12-26, where the operating points had taken about 12 minutes, 2 minutes and 50 s. Its figures were the same to the printed digits: at slow without mismatch, trim_low 77.4867 %, trim_high 121.107 % and a trim step of 1.40723 % either way, and at slow sample 2 a trim step of 1.43198 %, as in the last sign-off run with operating points. A sweep in eighths of a code, with the pins ramped linearly between adjacent codes, was tried on copies of three of those runs: 110 s and 74 s at tt and 131 s at slow, with one to five gmin steps each. It was not taken, since it made slow longer for a smaller gain at tt. At the crossings ff, 1.08 V, -20 C and fs, -20 C, nearly every point of the sweep still gmin-steps, about 50 s each, so a run there takes close to 30 minutes, against about 13 minutes for operating points of about 24 s each (one tried by hand at fs, -20 C, trim code 16). Larger abstol, vntol or reltol, a 1 TOhm shunt on every node and noopiter did not spare that operating point its gmin stepping. The sweep is kept for CI's three corners, and the crossings' configuration gives its runs twice the time (Records kept outside CI, Crossings of the ranges).
 
-The behavioural trim pin sources were first placed in the shared macro fixture, where every bench met them. The steps bench's transient at the fast corner with IDUMP at 0.6 V then ran for over 20 minutes in a CI run without finishing, where the same deck with static trim pin sources finished in 5.4 minutes (both run by hand on copies of that run's deck). The fixture is now split around its trim pin sources, so that every other bench gets the same netlist as before, in the same order, and only the trim bench takes the behavioural sources (benches/trim_sweep.inc).
+The behavioural trim pin sources were first placed in the shared macro fixture, where every bench met them. The steps bench's transient at the fast corner with IDUMP at 0.6 V then ran for over 20 minutes in a CI run without finishing, where the same deck with static trim pin sources finished in 5.4 minutes (both run by hand on copies of that run's deck). The fixture is now split around its trim pin sources, so that every other bench gets the same netlist as before, in the same order, and only the trim bench takes the behavioural sources (benches/trim_sweep.inc). The sweep's loop first compared with ``<``, which ngspice reads as redirection in a control block (as the start-up bench once did, Design review R20); it compares with ``lt`` now. The bench also prints its figures only when the sweep holds all 32 codes and each point's trim pins carry that code's bits: a copy of a fast-corner run with TRIM1's decode shifted by one code printed an error and no figures.
 
 Bench multiplexer read a parameter as a constant 1
 --------------------------------------------------
