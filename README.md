@@ -101,7 +101,7 @@ Two commands do all the set-up on a fresh machine:
 | `make function` | builds the netlists, the stimuli and the decoder for d_cosim, then runs the function bench at the typical corner, which prints IOUT for each code of the clocked sequence |
 | `bash .ci/run` | installs what CI uses, builds everything from source, runs the Python tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending (its test command is `make test`) |
 
-`.ci/run` took 2171 s of wall time (36.2 minutes) on 8 cores, on a clean clone with an empty HOME on 2026-12-26 (commit 5ac6186, the run behind Results), while two crossing runs of the trim bench (four ngspice processes) shared the machine. The macro's spec check was 1863 s of it and its four faults 193 s. A run of the same commit just before, on an otherwise idle machine, spent 1480 s in the macro's spec check and 191 s on its faults, with the same figures; its source_array configuration then ended in SIGNOFF ERROR, because a stopped earlier run had left files in that configuration's folder of the same checkout. The run of commit e639f05, before the trim bench swept its codes in one DC analysis, took 1892 s and 237 s for the same two. In the run behind Results the longest single runs were the start-up bench's 1 µs ramps, 12 to 17 minutes each under that load. The run on 3bc9f87, before bias_amp, the switch drive, the dump cascode and the steps and noise benches, took 877 s in all. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners on the schematic array (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
+`.ci/run` on a fresh clone in /tmp of commit f5490a6, which adds only a check of the trim sweep's codes to the trim bench, took 1565 s (26.1 minutes) on an otherwise idle machine with the same figures; there the lock check had no ../shared/lock to compare and was not applicable. Before that, `.ci/run` took 2171 s of wall time (36.2 minutes) on 8 cores, on a clean clone with an empty HOME on 2026-12-26 (commit 5ac6186, the run behind Results), while two crossing runs of the trim bench (four ngspice processes) shared the machine. The macro's spec check was 1863 s of it and its four faults 193 s. A run of the same commit just before, on an otherwise idle machine, spent 1480 s in the macro's spec check and 191 s on its faults, with the same figures; its source_array configuration then ended in SIGNOFF ERROR, because a stopped earlier run had left files in that configuration's folder of the same checkout. The run of commit e639f05, before the trim bench swept its codes in one DC analysis, took 1892 s and 237 s for the same two. In the run behind Results the longest single runs were the start-up bench's 1 µs ramps, 12 to 17 minutes each under that load. The run on 3bc9f87, before bias_amp, the switch drive, the dump cascode and the steps and noise benches, took 877 s in all. It has not been run on 2 cores. The nearest record is the bench time table under Records kept outside CI, where one pass over every bench at the three corners on the schematic array (more samples than the sign-off runs at tt and fast) took 64 minutes of wall time pinned to 2 cores.
 
 Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI), `make trim-samples` (the trim bench on 30 mismatch samples), `make crossings` (the short block benches at the crossings of the supply, temperature, process and resistor ranges that the three corners leave out), `make model-records` (every code, 300 mismatch samples and the production trim over 1,000 parts, on the Verilog-A model), `make plots` (the datasheet's curves, which installs matplotlib with pip), `make logic-routed` (the decoder's testbench on its routed netlist, without cell delays), and `make layout-png` (the picture of the drawn array in doc/, drawn with KLayout's Python module in $PYTHON_EXE).
 
