@@ -11,7 +11,7 @@ xmcas vcas ref vdd vdd sg13_lv_pmos w=66u l=30u ng=22
 
 * the array is judged alone, so its stack is diode-connected here in place of bias_amp's loop; the
 * groups' ratios to one another, which make DNL, do not depend on how VBN is driven
-xdut vbn vcas vbn 0 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14
+xdut vbn vcas vbn 0 vcas d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14
 + d_b0 d_b1 d_b2 d_b3 d_dump source_array
 
 * every group drain held where the on switch leaves it

@@ -24,7 +24,7 @@ iinject 0 vbn_amp dc 0 ac 0
 
 * the unit array with its bias generator, group drains held where IOUT sits
 vdrain drain 0 0.6
-xarray vbn vcas stack_drain 0 drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
+xarray vbn vcas stack_drain 0 vcas drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
 + drain drain drain drain drain source_array
 
 .nodeset v(vbn)=0.22 v(vcas)=0.35 v(stack_drain)=0.44

@@ -5,6 +5,9 @@
 
 * supply, ramped from 0 where ramp is set
 .param ramp=0
+
+* modes: en=1 operates, range=1 selects the electrode range
+.param en=1 range=0
 vdd vdd 0 pwl(0 {ramp > 0 ? 0 : vdd} {ramp + 1p} {vdd})
 
 * the dump returns to its own VDD-level source, so the VDD pin carries no full scale

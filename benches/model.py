@@ -35,7 +35,7 @@ SIGMA_UNITS = 256
 # How the bench's I_T and I_CAS reach the reference stack of bias_gen and source_array: I_T enters the
 # stack's drain, and bias_amp drives VBN. bias_amp and switch_bias take their own bias from VBP, which
 # the V-to-I converter gives in every block run; I_T and I_CAS still come from the bench.
-BIAS_PORTS = "vbn vcas stack_drain 0"
+BIAS_PORTS = "vbn vcas stack_drain 0 vcas"
 IT_NODE = "stack_drain"
 BIAS_AMP = "xbias_amp vdd 0 vbp stack_drain vbn bias_amp"
 BIAS_LINE = """.include {root}/spice/vtoi.spice

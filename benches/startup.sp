@@ -19,7 +19,7 @@ cload_dc out_dc 0 2p
 vpin_dc out_dc iout_dc 0
 xcode_dc dc_t14 dc_t13 dc_t12 dc_t11 dc_t10 dc_t9 dc_t8 dc_t7 dc_t6 dc_t5 dc_t4 dc_t3 dc_t2 dc_t1 dc_t0
 + dc_b3 dc_b2 dc_b1 dc_b0 code_drive tmask=32767 bmask=15
-xdut_dc vdd_dc 0 vref iout_dc dump_dc trim4 trim3 trim2 trim1 trim0
+xdut_dc vdd_dc 0 vref iout_dc dump_dc trim4 trim3 trim2 trim1 trim0 en range
 + dc_t14 dc_t13 dc_t12 dc_t11 dc_t10 dc_t9 dc_t8 dc_t7 dc_t6 dc_t5 dc_t4 dc_t3 dc_t2 dc_t1 dc_t0
 + dc_b3 dc_b2 dc_b1 dc_b0 baysteer
 

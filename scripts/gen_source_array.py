@@ -78,7 +78,7 @@ def placements(groups):
     # cascode gate diode between the two middle rows, a dummy on each side
     for slot in (-1, 0, 1):
         kind = "md" if slot == 0 else "md_dummy"
-        places.append((kind, MD_ROW, REFERENCE_COLUMN, slot, "VCAS" if slot == 0 else "VSS"))
+        places.append((kind, MD_ROW, REFERENCE_COLUMN, slot, "CAS_DIODE" if slot == 0 else "VSS"))
 
     for row in range(-1, SIZE + 1):
         for col in range(-1, COLUMNS + 1):
@@ -118,10 +118,10 @@ def write_netlist(out, groups, places):
     out("* a ring of dummy units surrounds the 16 by 17 positions\n")
     out("\n")
 
-    out(".subckt source_array VBN VCAS STACK_DRAIN VSS " + " ".join(NAMES) + "\n")
+    out(".subckt source_array VBN VCAS STACK_DRAIN VSS CAS_DIODE " + " ".join(NAMES) + "\n")
 
     out("\n* bias\n")
-    out("xbias VBN VCAS STACK_DRAIN VSS bias_gen\n")
+    out("xbias VBN VCAS STACK_DRAIN VSS CAS_DIODE bias_gen\n")
 
     out("\n* units\n")
     for kind, row, col, _, net in places:

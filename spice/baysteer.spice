@@ -1,5 +1,5 @@
 * baysteer macro: reference, trim, source array, switch drivers and switches
-.subckt baysteer VDD VSS VREF IOUT IDUMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt baysteer VDD VSS VREF IOUT IDUMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN RANGE
 + T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0
 
 * reference and trim
@@ -8,7 +8,7 @@ xtrim VDD VSS vbp TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 stack_drain vcas trim_mirror
 
 * unit array with its bias generator, whose reference stack is regulated by bias_amp
 xbias_amp VDD VSS vbp stack_drain vbn bias_amp
-xarray vbn vcas stack_drain VSS d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14
+xarray vbn vcas stack_drain VSS vcas d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14
 + d_b0 d_b1 d_b2 d_b3 d_dump source_array
 
 * decoder output buffers

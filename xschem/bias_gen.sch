@@ -12,7 +12,8 @@ T {cascode gate diode: w/l 0.55, ic 4.5 at 2 uA, 23x the cascode's current densi
 sized for the moderate inversion where the units run. the square-law quarter
 (w/l 3.1) leaves the unit bottom about 25 mV of v_ds at ss -20 C. this size puts
 it at 137 mV, 31 mV over v_dssat (23 mV at trim code 31), and the cascode keeps
-145 mV with iout at 0.3 V} 310 -130 0 0 0.2 0.2 {}
+145 mV with iout at 0.3 V. its drain leaves on its own port, so a switch outside
+can open the diode in power-down and vcas keeps its charge} 310 -130 0 0 0.2 0.2 {}
 T {vcas decoupling, 2.4 pF} 390 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MC
 l=4u
@@ -53,7 +54,7 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=p5 lab=mid}
 C {devices/lab_pin.sym} -20 100 0 0 {name=p6 lab=VBN}
 C {devices/lab_pin.sym} 20 100 0 1 {name=p7 lab=VSS}
 C {devices/lab_pin.sym} 20 130 0 1 {name=p8 lab=VSS}
-C {devices/lab_pin.sym} 220 -50 0 1 {name=p13 lab=VCAS}
+C {devices/lab_pin.sym} 220 -50 0 1 {name=p13 lab=CAS_DIODE}
 C {devices/lab_pin.sym} 180 -20 0 0 {name=p14 lab=VCAS}
 C {devices/lab_pin.sym} 220 -20 0 1 {name=p15 lab=VSS}
 C {devices/lab_pin.sym} 220 10 0 1 {name=p16 lab=VSS}
@@ -63,3 +64,4 @@ C {devices/iopin.sym} -200 -200 0 0 {name=p10 lab=VBN}
 C {devices/iopin.sym} -200 -170 0 0 {name=p11 lab=VCAS}
 C {devices/iopin.sym} -200 -140 0 0 {name=p19 lab=STACK_DRAIN}
 C {devices/iopin.sym} -200 -110 0 0 {name=p12 lab=VSS}
+C {devices/iopin.sym} -200 -80 0 0 {name=p20 lab=CAS_DIODE}
