@@ -137,7 +137,10 @@ proc md_place {x y kind rail_y} {
     set y [expr {$y + 0.095}]
     rect m1 [expr {$x - 2.32}] $rail_y [expr {$x - 2.06}] [expr {$y - 1.0}]
     if {$kind eq "md"} {
-        rect m1 [expr {$x + 1.9}] [expr {$y + 0.85}] [expr {$x + 2.32}] [expr {$y + 1.305}]
+        global diode_spine
+        via 1 [expr {$x + 2.19}] $y
+        rect m2 [expr {$x + 2.04}] [expr {$y - 0.15}] [expr {$diode_spine + 0.15}] [expr {$y + 0.15}]
+        via 2 $diode_spine $y
     } else {
         rect m1 [expr {$x + 2.06}] $rail_y [expr {$x + 2.32}] [expr {$y - 1.0}]
         rect m1 [expr {$x - 2.32}] [expr {$y + 0.85}] [expr {$x - 1.9}] [expr {$y + 1.305}]
@@ -174,6 +177,7 @@ set columns [expr {$last_col + 2}]
 
 make_unit
 make_md
+set diode_spine [expr {[column_x $centre] + 7.0}]
 set cap [magic::gencell_makecell sg13g2::cap_cmim w 40 l 40 wmax 40 lmax 40]
 load source_array -force
 set width [expr {$columns * $pitch_x}]
@@ -231,10 +235,12 @@ foreach entry $places {
     }
 }
 
-# cascode gate diode to the VCAS spine
+# cascode gate diode: gate to the VCAS spine, drain down its own spine to the CAS_DIODE port
 set md_x [expr {[column_x $centre] + [dict get $spine VCAS]}]
 set md_gate_y [expr {[row_y [expr {$channel_row + 1}]] + $pitch_y + $channel / 2 + 0.095 + 1.225}]
 stack $md_x $md_gate_y 1 3
+set md_drain_y [expr {[row_y [expr {$channel_row + 1}]] + $pitch_y + $channel / 2 + 0.095}]
+rect m3 [expr {$diode_spine - 0.25}] 0 [expr {$diode_spine + 0.25}] [expr {$md_drain_y + 0.25}]
 
 # tie rows at both edges of every row
 set tie_rows {}
@@ -322,6 +328,7 @@ foreach {net offset} $spine {
 set x [expr {[column_x -1] + [dict get $edge_spine VBN]}]
 label_port VBN m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
 label_port VSS m5 0 0 1.0 1.0
+label_port CAS_DIODE m3 [expr {$diode_spine - 0.25}] 0 [expr {$diode_spine + 0.25}] 0.5
 foreach net $groups {
     set y [dict get $bus_y $net]
     set x [dict get $bus_start $net]
