@@ -8,7 +8,7 @@
 
 * modes: en=1 operates, range=1 selects the electrode range
 .param en=1 range=0
-vdd vdd 0 pwl(0 {ramp > 0 ? 0 : vdd} {ramp + 1p} {vdd})
+vdd vdd 0 dc {vdd} pwl(0 {ramp > 0 ? 0 : vdd} {ramp + 1p} {vdd})
 
 * the dump returns to its own VDD-level source, so the VDD pin carries no full scale
 vdump dump 0 {vdd}
