@@ -3,7 +3,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := opamp vi_stage trim_mirror bias_gen bias_amp unit_cell switch_cell switch_bias dump_cascode
+CELLS := opamp vi_stage trim_mirror range_divider bias_gen bias_amp unit_cell switch_cell switch_bias dump_cascode
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists layout layout-png cosim stimuli test pytest signoff function times trim-samples crossings \

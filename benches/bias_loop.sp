@@ -6,8 +6,14 @@ vrefsrc vrefs 0 0.25
 rrefsrc vrefs vref 10k
 
 xref vdd 0 vref vbp vtoi
-xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 stack_drain vcas trim_mirror
+xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas trim_mirror
+xrange vdd 0 it icas stack_drain vcas range range_divider
 xamp vdd 0 vbp stack_drain vbn_amp bias_amp
+
+* range=1 selects the electrode range, through 1 kOhm like the trim pins
+.param range=0
+vrange range_source 0 {vdd*range}
+rrange range_source range 1k
 
 * trim code 16
 vtrimhi trimhi 0 {vdd}

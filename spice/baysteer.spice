@@ -4,7 +4,10 @@
 
 * reference and trim
 xvtoi VDD VSS VREF vbp vtoi
-xtrim VDD VSS vbp TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 stack_drain vcas trim_mirror
+xtrim VDD VSS vbp TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 it icas trim_mirror
+
+* electrode range: with RANGE high an eighth of i_t and 3/8 of i_cas reach the array
+xrange VDD VSS it icas stack_drain vcas RANGE range_divider
 
 * unit array with its bias generator, whose reference stack is regulated by bias_amp
 xbias_amp VDD VSS vbp stack_drain vbn bias_amp

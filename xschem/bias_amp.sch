@@ -7,7 +7,10 @@ E {}
 T {tail 0.5 uA, w/l 0.55 against the vbp diode. more gm would bring the crossover
 up to the stack drain pole, which the trim switches load with about 1 pF} 250 -420 0 0 0.2 0.2 {}
 T {input pair, weak inversion, bulk on tail for headroom at ss 1.08 V} 100 -300 0 0 0.2 0.2 {}
-T {mirror load, 16 um2. v_dssat is 0.10 to 0.13 V, just under vbn at ff 85 C} 100 -50 0 0 0.2 0.2 {}
+T {mirror load, w/l 8 in weak inversion, so its gate sits near vbn of the electrode range,
+where vbn falls to 45 mV at ff 85 C. the sense resistor carries the pair's systematic offset,
+a current that is 8 times the share of the stack's current in the electrode range. with w/l 1 the
+offset followed vbn's fall and put the electrode full scale 1 to 9 % over its eighth} 100 -50 0 0 0.2 0.2 {}
 T {set point and return biases, 1 uA each} 600 -430 0 0 0.2 0.2 {}
 T {set point: a long diode near its zero-tc bias, 0.39 to 0.49 V over the corners,
 so the stack cascode keeps at least 80 mV above v_dssat and the pair its tail at ss 1.08 V} 600 -170 0 0 0.2 0.2 {}
@@ -37,12 +40,12 @@ C {lab_pin.sym} 320 -280 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 280 -250 0 0 {name=l10 lab=SET}
 C {lab_pin.sym} 320 -220 0 0 {name=l11 lab=VBN}
 C {lab_pin.sym} 320 -250 0 0 {name=l12 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M3 l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 0 {name=l13 lab=N1}
 C {lab_pin.sym} 80 -100 0 0 {name=l14 lab=N1}
 C {lab_pin.sym} 120 -70 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 -100 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l17 lab=VBN}
 C {lab_pin.sym} 280 -100 0 0 {name=l18 lab=N1}
 C {lab_pin.sym} 320 -70 0 0 {name=l19 lab=VSS}
