@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all netlists layout layout-png cosim stimuli test pytest signoff function times trim-samples crossings \
   model-records clean
 
-STIMULI := $(foreach name,settle supply function startup steps,benches/stimulus_$(name).inc) \
+STIMULI := $(foreach name,settle supply function startup steps electrode_steps,benches/stimulus_$(name).inc) \
   benches/code_drive.inc benches/decoder_drive.inc
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -3,122 +3,12 @@ baysteer steps: 0 to 255, 255 to 0, 192 to 254 and 254 to 192 into the next stag
 .include benches/macro.inc
 .include benches/load.inc
 .include benches/stimulus_steps.inc
-.csparam supply={vdd} dump_volts={dump}
+.csparam supply={vdd} dump_volts={dump} tstep=1n tstop=4.5u readout=300n
 
+* the diode's own times are printed beside the pin's, because after a step to code 0 the diode's
+* current falls as C n U_T / t in weak inversion, whatever the macro does
 .control
-* IDUMP's return, VDD or a fixed level
-alter vdump dc = $&dump_volts
-
-* operating points at the final codes of the judged steps, before the transient; the hold sources
-* add each code to the stepped lines, which stand at code 0 until the first edge
-set judged = ( 0 1 3 4 )
-set finals = ( )
-foreach index $judged
-  let code = code_{$index}
-  let segments = floor(code/16)
-  let bits = code - 16*segments
-  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let level = supply*($k lt segments)
-    alter vhold_t{$k} dc = $&level
-  end
-  let weight = 1
-  foreach k 0 1 2 3
-    let level = supply*(floor(bits/weight) - 2*floor(bits/(2*weight)))
-    alter vhold_b{$k} dc = $&level
-    let weight = 2*weight
-  end
-  op
-  let current = i(vpin)
-  set finals = ( $finals "$&current" )
-  if code eq 255
-    let full_scale = current*256/255
-    let vbn_top = v(xdut.vbn)
-    let vcas_top = v(xdut.vcas)
-    set full_scale = "$&full_scale"
-    set vbn_top = "$&vbn_top"
-    set vcas_top = "$&vcas_top"
-  end
-end
-if $?full_scale eq 0
-  echo "error: no operating point at code 255"
-  quit 1
-end
-
-* the transient starts from its own operating point at code 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  alter vhold_t{$k} dc = 0
-end
-foreach k 0 1 2 3
-  alter vhold_b{$k} dc = 0
-end
-* steps of 1 ns in each window, set by the grid source, and at most 20 ns between
-tran 1n 4.5u 0 20n
-
-* time from the middle of each edge until the pin current stays within 0.5 LSB of its final code's
-* operating point; the diode's own times are printed beside it, because after a step to code 0 the
-* diode's current falls as C n U_T / t in weak inversion, whatever the macro does
-let band = $full_scale/512
-let worst = 0
-set position = 0
-foreach index $judged
-  let position = $position + 1
-  set position = "$&position"
-  let final = $finals[$position]
-  let start = edge_{$index}
-  let stop = start + window
-  let inside = (time ge start)*(time le stop)
-  let from_code = from_{$index}
-  let code = code_{$index}
-  set first = 1
-  foreach probe pin diode
-    let error = abs(i(v{$probe}) - final) - band
-    let outside = inside*(error gt 0)
-    let last_outside = vecmax(outside*time)
-    let settled = 0
-    if last_outside ge stop
-      let settled = window
-    else
-      if last_outside gt 0
-        let later = inside*(time gt last_outside)
-        let settled = vecmin(later*time + (1 - later)*stop) - start - 0.1n
-      end
-    end
-    let t_ns = settled*1e9
-    let after = start + 0.1n + 300n
-    meas tran current_after find i(v{$probe}) at=$&after
-    let error_lsb = (current_after - final)/($full_scale/256)
-    if $first eq 1
-      if t_ns gt worst
-        let worst = t_ns
-      end
-      echo "t_{$&from_code}_{$&code}_ns = $&t_ns"
-      echo "error_{$&from_code}_{$&code}_lsb = $&error_lsb"
-    else
-      echo "diode_t_{$&from_code}_{$&code}_ns = $&t_ns"
-    end
-    set first = 0
-  end
-end
-let full_scale_ua = $full_scale*1e6
-echo "t_ns = $&worst"
-echo "full_scale_ua = $&full_scale_ua"
-
-* bias 300 ns after the step to 255, against the operating point at 255
-let after = edge_0 + 0.1n + 300n
-meas tran vbn_after find v(xdut.vbn) at=$&after
-meas tran vcas_after find v(xdut.vcas) at=$&after
-let vbn_mv = (vbn_after - $vbn_top)*1e3
-let vcas_mv = (vcas_after - $vcas_top)*1e3
-echo "vbn_mv = $&vbn_mv"
-echo "vcas_mv = $&vcas_mv"
-
-* the step from code 0 kept for the datasheet plot
-let final_255 = $finals[1]
-echo "edge_s $&edge_0" > steps.txt
-echo "final_a $&final_255" >> steps.txt
-echo "full_scale_a $full_scale" >> steps.txt
-set wr_singlescale
-set wr_vecnames = false
-wrdata steps.dat i(vpin)
+set probes = ( pin diode )
 .endc
+.include benches/steps_judge.inc
 .end

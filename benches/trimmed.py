@@ -15,6 +15,7 @@ DECK = """{title}
 .include {netlist}
 .param trim={trim} code={code}
 .include {root}/benches/macro.inc
+.param range={range}
 .include {root}/benches/code_drive.inc
 .param tmask={{pow(2, floor(code/16)) - 1}} bmask={{code - 16*floor(code/16)}}
 xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive tmask={{tmask}} bmask={{bmask}}
@@ -32,10 +33,10 @@ echo "fs_ua = $&fs_ua"
 """
 
 
-def macro_deck(title, trim, control, conditions="", code=255, iout=0.6):
-    """The whole macro at one trim code, code and IOUT voltage, with the given control block."""
-    return DECK.format(title=title, trim=trim, code=code, iout=iout, control=control.rstrip("\n"),
-                       header=os.environ["SIGNOFF_HEADER"], conditions=conditions,
+def macro_deck(title, trim, control, conditions="", code=255, iout=0.6, electrode=False):
+    """The whole macro at one trim code, code, IOUT voltage and range, with the given control block."""
+    return DECK.format(title=title, trim=trim, code=code, iout=iout, range=int(electrode),
+                       control=control.rstrip("\n"), header=os.environ["SIGNOFF_HEADER"], conditions=conditions,
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
 
 
@@ -51,8 +52,9 @@ def run_macro(name, deck, caller="trimmed"):
     return run.stdout
 
 
-def full_scale(name, trim, conditions):
-    output = run_macro(name, macro_deck(f"trimmed full scale at trim code {trim}", trim, FULL_SCALE, conditions))
+def full_scale(name, trim, conditions, electrode=False):
+    deck = macro_deck(f"trimmed full scale at trim code {trim}", trim, FULL_SCALE, conditions, electrode=electrode)
+    output = run_macro(name, deck)
     values = re.findall(r"^fs_ua = (\S+)$", output, re.MULTILINE)
     if len(values) != 1:
         sys.exit(f"trimmed: the {name} simulation gave no single full scale, see {name}.log")
@@ -69,9 +71,11 @@ def main():
     code = int(picked.stdout.strip())
 
     trimmed = full_scale("trimmed", code, "")
+    electrode = full_scale("electrode", code, "", electrode=True)
     print(f"measured_ua = {measured}")
     print(f"code = {code}")
     print(f"fs_ua = {trimmed}")
+    print(f"electrode_fs_ua = {electrode}")
 
 
 if __name__ == "__main__":
