@@ -5,6 +5,10 @@ V {}
 S {}
 E {}
 T {range inverter, static, as the trim inverters} -100 -80 0 0 0.2 0.2 {}
+T {i_t and i_cas are split here, rather than switching the reference stack from 16 to 128 unit copies,
+which would take 112 more unit cells in the drawn array (about 0.016 mm2) and lower vbn as far,
+since the stack's current density falls by 8 either way. the price is vbn and vcas 8 times slower,
+and the electrode steps still settle within 1 us} -100 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP
 l=0.13u
 w=0.5u
@@ -29,8 +33,8 @@ C {devices/lab_pin.sym} 20 90 0 0 {name=l5 lab=range_b}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l6 lab=RANGE}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l8 lab=VSS}
-T {led range bypass, 14 mV at ss 1.08 V and trim code 31. off with its gate at VSS
-in the electrode range, where its source sits at the stack drain and its drain above it} 200 -120 0 0 0.2 0.2 {}
+T {led range bypass, 17 mV at ss 1.08 V and trim code 31. with RANGE high its gate is at VSS,
+its source at the stack drain and its drain above it, so it is off} 200 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=MB
 l=0.5u
 w=4u
@@ -43,12 +47,12 @@ C {devices/lab_pin.sym} 270 -30 0 0 {name=l9 lab=STACK_DRAIN}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l10 lab=range_b}
 C {devices/lab_pin.sym} 270 30 0 0 {name=l11 lab=IT}
 C {devices/lab_pin.sym} 270 0 0 0 {name=l12 lab=VSS}
-T {splitter: 8 equal branches of i_t, gates at VSS while RANGE is high. w/l 0.2 puts the
-common source 0.28 to 0.32 V above the stack drain at every corner, about 15 mV over v_dssat,
-and below 0.75 V at ss 1.08 V where the trim units keep their saturation. 320 um2 a branch
-for about 0.5 % of mismatch in the ratio. wells on VDD: with the wells on the common source,
-their gate and well capacitance sat on the stack drain in the led range and took the bias
-loop's phase margin to 21 deg, and the body effect gives the drains 0.1 V more room} 500 -220 0 0 0.2 0.2 {}
+T {splitter: 8 equal branches of i_t, gates at VSS while RANGE is high. w/l 0.2 puts the common
+source 0.28 to 0.33 V above the stack drain, about at v_dssat, and at 0.80 V at most (ss 1.08 V,
+trim code 31), where the trim units keep 0.12 V over their own v_dssat. the branches split evenly
+only while their drains sit alike (see the dump diode). 320 um2 a branch. wells on VDD: on the
+common source, their gate and well capacitance loaded the stack drain in the led range and took
+the bias loop's phase margin to 21 deg, and the body effect gives the drains 0.1 V more room} 500 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MS0
 l=40u
 w=8u
@@ -147,9 +151,9 @@ C {devices/lab_pin.sym} 1920 30 0 0 {name=l43 lab=DUMP}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l44 lab=VDD}
 T {branch 0 feeds the stack} 500 60 0 0 0.2 0.2 {}
 T {branches 1 to 7 go to the dump} 700 60 0 0 0.2 0.2 {}
-T {dump diode: six copies of bias_amp's set point diode, each near its current at trim code 16,
-so the dump sits within 8 mV of the stack drain and the branches split by their matching
-alone. with the dump at VSS the drains differ by 0.3 V and the split is off by 2 to 5 %} 500 120 0 0 0.2 0.2 {}
+T {dump diode: six copies of bias_amp's set point diode, each near that diode's current at trim
+code 16, so the dump follows the stack drain over the corners (6 to 10 mV under it at code 16,
+13 to 17 mV over at code 31). 10 mV between the drains moves the split by about 0.3 %} 500 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MD
 l=10u
 w=6u
@@ -175,10 +179,10 @@ C {devices/lab_pin.sym} 270 470 0 0 {name=l49 lab=VCAS}
 C {devices/lab_pin.sym} 230 500 0 0 {name=l50 lab=range_b}
 C {devices/lab_pin.sym} 270 530 0 0 {name=l51 lab=ICAS}
 C {devices/lab_pin.sym} 270 500 0 0 {name=l52 lab=VSS}
-T {i_cas splitter, 8 equal branches, 3 of them kept. i_cas/8 lowers vcas by 40 to 50 mV
-more than the cascodes' v_gs falls, since the cascode gate diode runs in moderate inversion,
-which leaves the bottom devices near v_dssat. 3/8 keeps their v_ds as in the led range.
-vcas sets no ratio, so these are small} 500 360 0 0 0.2 0.2 {}
+T {i_cas splitter, 8 equal branches, 3 of them kept. with one kept, vcas fell 120 to 140 mV, about
+55 mV more than the cascodes' v_gs, since the cascode gate diode runs in moderate inversion,
+and the bottom devices lost a third of their v_ds. 3/8 lowers vcas by 70 to 80 mV and keeps
+their v_ds as in the led range. vcas sets no ratio, so these are small} 500 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 500 0 0 {name=MC0
 l=10u
 w=2u

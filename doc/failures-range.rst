@@ -1,0 +1,24 @@
+Design failures of the electrode range
+======================================
+
+The electrode range divides every unit current by 8 with the range divider between the trim mirror and the array. The failures below were met while it was sized, in plain ngspice runs of the macro and of the bias loop testbench at the three corners, at code 255 and trim code 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With its wells on the common source, the splitter took the bias loop's phase margin in the LED range from 70 to 21 degrees at tt.
+     - In the LED range the bypass ties the common source to the stack drain, and the splitter's gates sit at VDD, so the gate and well capacitance of eight 8 um by 40 um devices (tens of pF) loaded the stack drain, the loop's second pole.
+     - The splitter's wells are on VDD. Its gate capacitance then lies between VDD and VDD in the LED range, and the body effect gives the branches about 0.1 V more drain room in the electrode range. The bypass is 4 um by 0.5 um, which drops 14 mV.
+   * - The split was 2 to 5 % off with the dump diode of the first cut.
+     - The splitter's gates are at VSS, so its drains keep only about 15 mV above the knee, where a branch's current still follows its drain. The dump stood 17 to 32 mV above the stack drain, and the kept branch carried 0.6 to 1 % more than its eighth with the wells on VDD, 2.4 to 5.3 % with them on the common source.
+     - The dump diode is six copies of bias_amp's set point diode, each near that diode's current at trim code 16, so the dump follows the stack drain's set point over the corners. The split is then within 0.2 % of an eighth.
+   * - The electrode full scale was 1.2 % over an eighth of the LED full scale at tt and 8.9 % at fast, with the split exact.
+     - bias_amp's sense resistor carries the amplifier's systematic offset as a current into the stack drain. With its mirror load at w/l 1, the offset followed VBN, which falls by 80 to 95 mV with RANGE high and reaches 45 mV at ff and 85 C, where the load runs out of saturation. The stack drain then sat 1.8 mV (tt) to 13.9 mV (fast) under the set point, and 10 to 66 nA ran into the stack, a share 8 times larger of the stack's current in the electrode range.
+     - The mirror load is 32 um by 4 um, in weak inversion, so its gate sits near the electrode range's VBN and the offset there is under 0.5 mV at tt and slow. The offset in the LED range grows to 3.3 mV at tt and 22 mV at fast, 0.2 % and 1.8 % of the LED full scale, which the trim takes up. The bias loop's phase margin in the LED range fell from 70.3 to 63.1 degrees at tt, and to 59.3 degrees at slow.
+   * - The first shared judging code of the steps benches printed t_ns = 0.
+     - In a file that ngspice reads through .include, a bare variable after a blank is taken as the start of a comment, so the include writes its variables {$name}. An if line, though, read {$first} as a vector named {1}, so no step was judged and the worst time kept its starting value of 0.
+     - The flags that if lines test are vectors, and the include prints no figure unless all four steps were judged.
