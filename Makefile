@@ -10,11 +10,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
   model-records clean
 
 STIMULI := $(foreach name,settle supply function startup steps,benches/stimulus_$(name).inc) \
-  benches/code_drive.inc benches/decoder_drive.inc
+  benches/code_drive.inc benches/decoder_drive.inc benches/stimulus_wake.inc
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlists spice/source_array.spice layout cosim stimuli build/model/baysteer.osdi
+all: netlists spice/source_array.spice layout cosim stimuli build/model/baysteer.osdi decoder-cells
 
 netlists: $(NETLISTS)
 
@@ -51,11 +51,27 @@ build/cosim/decoder: benches/decoder_cosim.sv rtl/decoder.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s decoder_cosim $^
 
+# decoder in kit cells for the power-down bench, whose leakage it carries
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+.PHONY: decoder-cells
+decoder-cells: build/decoder/decoder_cells.spice
+
+build/decoder/decoder_cells.spice: rtl/decoder.sv scripts/gen_decoder_spice.py
+	@mkdir -p $(@D)
+	yosys -q -l build/decoder/yosys.log -p "read_slang rtl/decoder.sv; synth -top decoder -flatten; \
+	  dfflibmap -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  abc -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; opt_clean -purge; \
+	  splitnets -ports; write_verilog -noattr -noexpr build/decoder/decoder.v"
+	$(PYTHON) scripts/gen_decoder_spice.py build/decoder/decoder.v $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
 # bench stimuli, typed out by their script
 stimuli: $(STIMULI)
 
 benches/stimulus_%.inc: scripts/gen_stimulus.py
 	$(PYTHON) $< $* > $@.tmp && mv $@.tmp $@
+
+benches/stimulus_wake.inc: scripts/gen_stimulus.py
+	$(PYTHON) $< wake > $@.tmp && mv $@.tmp $@
 
 benches/code_drive.inc benches/decoder_drive.inc: benches/%.inc: scripts/gen_stimulus.py
 	$(PYTHON) $< $* > $@.tmp && mv $@.tmp $@

@@ -5,9 +5,9 @@ vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 0.25
 rrefsrc vrefs vref 10k
 
-xref vdd 0 vref vbp vtoi
-xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 stack_drain vcas trim_mirror
-xamp vdd 0 vbp stack_drain vbn_amp bias_amp
+xref vdd 0 vref vbp 0 vtoi
+xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 stack_drain vcas vcas cas_diode vdd 0 trim_mirror
+xamp vdd 0 vbp stack_drain vbn_amp 0 bias_amp
 
 * trim code 16
 vtrimhi trimhi 0 {vdd}
@@ -24,7 +24,7 @@ iinject 0 vbn_amp dc 0 ac 0
 
 * the unit array with its bias generator, group drains held where IOUT sits
 vdrain drain 0 0.6
-xarray vbn vcas stack_drain 0 vcas drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
+xarray vbn vcas stack_drain 0 cas_diode drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
 + drain drain drain drain drain source_array
 
 .nodeset v(vbn)=0.22 v(vcas)=0.35 v(stack_drain)=0.44

@@ -4,9 +4,9 @@ vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 0.25
 rrefsrc vrefs vref 10k
 
-xamp vdd 0 vref fb gate vbp opamp
-xstage vdd 0 gatex fb vbp vi_stage
-xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas trim_mirror
+xamp vdd 0 vref fb gate vbp 0 opamp
+xstage vdd 0 gatex fb vbp 0 vi_stage
+xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas icas cas_diode vdd 0 trim_mirror
 
 * series injection: the follower gate is a far higher impedance than the op-amp output up to the crossover
 vbreak gatex gate dc 0 ac 1
@@ -21,8 +21,8 @@ rtrim0 0 trim0 1k
 
 * next stage: the unit array with its regulated bias generator, group drains held where IOUT sits
 vdrain drain 0 0.6
-xbias_amp vdd 0 vbp it vbn bias_amp
-xarray vbn icas it 0 icas drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
+xbias_amp vdd 0 vbp it vbn 0 bias_amp
+xarray vbn icas it 0 cas_diode drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
 + drain drain drain drain drain source_array
 
 .control

@@ -7,7 +7,7 @@ rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
 * mode pins through 1 kOhm: operating, LED range
-ven en_source 0 {vdd*en}
+ven en_source 0 pwl(0 {vdd*en} {en_fall} {vdd*en} {en_fall + 1n} 0 {en_rise} 0 {en_rise + 1n} {vdd})
 vrange range_source 0 {vdd*range}
 ren en_source en 1k
 rrange range_source range 1k

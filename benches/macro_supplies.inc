@@ -6,8 +6,9 @@
 * supply, ramped from 0 where ramp is set
 .param ramp=0
 
-* modes: en=1 operates, range=1 selects the electrode range
-.param en=1 range=0
+* modes: en=1 operates, range=1 selects the electrode range; EN goes low at en_fall and high at en_rise
+* (both after every other bench's run)
+.param en=1 range=0 en_fall=1 en_rise=2
 vdd vdd 0 pwl(0 {ramp > 0 ? 0 : vdd} {ramp + 1p} {vdd})
 
 * the dump returns to its own VDD-level source, so the VDD pin carries no full scale

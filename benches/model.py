@@ -37,12 +37,12 @@ SIGMA_UNITS = 256
 # the V-to-I converter gives in every block run; I_T and I_CAS still come from the bench.
 BIAS_PORTS = "vbn vcas stack_drain 0 vcas"
 IT_NODE = "stack_drain"
-BIAS_AMP = "xbias_amp vdd 0 vbp stack_drain vbn bias_amp"
+BIAS_AMP = "xbias_amp vdd 0 vbp stack_drain vbn 0 bias_amp"
 BIAS_LINE = """.include {root}/spice/vtoi.spice
 vref_source vref_source 0 {vref}
 rref vref_source vref 10k
-xvtoi vdd 0 vref vbp vtoi
-xswitch_bias vdd 0 vbp vh switch_bias"""
+xvtoi vdd 0 vref vbp 0 vtoi
+xswitch_bias vdd 0 vbp vh 0 switch_bias"""
 NODESET = (".nodeset v(vbp)=0.72 v(xvtoi.gate)=0.52 v(xvtoi.fb)=0.25 v(vbn)=0.22 v(vcas)=0.35 v(stack_drain)=0.44\n"
            "+ v(xbias_amp.tail)=0.68 v(xbias_amp.n1)=0.13 v(xbias_amp.set)=0.42 v(xbias_amp.return)=0.42")
 
@@ -78,8 +78,8 @@ vdd vdd 0 {{vdd}}
 vref_source vref_source 0 {vref}
 rref vref_source vref 10k
 {trim_pins}
-xvtoi vdd 0 vref vbp vtoi
-xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas trim_mirror
+xvtoi vdd 0 vref vbp 0 vtoi
+xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas icas icas vdd 0 trim_mirror
 vit it {it_node} 0
 vicas icas vcas 0
 xbias {bias_ports} bias_gen
@@ -246,9 +246,9 @@ def reference():
 def groups(i_t, i_cas):
     """Group currents at each fit trim code with IOUT at IOUT_FIT, and IOUT at IOUT_HIGH at the nominal code."""
     names = GROUPS + ["dump"]
-    switches = [f"vd_{name} a_{name} d_{name} 0\nxsw_{name} vdd d_{name} iout dump vh vdd 0 switch_cell" for name in GROUPS]
+    switches = [f"vd_{name} a_{name} d_{name} 0\nxsw_{name} vdd d_{name} iout dump vh vdd 0 0 switch_cell" for name in GROUPS]
     switches.append("vd_dump a_dump d_dump 0\n* the dump unit's switch is held low, as in the macro\n"
-                    "xsw_dump 0 d_dump iout dump vh vdd 0 switch_cell")
+                    "xsw_dump 0 d_dump iout dump vh vdd 0 0 switch_cell")
 
     runs = [(f"trim{NOMINAL_TRIM}", NOMINAL_TRIM, IOUT_FIT), ("high", NOMINAL_TRIM, IOUT_HIGH)]
     runs += [(f"trim{code}", code, IOUT_FIT) for code in FIT_TRIMS if code != NOMINAL_TRIM]

@@ -5,8 +5,8 @@ vsuptrim vdd 0 {vdd}
 vrefsrc vrefs 0 0.25
 rrefsrc vrefs vref 10k
 
-xref vddref 0 vref vbp vtoi
-xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas trim_mirror
+xref vddref 0 vref vbp 0 vtoi
+xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas icas icas vdd 0 trim_mirror
 
 * trim code as a voltage, split into bit levels
 vcode code 0 16
@@ -37,7 +37,7 @@ let icas_ua = 1e6*i(vicassense)
 let opamp_ua = 1e6*(@n.xref.xamp.xm5.nsg13_lv_pmos[ids] + @n.xref.xamp.xm7.nsg13_lv_pmos[ids])
 let startup_ua = 1e6*(@n.xref.xstage.xmsu.nsg13_lv_pmos[ids] + @n.xref.xstage.xmsk.nsg13_lv_nmos[ids])
 let ref_supply_ua = -1e6*i(vsupref)
-let follower_vds_v = v(vbp) - v(xref.fb)
+let follower_vds_v = v(xref.xstage.df) - v(xref.fb)
 let opamp_out_v = v(xref.gate)
 let opamp_margin_v = v(vdd) - v(xref.gate)
 let vbn_v = v(vbn)

@@ -9,8 +9,8 @@ vout out 0 0.3
 * drive level from the macro's own reference and switch bias
 vref_source vref_source 0 0.25
 rref vref_source vref 10k
-xvtoi vdd 0 vref vbp vtoi
-xswbias vdd 0 vbp vh switch_bias
+xvtoi vdd 0 vref vbp 0 vtoi
+xswbias vdd 0 vbp vh 0 switch_bias
 .nodeset v(vbp)=0.72 v(xvtoi.gate)=0.52 v(xvtoi.fb)=0.25
 
 * select edges through the kit buffer
@@ -21,7 +21,7 @@ xbuf sel in vdd 0 sg13g2_buf_2
 igroup d 0 6.4u
 xwire d 0 cparasitic C=190f
 
-xsw sel d out dump vh vdd 0 switch_cell
+xsw sel d out dump vh vdd 0 0 switch_cell
 
 .control
 tran 1p 60n

@@ -25,7 +25,7 @@ C {opin.sym} -100 -380 0 0 {name=p5 lab=VBN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MT l=4u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=VBP}
-C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=TAIL}
+C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=TT}
 C {lab_pin.sym} 220 -400 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=M1 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -280 0 0 {name=l5 lab=TAIL}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 120 -250 0 0 {name=l8 lab=TAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=M2 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 280 -250 0 0 {name=l10 lab=SET}
-C {lab_pin.sym} 320 -220 0 0 {name=l11 lab=VBN}
+C {lab_pin.sym} 320 -220 0 0 {name=l11 lab=OUT}
 C {lab_pin.sym} 320 -250 0 0 {name=l12 lab=TAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 0 {name=l13 lab=N1}
@@ -43,14 +43,14 @@ C {lab_pin.sym} 80 -100 0 0 {name=l14 lab=N1}
 C {lab_pin.sym} 120 -70 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 -100 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 0 {name=l17 lab=VBN}
+C {lab_pin.sym} 320 -130 0 0 {name=l17 lab=OUT}
 C {lab_pin.sym} 280 -100 0 0 {name=l18 lab=N1}
 C {lab_pin.sym} 320 -70 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 -100 0 0 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 650 -400 0 0 {name=MS l=4u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 670 -430 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 630 -400 0 0 {name=l22 lab=VBP}
-C {lab_pin.sym} 670 -370 0 0 {name=l23 lab=SET}
+C {lab_pin.sym} 670 -370 0 0 {name=l23 lab=SS}
 C {lab_pin.sym} 670 -400 0 0 {name=l24 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 -100 0 0 {name=MR l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 -130 0 0 {name=l25 lab=SET}
@@ -63,10 +63,52 @@ C {lab_pin.sym} 1050 -220 0 0 {name=l30 lab=RETURN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 -400 0 0 {name=MQ l=4u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 -430 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 830 -400 0 0 {name=l32 lab=VBP}
-C {lab_pin.sym} 870 -370 0 0 {name=l33 lab=RETURN}
+C {lab_pin.sym} 870 -370 0 0 {name=l33 lab=QS}
 C {lab_pin.sym} 870 -400 0 0 {name=l34 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 -100 0 0 {name=MQR l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -130 0 0 {name=l35 lab=RETURN}
 C {lab_pin.sym} 830 -100 0 0 {name=l36 lab=RETURN}
 C {lab_pin.sym} 870 -70 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 870 -100 0 0 {name=l38 lab=VSS}
+C {ipin.sym} -100 -320 0 0 {name=p7 lab=EN_B}
+T {bias switches, cut in power-down, 1 um long against leakage} 250 -630 0 0 0.2 0.2 {}
+T {output switch: vbn keeps its charge in power-down, and the gate below both ends leaks least} 500 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=SWT l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -630 0 0 {name=l39 lab=TT}
+C {lab_pin.sym} 180 -600 0 0 {name=l40 lab=EN_B}
+C {lab_pin.sym} 220 -570 0 0 {name=l41 lab=TAIL}
+C {lab_pin.sym} 220 -600 0 0 {name=l42 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -600 0 0 {name=SWS l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 670 -630 0 0 {name=l43 lab=SS}
+C {lab_pin.sym} 630 -600 0 0 {name=l44 lab=EN_B}
+C {lab_pin.sym} 670 -570 0 0 {name=l45 lab=SET}
+C {lab_pin.sym} 670 -600 0 0 {name=l46 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -600 0 0 {name=SWQ l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 -630 0 0 {name=l47 lab=QS}
+C {lab_pin.sym} 830 -600 0 0 {name=l48 lab=EN_B}
+C {lab_pin.sym} 870 -570 0 0 {name=l49 lab=RETURN}
+C {lab_pin.sym} 870 -600 0 0 {name=l50 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -100 0 0 {name=SWO l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 -130 0 0 {name=l51 lab=OUT}
+C {lab_pin.sym} 430 -100 0 0 {name=l52 lab=LATE}
+C {lab_pin.sym} 470 -70 0 0 {name=l53 lab=VBN}
+C {lab_pin.sym} 470 -100 0 0 {name=l54 lab=VSS}
+T {late: the output switch closes about 1 us after EN rises, once the group drains and vcas are back. the stack's drain runs high while vcas is low, and the amplifier then drove vbn past its value (8.7 % peak after 20 us of power-down at tt)} 1350 -460 0 0 0.2 0.2 {}
+T {0.1 to 0.2 uA pull-up, as the hold's} 1350 -430 0 0 0.2 0.2 {}
+T {opens the output switch at once in power-down} 1350 -280 0 0 0.2 0.2 {}
+T {0.2 pF gate capacitor that sets the delay} 1350 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MLU l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -430 0 0 {name=l55 lab=VDD}
+C {lab_pin.sym} 1280 -400 0 0 {name=l56 lab=EN_B}
+C {lab_pin.sym} 1320 -370 0 0 {name=l57 lab=LATE}
+C {lab_pin.sym} 1320 -400 0 0 {name=l58 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=MLD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -280 0 0 {name=l59 lab=LATE}
+C {lab_pin.sym} 1280 -250 0 0 {name=l60 lab=EN_B}
+C {lab_pin.sym} 1320 -220 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 1320 -250 0 0 {name=l62 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=MLC l=4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -130 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1280 -100 0 0 {name=l64 lab=LATE}
+C {lab_pin.sym} 1320 -70 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 1320 -100 0 0 {name=l66 lab=VSS}

@@ -25,3 +25,6 @@ T {VDD} 5 -47.5 0 0 0.2 0.2 {}
 T {VSS} 5 32.5 0 0 0.2 0.2 {}
 T {@symname} -35 -27.5 0 0 0.25 0.25 {}
 T {@name} 65 -65 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=GATE dir=in}
+T {GATE} -55 33 0 0 0.15 0.15 {}

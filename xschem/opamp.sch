@@ -20,7 +20,7 @@ C {ipin.sym} -100 -350 0 0 {name=p6 lab=VBP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=M5 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=VBP}
-C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=TAIL}
+C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=T5}
 C {lab_pin.sym} 220 -400 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=M1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -280 0 0 {name=l5 lab=TAIL}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 570 -100 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 550 -400 0 0 {name=M7 l=2u w=19u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 -430 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 530 -400 0 0 {name=l26 lab=VBP}
-C {lab_pin.sym} 570 -370 0 0 {name=l27 lab=OUT}
+C {lab_pin.sym} 570 -370 0 0 {name=l27 lab=T7}
 C {lab_pin.sym} 570 -400 0 0 {name=l28 lab=VDD}
 C {sg13g2_pr/rppd.sym} 450 -250 0 0 {name=RZ w=0.5e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 -280 0 0 {name=l29 lab=X}
@@ -58,3 +58,16 @@ C {lab_pin.sym} 450 -220 0 0 {name=l30 lab=Z}
 C {sg13g2_pr/cap_cmim.sym} 700 -250 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -280 0 0 {name=l31 lab=Z}
 C {lab_pin.sym} 700 -220 0 0 {name=l32 lab=OUT}
+C {ipin.sym} -100 -320 0 0 {name=p7 lab=EN_B}
+T {tail switch, cut in power-down, a few mV at 4 uA. 0.5 um long, since a 0.13 um switch leaked 11 nA at ff and 85 C} 250 -630 0 0 0.2 0.2 {}
+T {second stage switch, about 10 mV at 8 uA, 0.5 um long against leakage} 600 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=SW5 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -630 0 0 {name=l33 lab=T5}
+C {lab_pin.sym} 180 -600 0 0 {name=l34 lab=EN_B}
+C {lab_pin.sym} 220 -570 0 0 {name=l35 lab=TAIL}
+C {lab_pin.sym} 220 -600 0 0 {name=l36 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -600 0 0 {name=SW7 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 570 -630 0 0 {name=l37 lab=T7}
+C {lab_pin.sym} 530 -600 0 0 {name=l38 lab=EN_B}
+C {lab_pin.sym} 570 -570 0 0 {name=l39 lab=OUT}
+C {lab_pin.sym} 570 -600 0 0 {name=l40 lab=VDD}

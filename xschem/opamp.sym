@@ -30,3 +30,6 @@ T {VBP} -55 -47 0 0 0.15 0.15 {}
 T {OUT} 60 -15 0 0 0.15 0.15 {}
 T {@symname} -20 70 0 0 0.2 0.2 {}
 T {@name} -20 -95 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=EN_B dir=in}
+T {EN_B} -55 33 0 0 0.15 0.15 {}

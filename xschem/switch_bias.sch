@@ -21,7 +21,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -110 0 1 {name=p1 lab=VH}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=p1 lab=VHS}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=p2 lab=VBP}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=p3 lab=VDD}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=p4 lab=VDD}
@@ -50,3 +50,10 @@ C {devices/ipin.sym} -250 -120 0 0 {name=p13 lab=VBP}
 C {devices/opin.sym} -250 -90 0 0 {name=p14 lab=VH}
 C {devices/iopin.sym} -250 -60 0 0 {name=p15 lab=VDD}
 C {devices/iopin.sym} -250 -30 0 0 {name=p16 lab=VSS}
+C {devices/ipin.sym} -250 0 0 0 {name=p19 lab=EN_B}
+T {vh switch, cut in power-down, 0.5 um long: at 0.13 um it leaked 25 nA at ff and 85 C} 50 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=SWH l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=VHS}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=EN_B}
+C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=VH}
+C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}

@@ -117,3 +117,15 @@ C {devices/iopin.sym} -250 -30 0 0 {name=p36 lab=IDUMP}
 C {devices/iopin.sym} -250 0 0 0 {name=p37 lab=VDD}
 C {devices/ipin.sym} -250 60 0 0 {name=p39 lab=VH}
 C {devices/iopin.sym} -250 30 0 0 {name=p38 lab=VSS}
+C {devices/ipin.sym} -250 90 0 0 {name=p40 lab=EN_B}
+T {gate pull-downs in power-down: the pull-ups to vh leave a gate near |vtp| once vh has fallen} 1050 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 0 {name=l1 lab=gate_out}
+C {lab_pin.sym} 980 -100 0 0 {name=l2 lab=EN_B}
+C {lab_pin.sym} 1020 -70 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 1020 -100 0 0 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MN5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 0 {name=l5 lab=gate_dump}
+C {lab_pin.sym} 980 100 0 0 {name=l6 lab=EN_B}
+C {lab_pin.sym} 1020 130 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 1020 100 0 0 {name=l8 lab=VSS}

@@ -34,3 +34,6 @@ T {VSS} -25 42.5 0 0 0.2 0.2 {}
 T {VH} 25 -57.5 0 0 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.25 0.25 {}
 T {@name} 65 -75 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=EN_B dir=in}
+T {EN_B} -55 33 0 0 0.15 0.15 {}

@@ -92,57 +92,57 @@ C {lab_pin.sym} 2220 -370 0 0 {name=l43 lab=DC}
 C {lab_pin.sym} 2220 -400 0 0 {name=l44 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=SF l=1u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 0 {name=l45 lab=DF}
-C {lab_pin.sym} 180 -250 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 180 -250 0 0 {name=l46 lab=EN_B}
 C {lab_pin.sym} 220 -220 0 0 {name=l47 lab=IT}
 C {lab_pin.sym} 220 -250 0 0 {name=l48 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=S1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l49 lab=D1}
 C {lab_pin.sym} 380 -250 0 0 {name=l50 lab=TB0}
-C {lab_pin.sym} 420 -220 0 0 {name=l51 lab=IT}
+C {lab_pin.sym} 420 -220 0 0 {name=l51 lab=ITS}
 C {lab_pin.sym} 420 -250 0 0 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=S2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 0 {name=l53 lab=D2}
 C {lab_pin.sym} 580 -250 0 0 {name=l54 lab=TB1}
-C {lab_pin.sym} 620 -220 0 0 {name=l55 lab=IT}
+C {lab_pin.sym} 620 -220 0 0 {name=l55 lab=ITS}
 C {lab_pin.sym} 620 -250 0 0 {name=l56 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=SS0 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -280 0 0 {name=l57 lab=DS0}
 C {lab_pin.sym} 780 -250 0 0 {name=l58 lab=TS0}
-C {lab_pin.sym} 820 -220 0 0 {name=l59 lab=IT}
+C {lab_pin.sym} 820 -220 0 0 {name=l59 lab=ITS}
 C {lab_pin.sym} 820 -250 0 0 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=SS1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 0 {name=l61 lab=DS1}
 C {lab_pin.sym} 980 -250 0 0 {name=l62 lab=TS1}
-C {lab_pin.sym} 1020 -220 0 0 {name=l63 lab=IT}
+C {lab_pin.sym} 1020 -220 0 0 {name=l63 lab=ITS}
 C {lab_pin.sym} 1020 -250 0 0 {name=l64 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=SS2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -280 0 0 {name=l65 lab=DS2}
 C {lab_pin.sym} 1180 -250 0 0 {name=l66 lab=TS2}
-C {lab_pin.sym} 1220 -220 0 0 {name=l67 lab=IT}
+C {lab_pin.sym} 1220 -220 0 0 {name=l67 lab=ITS}
 C {lab_pin.sym} 1220 -250 0 0 {name=l68 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -250 0 0 {name=SS3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -280 0 0 {name=l69 lab=DS3}
 C {lab_pin.sym} 1380 -250 0 0 {name=l70 lab=TS3}
-C {lab_pin.sym} 1420 -220 0 0 {name=l71 lab=IT}
+C {lab_pin.sym} 1420 -220 0 0 {name=l71 lab=ITS}
 C {lab_pin.sym} 1420 -250 0 0 {name=l72 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -250 0 0 {name=SS4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -280 0 0 {name=l73 lab=DS4}
 C {lab_pin.sym} 1580 -250 0 0 {name=l74 lab=TS4}
-C {lab_pin.sym} 1620 -220 0 0 {name=l75 lab=IT}
+C {lab_pin.sym} 1620 -220 0 0 {name=l75 lab=ITS}
 C {lab_pin.sym} 1620 -250 0 0 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -250 0 0 {name=SS5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -280 0 0 {name=l77 lab=DS5}
 C {lab_pin.sym} 1780 -250 0 0 {name=l78 lab=TS5}
-C {lab_pin.sym} 1820 -220 0 0 {name=l79 lab=IT}
+C {lab_pin.sym} 1820 -220 0 0 {name=l79 lab=ITS}
 C {lab_pin.sym} 1820 -250 0 0 {name=l80 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -250 0 0 {name=SS6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -280 0 0 {name=l81 lab=DS6}
 C {lab_pin.sym} 1980 -250 0 0 {name=l82 lab=TS6}
-C {lab_pin.sym} 2020 -220 0 0 {name=l83 lab=IT}
+C {lab_pin.sym} 2020 -220 0 0 {name=l83 lab=ITS}
 C {lab_pin.sym} 2020 -250 0 0 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -250 0 0 {name=SC l=1u w=22u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -280 0 0 {name=l85 lab=DC}
-C {lab_pin.sym} 2180 -250 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 2180 -250 0 0 {name=l86 lab=EN_B}
 C {lab_pin.sym} 2220 -220 0 0 {name=l87 lab=ICAS}
 C {lab_pin.sym} 2220 -250 0 0 {name=l88 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MIP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -338,11 +338,11 @@ C {lab_pin.sym} 2020 580 0 0 {name=l240 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -470 0 0 {name=MHU l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2470 -500 0 0 {name=l241 lab=VDD}
 C {lab_pin.sym} 2430 -470 0 0 {name=l242 lab=VSS}
-C {lab_pin.sym} 2470 -440 0 0 {name=l243 lab=HOLD_B}
+C {lab_pin.sym} 2470 -440 0 0 {name=l243 lab=HU}
 C {lab_pin.sym} 2470 -470 0 0 {name=l244 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2450 -320 0 0 {name=MHS l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2470 -350 0 0 {name=l245 lab=HOLD_B}
-C {lab_pin.sym} 2430 -320 0 0 {name=l246 lab=ICAS}
+C {lab_pin.sym} 2430 -320 0 0 {name=l246 lab=VCAS}
 C {lab_pin.sym} 2470 -290 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 2470 -320 0 0 {name=l248 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2450 -170 0 0 {name=MHD l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -350,3 +350,31 @@ C {lab_pin.sym} 2470 -200 0 0 {name=l249 lab=IT}
 C {lab_pin.sym} 2430 -170 0 0 {name=l250 lab=HOLD_B}
 C {lab_pin.sym} 2470 -140 0 0 {name=l251 lab=VSS}
 C {lab_pin.sym} 2470 -170 0 0 {name=l252 lab=VSS}
+C {iopin.sym} -100 -200 0 0 {name=p11 lab=VCAS}
+C {iopin.sym} -100 -170 0 0 {name=p12 lab=CAS_DIODE}
+C {ipin.sym} -100 -140 0 0 {name=p13 lab=EN}
+C {ipin.sym} -100 -110 0 0 {name=p14 lab=EN_B}
+T {trim groups' output switch, cut in power-down with sf and sc (gates at en_b)} 250 -730 0 0 0.2 0.2 {}
+T {hold pull-up cut in power-down} 2750 -500 0 0 0.2 0.2 {}
+T {hold off in power-down} 2750 -350 0 0 0.2 0.2 {}
+T {cascode gate diode switch, opens in power-down so that vcas keeps its charge. about 20 mV at 2 uA} 2750 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -700 0 0 {name=SIT l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -730 0 0 {name=l253 lab=ITS}
+C {lab_pin.sym} 180 -700 0 0 {name=l254 lab=EN_B}
+C {lab_pin.sym} 220 -670 0 0 {name=l255 lab=IT}
+C {lab_pin.sym} 220 -700 0 0 {name=l256 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -470 0 0 {name=MHE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -500 0 0 {name=l257 lab=HU}
+C {lab_pin.sym} 2680 -470 0 0 {name=l258 lab=EN_B}
+C {lab_pin.sym} 2720 -440 0 0 {name=l259 lab=HOLD_B}
+C {lab_pin.sym} 2720 -470 0 0 {name=l260 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -320 0 0 {name=MHP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -350 0 0 {name=l261 lab=HOLD_B}
+C {lab_pin.sym} 2680 -320 0 0 {name=l262 lab=EN_B}
+C {lab_pin.sym} 2720 -290 0 0 {name=l263 lab=VSS}
+C {lab_pin.sym} 2720 -320 0 0 {name=l264 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -170 0 0 {name=SCD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -200 0 0 {name=l265 lab=VCAS}
+C {lab_pin.sym} 2680 -170 0 0 {name=l266 lab=EN}
+C {lab_pin.sym} 2720 -140 0 0 {name=l267 lab=CAS_DIODE}
+C {lab_pin.sym} 2720 -170 0 0 {name=l268 lab=VSS}

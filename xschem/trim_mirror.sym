@@ -40,3 +40,15 @@ T {IT} 35 -27 0 0 0.15 0.15 {}
 T {ICAS} 20 13 0 0 0.15 0.15 {}
 T {@symname} -40 145 0 0 0.2 0.2 {}
 T {@name} -40 -160 0 0 0.2 0.2 {}
+L 4 80 60 60 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=VCAS dir=inout}
+T {VCAS} 25 53 0 0 0.15 0.15 {}
+L 4 80 80 60 80 {}
+B 5 77.5 77.5 82.5 82.5 {name=CAS_DIODE dir=inout}
+T {CAS_DIODE} 25 73 0 0 0.15 0.15 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=EN dir=in}
+T {EN} -55 73 0 0 0.15 0.15 {}
+L 4 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=EN_B dir=in}
+T {EN_B} -55 93 0 0 0.15 0.15 {}

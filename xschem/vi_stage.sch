@@ -19,10 +19,10 @@ C {opin.sym} -100 -380 0 0 {name=p5 lab=VBP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MD l=30u w=267u ng=89 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=VBP}
-C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=VBP}
+C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=DD}
 C {lab_pin.sym} 220 -400 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=MF l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -280 0 0 {name=l5 lab=VBP}
+C {lab_pin.sym} 220 -280 0 0 {name=l5 lab=DF}
 C {lab_pin.sym} 180 -250 0 0 {name=l6 lab=GATE}
 C {lab_pin.sym} 220 -220 0 0 {name=l7 lab=FB}
 C {lab_pin.sym} 220 -250 0 0 {name=l8 lab=VSS}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 200 -70 0 0 {name=l10 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 550 -400 0 0 {name=MSU l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 -430 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 530 -400 0 0 {name=l12 lab=VSS}
-C {lab_pin.sym} 570 -370 0 0 {name=l13 lab=ST}
+C {lab_pin.sym} 570 -370 0 0 {name=l13 lab=SU}
 C {lab_pin.sym} 570 -400 0 0 {name=l14 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 -250 0 0 {name=MSS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 -280 0 0 {name=l15 lab=ST}
@@ -44,3 +44,34 @@ C {lab_pin.sym} 820 -430 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 780 -400 0 0 {name=l20 lab=ST}
 C {lab_pin.sym} 820 -370 0 0 {name=l21 lab=GATE}
 C {lab_pin.sym} 820 -400 0 0 {name=l22 lab=VSS}
+C {ipin.sym} -100 -350 0 0 {name=p6 lab=EN_B}
+T {diode switch, opens in power-down so that vbp keeps its charge on the mirror gates} 250 -630 0 0 0.2 0.2 {}
+T {start-up pull-up cut in power-down} 600 -630 0 0 0.2 0.2 {}
+T {gate pull-down in power-down, so the follower is off} 1100 -280 0 0 0.2 0.2 {}
+T {st pull-down in power-down, keeps the kick off} 1100 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MDS l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -630 0 0 {name=l23 lab=DD}
+C {lab_pin.sym} 180 -600 0 0 {name=l24 lab=EN_B}
+C {lab_pin.sym} 220 -570 0 0 {name=l25 lab=VBP}
+C {lab_pin.sym} 220 -600 0 0 {name=l26 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -250 0 0 {name=MGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1070 -280 0 0 {name=l27 lab=GATE}
+C {lab_pin.sym} 1030 -250 0 0 {name=l28 lab=EN_B}
+C {lab_pin.sym} 1070 -220 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 1070 -250 0 0 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -600 0 0 {name=MSE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 570 -630 0 0 {name=l31 lab=SU}
+C {lab_pin.sym} 530 -600 0 0 {name=l32 lab=EN_B}
+C {lab_pin.sym} 570 -570 0 0 {name=l33 lab=ST}
+C {lab_pin.sym} 570 -600 0 0 {name=l34 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -400 0 0 {name=MSD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1070 -430 0 0 {name=l35 lab=ST}
+C {lab_pin.sym} 1030 -400 0 0 {name=l36 lab=EN_B}
+C {lab_pin.sym} 1070 -370 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 1070 -400 0 0 {name=l38 lab=VSS}
+T {follower drain switch, cut in power-down: the off follower alone leaked 250 nA at ff and 85 C} 250 -830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MFS l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -830 0 0 {name=l39 lab=DD}
+C {lab_pin.sym} 180 -800 0 0 {name=l40 lab=EN_B}
+C {lab_pin.sym} 220 -770 0 0 {name=l41 lab=DF}
+C {lab_pin.sym} 220 -800 0 0 {name=l42 lab=VDD}

@@ -25,3 +25,6 @@ T {FB} 30 13 0 0 0.15 0.15 {}
 T {VBP} 25 -27 0 0 0.15 0.15 {}
 T {@symname} -40 85 0 0 0.2 0.2 {}
 T {@name} -40 -100 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=EN_B dir=in}
+T {EN_B} -55 33 0 0 0.15 0.15 {}
