@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 0.25
 rrefsrc vrefs vref 10k
 
-xref vdd 0 vref vbp 0 vtoi
+xref vdd 0 vref vbp 0 vdd vtoi
 xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 stack_drain vcas vcas cas_diode vdd 0 trim_mirror
 xamp vdd 0 vbp stack_drain vbn_amp 0 bias_amp
 

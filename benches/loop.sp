@@ -5,7 +5,7 @@ vrefsrc vrefs 0 0.25
 rrefsrc vrefs vref 10k
 
 xamp vdd 0 vref fb gate vbp 0 opamp
-xstage vdd 0 gatex fb vbp 0 vi_stage
+xstage vdd 0 gatex fb vbp 0 vdd vi_stage
 xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas icas cas_diode vdd 0 trim_mirror
 
 * series injection: the follower gate is a far higher impedance than the op-amp output up to the crossover

@@ -41,7 +41,7 @@ BIAS_AMP = "xbias_amp vdd 0 vbp stack_drain vbn 0 bias_amp"
 BIAS_LINE = """.include {root}/spice/vtoi.spice
 vref_source vref_source 0 {vref}
 rref vref_source vref 10k
-xvtoi vdd 0 vref vbp 0 vtoi
+xvtoi vdd 0 vref vbp 0 vdd vtoi
 xswitch_bias vdd 0 vbp vh 0 switch_bias"""
 NODESET = (".nodeset v(vbp)=0.72 v(xvtoi.gate)=0.52 v(xvtoi.fb)=0.25 v(vbn)=0.22 v(vcas)=0.35 v(stack_drain)=0.44\n"
            "+ v(xbias_amp.tail)=0.68 v(xbias_amp.n1)=0.13 v(xbias_amp.set)=0.42 v(xbias_amp.return)=0.42")
@@ -78,7 +78,7 @@ vdd vdd 0 {{vdd}}
 vref_source vref_source 0 {vref}
 rref vref_source vref 10k
 {trim_pins}
-xvtoi vdd 0 vref vbp 0 vtoi
+xvtoi vdd 0 vref vbp 0 vdd vtoi
 xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas icas icas vdd 0 trim_mirror
 vit it {it_node} 0
 vicas icas vcas 0

@@ -5,7 +5,7 @@ vsuptrim vdd 0 {vdd}
 vrefsrc vrefs 0 0.25
 rrefsrc vrefs vref 10k
 
-xref vddref 0 vref vbp 0 vtoi
+xref vddref 0 vref vbp 0 vddref vtoi
 xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas icas icas vdd 0 trim_mirror
 
 * trim code as a voltage, split into bit levels

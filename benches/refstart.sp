@@ -6,7 +6,7 @@ vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vrefsrc vrefs 0 0.25
 rrefsrc vrefs vref 10k
 
-xref vdd 0 vref vbp 0 vtoi
+xref vdd 0 vref vbp 0 vdd vtoi
 xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas icas icas vdd 0 trim_mirror
 
 * trim code 16

@@ -9,7 +9,7 @@ vout out 0 0.3
 * drive level from the macro's own reference and switch bias
 vref_source vref_source 0 0.25
 rref vref_source vref 10k
-xvtoi vdd 0 vref vbp 0 vtoi
+xvtoi vdd 0 vref vbp 0 vdd vtoi
 xswbias vdd 0 vbp vh 0 switch_bias
 .nodeset v(vbp)=0.72 v(xvtoi.gate)=0.52 v(xvtoi.fb)=0.25
 

@@ -39,8 +39,8 @@ were first run at tt on the schematic.
      - Turning the units off (VBN or VCAS at ground) would let each drain
        rise until its switch is reverse biased, but a wake from a
        discharged VBN or VCAS takes longer than 10 us (see below).
-   * - After 40 ms of power-down at 85 C the wake took 16.8 us, against
-       10 us. Not fixed.
+   * - After 40 ms of power-down at 85 C the wake took 19.9 us at tt,
+       19.7 us at slow and 17.0 us at fast, against 10 us. Not fixed.
      - The held nodes lose their charge through gate tunnelling, not
        through the switches. The kit model gives about 1 pA/um2 for
        sg13_lv_nmos at 0.35 V and 27 C (1.6 at 85 C), and 1.9 pA/um2 for
@@ -55,6 +55,20 @@ were first run at tt on the schematic.
      - Needs a faster restart rather than a longer hold: VBN must be
        driven by more than 0.5 uA while it is far from its value, and the
        V-to-I start-up and I_CAS limit the rest.
+   * - At ss, 1.08 V and -20 C the macro settled at 62.9 uA instead of
+       113.9 uA with EN high.
+     - The diode switch and the follower's drain switch were PMOS with
+       their gate at ground. Both sit at VBP's level, about 0.58 V there,
+       so the follower switch hardly conducted and the op-amp railed.
+     - Both are transmission gates, with NMOS halves on EN.
+   * - At ff and 85 C the VDD pin drew 1,157 nA with EN low, against
+       1,000 nA.
+     - The decoder's cells draw 570 nA and the 19 buffers about 135 nA
+       there. Of the macro's own share, 250 nA ran through the V-to-I
+       diode into the off follower, and the PMOS drain switches of
+       0.13 um length leaked 11 to 26 nA each.
+     - The follower's drain has its own switch, and the drain switches
+       are 0.5 um long (1 um in bias_amp). The pin now draws 868 nA.
    * - The decoder's Yosys netlist could not be typed out at first.
      - Yosys joins therm_next[7] to code[7] with an assign, since the
        thermometer line 7 is the MSB itself.

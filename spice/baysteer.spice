@@ -7,7 +7,7 @@ xinv_en_b en_b EN VDD VSS sg13g2_inv_1
 xinv_en en en_b VDD VSS sg13g2_inv_1
 
 * reference and trim
-xvtoi VDD VSS VREF vbp en_b vtoi
+xvtoi VDD VSS VREF vbp en_b en vtoi
 xtrim VDD VSS vbp TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 stack_drain vcas vcas cas_diode en en_b trim_mirror
 
 * unit array with its bias generator, whose reference stack is regulated by bias_amp

@@ -1,6 +1,6 @@
 * V-to-I converter: op-amp forcing VREF on the follower source
 
-.subckt vtoi VDD VSS VREF VBP EN_B
+.subckt vtoi VDD VSS VREF VBP EN_B EN
 xamp VDD VSS VREF FB GATE VBP EN_B opamp
-xstage VDD VSS GATE FB VBP EN_B vi_stage
+xstage VDD VSS GATE FB VBP EN_B EN vi_stage
 .ends

@@ -75,3 +75,15 @@ C {lab_pin.sym} 220 -830 0 0 {name=l39 lab=DD}
 C {lab_pin.sym} 180 -800 0 0 {name=l40 lab=EN_B}
 C {lab_pin.sym} 220 -770 0 0 {name=l41 lab=DF}
 C {lab_pin.sym} 220 -800 0 0 {name=l42 lab=VDD}
+C {ipin.sym} -100 -320 0 0 {name=p7 lab=EN}
+T {nmos halves of both switches: at ss, 1.08 V and -20 C vbp sits near 0.5 V, where a pmos switch with its gate at ground hardly conducts} 500 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -600 0 0 {name=MDSN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 -630 0 0 {name=l43 lab=DD}
+C {lab_pin.sym} 430 -600 0 0 {name=l44 lab=EN}
+C {lab_pin.sym} 470 -570 0 0 {name=l45 lab=VBP}
+C {lab_pin.sym} 470 -600 0 0 {name=l46 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -800 0 0 {name=MFSN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 -830 0 0 {name=l47 lab=DD}
+C {lab_pin.sym} 430 -800 0 0 {name=l48 lab=EN}
+C {lab_pin.sym} 470 -770 0 0 {name=l49 lab=DF}
+C {lab_pin.sym} 470 -800 0 0 {name=l50 lab=VSS}

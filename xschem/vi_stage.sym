@@ -28,3 +28,6 @@ T {@name} -40 -100 0 0 0.2 0.2 {}
 L 4 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=EN_B dir=in}
 T {EN_B} -55 33 0 0 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=EN dir=in}
+T {EN} -55 13 0 0 0.15 0.15 {}
