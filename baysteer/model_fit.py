@@ -1,11 +1,15 @@
 import math
 import re
+from pathlib import Path
+
+import numpy as np
 
 SEGMENTS = 15
 BITS = 4
 TRIM_BITS = 5
 TRIM_SEGMENTS = 7
 TRIM_CODES = 32
+BAND = 0.01
 
 
 class ModelFitError(ValueError):
@@ -109,24 +113,29 @@ def trim_gain(parameters, trim):
                                           for name, level in trim_lines(trim).items())
 
 
-def macro_control(cases):
+def macro_control(cases, transient=""):
     """Control block that runs one operating point of the macro deck for each case, in order.
 
-    cases are (label, trim, code, iout). The deck itself must be written for the first case, whose
-    supply level the later cases reuse for their logic sources."""
+    cases are (label, trim, code, iout, electrode), with electrode 1 for RANGE high. The deck itself
+    must be written for the first case in the LED range, whose supply level the later cases reuse for
+    their logic sources. transient, a block of control lines, runs right after the first case."""
     if not cases:
         raise ModelFitError("no case to run")
+    if cases[0][4]:
+        raise ModelFitError(f"the first case {cases[0][0]} must be in the LED range, as the deck is written")
     read = ["let current = -i(vout)", 'echo "iout_{label} = $&current"']
     lines = ["op", "let supply = v(vdd)", 'set supply = "$&supply"']
     lines += [line.format(label=cases[0][0]) for line in read]
-    for label, trim, code, iout in cases[1:]:
+    if transient:
+        lines += ["", transient.rstrip("\n")]
+    for label, trim, code, iout, electrode in cases[1:]:
         lines.append("")
         for bit, high in trim_bits(trim).items():
             lines.append(f"alter vtrim{bit} dc = {'$supply' if high else 0}")
         # the decoder lines sit inside the code_drive instance xcode
         for name, high in code_lines(code).items():
             lines.append(f"alter v.xcode.v{name} dc = {'$supply' if high else 0}")
-        lines += [f"alter vout dc = {iout}", "op"]
+        lines += [f"alter vrange dc = {'$supply' if electrode else 0}", f"alter vout dc = {iout}", "op"]
         lines += [line.format(label=label) for line in read]
     return "\n".join(lines) + "\n"
 
@@ -163,3 +172,113 @@ def worst(errors):
     values = dict(zip(errors, _finite(errors.values(), "the case errors")))
     label = max(values, key=lambda name: abs(values[name]))
     return label, values[label]
+
+
+def range_ratio(led, electrode):
+    """Sum of the group currents with RANGE high over their sum with RANGE low, from the same groups."""
+    if not led or set(led) != set(electrode):
+        raise ModelFitError(f"the two ranges hold different groups: {sorted(led)} against {sorted(electrode)}")
+    names = sorted(led)
+    low = _finite([led[name] for name in names], "the LED range's group currents")
+    high = _finite([electrode[name] for name in names], "the electrode range's group currents")
+    if min(low) <= 0 or min(high) <= 0:
+        raise ModelFitError(f"a group current is not positive: {dict(zip(names, low))}, {dict(zip(names, high))}")
+    return sum(high) / sum(low)
+
+
+def read_mode_waveform(path):
+    """Time, EN voltage and IOUT current from wrdata with wr_singlescale and wr_vecnames."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelFitError(f"can't read {path}: {error.strerror}") from None
+    if not lines or lines[0] != ["time", "v(en)", "current"]:
+        raise ModelFitError(f"{path} does not start with the names time, v(en) and current")
+    try:
+        rows = np.array([[float(word) for word in words] for words in lines[1:]])
+    except ValueError:
+        raise ModelFitError(f"{path} holds a row that is not numbers") from None
+    if rows.ndim != 2 or rows.shape[0] < 3 or rows.shape[1] != 3:
+        raise ModelFitError(f"{path} does not hold rows of time, v(en) and current")
+    if not np.all(np.isfinite(rows)):
+        raise ModelFitError(f"{path} holds a value that is not finite")
+    time, enable, current = rows.T
+    if np.any(np.diff(time) <= 0):
+        raise ModelFitError(f"{path}: the time does not rise from one sample to the next")
+    return time, enable, current
+
+
+def _crossing(time, values, index, level):
+    """Time at which values pass level between samples index and index + 1."""
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def enable_edges(time, enable, supply):
+    """Times at which EN falls and then rises through half the supply, each exactly once."""
+    high = enable > supply / 2
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if len(changes) != 2 or not high[0] or high[changes[0] + 1] or not high[-1]:
+        raise ModelFitError(f"EN does not fall once and rise once through {supply / 2:g} V in the run")
+    fall, rise = (_crossing(time, enable, index, supply / 2) for index in changes)
+    return fall, rise
+
+
+def operating_current(time, current, fall):
+    """IOUT before EN falls, which must be steady within BAND."""
+    before = time < fall
+    if np.count_nonzero(before) < 2:
+        raise ModelFitError("the run holds no samples before EN falls")
+    level = float(current[0])
+    if not level > 0:
+        raise ModelFitError(f"IOUT sinks {level:g} A before EN falls")
+    if np.any(np.abs(current[before] / level - 1) > BAND):
+        raise ModelFitError("IOUT is not steady within 1 % before EN falls")
+    return level
+
+
+def off_time(time, current, fall, rise, full_scale):
+    """From EN falling until IOUT stays below BAND of full scale, up to EN rising."""
+    if not full_scale > 0 or not time[0] < fall < rise <= time[-1]:
+        raise ModelFitError(f"no power-down to time: full scale {full_scale:g} A, EN falls at {fall:g} s, "
+                            f"rises at {rise:g} s, run of {time[0]:g} to {time[-1]:g} s")
+    level = BAND * full_scale
+    if np.interp(fall, time, current) <= level:
+        raise ModelFitError("IOUT is already below 1 % of full scale when EN falls")
+
+    # from the last sample before the edge to the last one before EN rises
+    window = np.arange(np.searchsorted(time, fall) - 1, np.searchsorted(time, rise))
+    if current[window[-1]] > level:
+        raise ModelFitError(f"IOUT never stays below 1 % of full scale ({level:g} A) before EN rises")
+    above = window[current[window] > level]
+    if above.size == 0:
+        raise ModelFitError("IOUT is below 1 % of full scale at the sample before EN falls")
+    return _crossing(time, current, above[-1], level) - fall
+
+
+def wake_time(time, current, rise, final):
+    """From EN rising until IOUT stays within BAND of final to the end of the run."""
+    if not final > 0 or not time[0] < rise < time[-1]:
+        raise ModelFitError(f"no wake to time: final {final:g} A, EN rises at {rise:g} s, run ends at {time[-1]:g} s")
+    if abs(np.interp(rise, time, current) - final) <= BAND * final:
+        raise ModelFitError("IOUT is already within 1 % of its final value when EN rises")
+
+    window = np.arange(np.searchsorted(time, rise) - 1, len(time))
+    outside = window[np.abs(current[window] - final) > BAND * final]
+    if outside.size == 0:
+        raise ModelFitError("IOUT is within 1 % of its final value at the sample before EN rises")
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise ModelFitError("IOUT does not settle within 1 % of its final value by the end of the run")
+    edge = final + math.copysign(BAND * final, current[last] - final)
+    return _crossing(time, current, last, edge) - rise
+
+
+def mode_times(path, supply):
+    """Wake and off times of a run of the macro at code 255 in which EN falls and rises once."""
+    time, enable, current = read_mode_waveform(path)
+    fall, rise = enable_edges(time, enable, supply)
+    operating = operating_current(time, current, fall)
+    off = off_time(time, current, fall, rise, operating * 256 / 255)
+    return {"wake": wake_time(time, current, rise, operating), "off": off,
+            "operating": operating, "fall": fall, "rise": rise}

@@ -17,6 +17,7 @@ GROUPS = [f"t{k}" for k in range(15)] + ["b3", "b2", "b1", "b0", "dump"]
 UNITS = {**{f"t{k}": 16 for k in range(15)}, "b3": 8, "b2": 4, "b1": 2, "b0": 1, "dump": 1}
 PINS = [f"t{k}" for k in range(14, -1, -1)] + ["b3", "b2", "b1", "b0"]
 SEEDS = {"tt": 1, "slow": 2, "fast": 3}
+ELECTRODE_SEEDS = {"slow": 4}
 SAMPLES = 300
 PARTS = 1000
 TRIMMED_BAND = 0.05
@@ -43,6 +44,17 @@ def read_bench(path):
     return parameters, float(sigma)
 
 
+def electrode_sigma(record):
+    """Unit sigma of the electrode range from a model bench record, whose parameters must hold range_ratio."""
+    sigma = record.get("unit_sigma_electrode")
+    ratio = record.get("parameters", {}).get("range_ratio")
+    if not isinstance(sigma, (int, float)) or not 0 < sigma < 0.5:
+        raise RecordError(f"the model bench's record gives no electrode range unit sigma: {sigma}")
+    if not isinstance(ratio, (int, float)) or not ratio > 0:
+        raise RecordError(f"the model bench's record gives no range_ratio: {ratio}")
+    return float(sigma)
+
+
 def draw_errors(parameters, sigma, normals):
     """Group errors of one part: the block run's own error plus sigma/sqrt(units) times a standard normal."""
     if len(normals) != len(GROUPS):
@@ -61,11 +73,11 @@ def code_levels():
     return lines
 
 
-def model_deck(title, corner, parts, codes, iout):
+def model_deck(title, corner, parts, codes, iout, electrode=False):
     """One deck with a model instance a part, each with its own trim pins and its own IOUT source.
 
     parts is a list of (parameters, trim code). codes is "sweep" for a DC sweep of every code,
-    or a code for one operating point."""
+    or a code for one operating point. EN is high, and RANGE is high for the electrode range."""
     lines = [title, f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
              "vdd vdd 0 {vdd}", "vdump dump 0 {vdd}", "vref_source vref_source 0 0.25", "rref vref_source vref 10k",
              f"vcode code 0 {255 if codes == 'sweep' else codes}"]
@@ -74,7 +86,8 @@ def model_deck(title, corner, parts, codes, iout):
         for bit in range(5):
             lines.append(f"vtrim{bit}_{index} trim{bit}_{index} 0 {{vdd*{(trim_code >> bit) & 1}}}")
         trims = " ".join(f"trim{bit}_{index}" for bit in range(4, -1, -1))
-        lines.append(f"n{index} vdd 0 vref iout_{index} dump {trims} {' '.join(PINS)} part_{index}")
+        lines.append(f"n{index} vdd 0 vref iout_{index} dump {trims} vdd {'vdd' if electrode else '0'} "
+                     f"{' '.join(PINS)} part_{index}")
         lines.append(f".model part_{index} baysteer " + " ".join(f"{key}={value:.9g}" for key, value in parameters.items()))
         lines.append(f"vout_{index} iout_{index} 0 {iout}")
     # wrdata reads "-i(a) -i(b)" as one difference, so the signs are turned in read_output
@@ -194,6 +207,10 @@ def records(corner, runner, today):
         for index, row in enumerate(dnl):
             table.write(f"{index}," + ",".join(f"{value:.5f}" for value in row) + "\n")
 
+    # electrode range, every group drawn from the unit sigma of that range
+    if corner in ELECTRODE_SEEDS:
+        result["electrode_mismatch"] = electrode_records(corner, runner, record, parameters, conditions)
+
     # production trim at 27 C and 1.2 V on parts of this process, then full scale at the corner
     production, production_sigma, production_record = runner.bench(corner, production=True)
     parts = generator.standard_normal((PARTS, len(GROUPS)))
@@ -208,6 +225,26 @@ def records(corner, runner, today):
     result["trim"] = {"parts": PARTS, "within": within_band(full_scales),
                       "full_scale_ua": summary(full_scales * 1e6), "codes": sorted(set(codes))}
     return result
+
+
+def electrode_records(corner, runner, record, parameters, conditions):
+    sigma = electrode_sigma(record)
+    seed = ELECTRODE_SEEDS[corner]
+    normals = np.random.default_rng(seed).standard_normal((SAMPLES, len(GROUPS)))
+    samples = [(draw_errors(parameters, sigma, draw), 16) for draw in normals]
+    transfers = runner.simulate(f"electrode-{corner}", model_deck(
+        f"model mismatch samples in the electrode range at {corner}", conditions, samples, "sweep", 0.6,
+        electrode=True), SAMPLES, 256)
+    dnl_max, inl_max, dnl, _ = linearity(transfers)
+    with open(runner.out / f"electrode-dnl-{corner}.csv", "w") as table:
+        table.write("sample," + ",".join(f"code_{code}" for code in range(1, 256)) + "\n")
+        for index, row in enumerate(dnl):
+            table.write(f"{index}," + ",".join(f"{value:.5f}" for value in row) + "\n")
+    return {"samples": SAMPLES, "seed": seed, "unit_sigma": sigma,
+            "range_ratio": parameters["range_ratio"], "full_scale_ua": summary(transfers[:, -1] * 256 / 255 * 1e6),
+            "passing": passing(dnl_max, inl_max), "dnl_lsb": summary(dnl_max), "inl_lsb": summary(inl_max),
+            "dnl_max_lsb": [round(float(value), 6) for value in dnl_max],
+            "inl_max_lsb": [round(float(value), 6) for value in inl_max]}
 
 
 def summary(values):
@@ -232,7 +269,7 @@ def main(argv=None):
     results = {}
     try:
         for corner in args.corners:
-            for name in ("transfer", "mismatch", "trim-measure", "trim-trimmed"):
+            for name in ("transfer", "mismatch", "electrode", "trim-measure", "trim-trimmed"):
                 (runner.out / f"{name}-{corner}").mkdir(exist_ok=True)
                 spice_init(runner.out / f"{name}-{corner}", args.osdi)
             results[corner] = records(corner, runner, today)
@@ -240,6 +277,9 @@ def main(argv=None):
             mismatch = results[corner]["mismatch"]
             print(f"{corner}: {mismatch['passing']} of {mismatch['samples']} samples pass, "
                   f"worst DNL {mismatch['dnl_lsb']['max']:.3f} LSB, worst INL {mismatch['inl_lsb']['max']:.3f} LSB")
+            if electrode := results[corner].get("electrode_mismatch"):
+                print(f"{corner}, electrode range: {electrode['passing']} of {electrode['samples']} samples pass, "
+                      f"worst DNL {electrode['dnl_lsb']['max']:.3f} LSB, worst INL {electrode['inl_lsb']['max']:.3f} LSB")
     except (RecordError, trim.TrimError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1

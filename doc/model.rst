@@ -1,11 +1,15 @@
 Behavioural model
 =================
 
-model/baysteer.va is a static Verilog-A model of the macro for OpenVAF. Its pins are those of the SPICE level ``baysteer``, so the decoder's registered lines T14 to T0 and B3 to B0 are its code pins. ``make all`` compiles it to build/model/baysteer.osdi, which ngspice loads with ``pre_osdi`` in a control block ahead of the circuit, or through the ``osdi`` key of [spice] in signoff/baysteer.toml.
+model/baysteer.va is a Verilog-A model of the macro for OpenVAF. Its pins are those of the SPICE level ``baysteer`` in the same order, so EN and RANGE follow TRIM0 and the decoder's registered lines T14 to T0 and B3 to B0 are its code pins. ``make all`` compiles it to build/model/baysteer.osdi, which ngspice loads with ``pre_osdi`` in a control block ahead of the circuit, or through the ``osdi`` key of [spice] in signoff/baysteer.toml.
 
 The reference current is the transconductance times V(VREF). The trim gain is a fixed part plus one weight for each switched group of the trim mirror that is on (TRIM1 and TRIM0, and the seven thermometer segments that TRIM[4:2] turns on, segment k while the value of TRIM[4:2] exceeds k), and the unit current is I_REF times that gain times the unit's share of I_T. The share is not constant over the trim codes, because the units and the reference stack do not track exactly as I_T changes, so it is taken as unit × (1 + unit_slope × x + unit_curvature × x²), with x = gain / gain_nominal − 1. Group k of n_k units (16 for T14 to T0, and 8, 4, 2 and 1 for B3 to B0) carries n_k times the unit current times (1 + error_k). IOUT sinks the sum of the groups whose lines are high, and IDUMP sinks the others and the dump unit. Both currents are scaled by 1 + relative_conductance × (V − vref_out), with V the voltage of the pin against VSS.
 
-A pin counts as high through a tanh about half of V(VDD) with a width of 20 mV, because OpenVAF is continuous in time only. The model draws no current from VDD, VREF or the digital pins, and it has no dynamics.
+With RANGE high every group current and the dump unit are multiplied by range_ratio, so the electrode range keeps the LED range's trim gain, unit share, group errors and output conductance.
+
+EN acts through a wake state a, the voltage of an internal node, which is 1 while the macro operates and 0 in power-down, and both IOUT and IDUMP are multiplied by it. The state is a first-order lag of EN with its own time constant in each direction, da/dt = e × (1 − a) / τ_wake − (1 − e) × a / τ_off, where e is the logic level of EN, τ_wake = wake_time / ln 100 and τ_off = off_time / ln(100 × 255/256). After EN rises the current is within 1 % of its final value after ln 100 time constants, which is wake_time. After EN falls the current at code 255, 255/256 of full scale, is below 1 % of full scale after ln(100 × 255/256) time constants, which is off_time. The node's balance is scaled by 1 pF to keep its currents near those of the circuit. The lag is the same at every code and in both ranges, and the model shows neither an overshoot on wake, nor a wake that depends on how long the power-down lasted, nor the leakage in power-down.
+
+A pin counts as high through a tanh about half of V(VDD) with a width of 20 mV, because OpenVAF is continuous in time only. The model draws no current from VDD, VREF or the digital pins, and the wake state is its only dynamics.
 
 .. list-table::
    :header-rows: 1
@@ -58,22 +62,39 @@ A pin counts as high through a tanh about half of V(VDD) with a width of 20 mV, 
      - V
      - width of the logic threshold
      - 20 mV
+   * - range_ratio
+     -
+     - full scale with RANGE high over that with RANGE low (nominally 1/8)
+     - sum of the 20 group currents at the electrode range's I_T and I_CAS over their sum at the LED range's, at trim code 16
+   * - wake_time
+     - s
+     - from EN rising until IOUT stays within 1 % of its final value
+     - the macro at code 255 after a 20 µs power-down
+   * - off_time
+     - s
+     - from EN falling until IOUT at code 255 is below 1 % of full scale
+     - the same run
 
 Block runs
 ----------
 
 The model bench (``signoff sim signoff/baysteer.toml model --corner CORNER``, benches/model.py) simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner of the run, with source_array extracted (capacitance only) and the other blocks from their schematics:
 
-- vtoi with the trim mirror and bias_gen as its load, with VREF at 0.25 V through 10 kΩ and the trim pins through 1 kΩ. I_REF is the drain current of the follower, and I_T and I_CAS are read through 0 V sources at each of the 32 trim codes.
-- source_array with its 20 switch cells, its reference stack fed from bench current sources. Every select line is high, IDUMP is held at VDD, and each group is read through a 0 V source between its drain and its switch. One deck runs four operating points in turn with ``alter``: the code-16 I_T and I_CAS of the first run with IOUT at 0.6 V and at 1.0 V, then the code-0 and code-31 currents with IOUT at 0.6 V.
-- 256 separate unit_cell instances on a bias_gen fed at the code-16 currents, each drain held at 0.6 V, with the kit's statistical sg13_lv models and the header's seed. σ(I)/I of the unit is the sample standard deviation over the mean.
+- vtoi with the trim mirror, the range divider, bias_amp and bias_gen as its load, with VREF at 0.25 V through 10 kΩ and the trim and RANGE pins through 1 kΩ. I_REF is the drain current of the follower, and I_T and I_CAS are read through 0 V sources between the range divider and the reference stack, at each of the 32 trim codes with RANGE low and at trim code 16 with RANGE high.
+- source_array with its 20 switch cells, its reference stack fed from bench current sources. Every select line is high, IDUMP is held at VDD, and each group is read through a 0 V source between its drain and its switch. One deck runs five operating points in turn with ``alter``: the code-16 I_T and I_CAS of the first run with IOUT at 0.6 V and at 1.0 V, then the code-0 and code-31 currents and the code-16 currents with RANGE high, each with IOUT at 0.6 V.
+- 256 separate unit_cell instances on a bias_gen fed at the code-16 currents, each drain held at 0.6 V, with the kit's statistical sg13_lv models and the header's seed, and then the same units at the currents with RANGE high. σ(I)/I of the unit is the sample standard deviation over the mean, in each range.
+- The whole macro at trim code 16 and code 255 with IOUT held at 0.6 V, in a transient of 35.5 µs that starts from the operating point. EN falls at 0.5 µs and rises at 20.5 µs with 1 ns edges, and each edge is timed where v(EN) crosses half the supply. The final value is IOUT before EN falls, which must be steady within 1 %. off_time runs until IOUT stays below 1 % of full scale (256/255 of that value) up to the rising edge, and wake_time until IOUT stays within 1 % of the final value to the end of the run.
 
-The share at a trim code is the sum of the 20 group currents over 256 times that code's I_T. The trim mirror at codes 0, 1, 2 and every multiple of 4, the unit share at codes 0, 16 and 31 and the conductance between 1.0 V and 0.6 V are therefore the only points that set parameters. The bench current sources stand where the trim mirror's outputs meet bias_gen, and a regulated reference stack changes only the bias ports, the node that I_T enters and the amplifier's instance, which are kept together at the head of benches/model.py.
+The share at a trim code is the sum of the 20 group currents over 256 times that code's I_T. The trim mirror at codes 0, 1, 2 and every multiple of 4, the unit share at codes 0, 16 and 31, the conductance between 1.0 V and 0.6 V, the array at trim code 16 in both ranges and the one transient are therefore the only points that set parameters. The bench current sources stand where the range divider's outputs meet bias_gen. Every leaf cell instance of the block runs (trim mirror, range divider, bias ports, amplifier, switch and unit) is kept together at the head of benches/model.py.
+
+range_ratio is taken from the array's group currents in both ranges rather than from the ratio of I_T alone. The units run near weak inversion with RANGE high, so their share of I_T and the groups' errors need not be those of the LED range, and the group sum carries both. The ratio of I_T is printed beside it (current_ratio). Each range's array is fed at its own I_T and I_CAS from the reference block run, so the electrode range keeps the separation between the block runs and the macro that model_agreement needs.
+
+The wake and off times are taken with IOUT held by a source, so they describe the macro's own pin current. A load on IOUT (such as the next stage's diode and 2 pF) adds its own response, which a circuit using the model carries itself. The times are measured in the LED range only. With RANGE high the bias nodes recharge from currents 8 times smaller, so the model's wake is optimistic there. A run in which IOUT does not fall below 1 % of full scale, does not settle by the end, or whose EN does not fall and rise once, stops the bench with an error rather than giving a time.
 
 Comparison with the transistors
 -------------------------------
 
-The whole macro on transistors is run in the deck of the trimmed bench (benches/trimmed.py), one operating point after another with ``alter`` on the trim pins, the decoder lines and the IOUT source. None of these runs sets a parameter:
+The whole macro on transistors is run in the deck of the trimmed bench (benches/trimmed.py), one operating point after another with ``alter`` on the trim pins, the decoder lines, the RANGE source and the IOUT source. The power-down transient runs in the same deck, right after the fit point. None of the operating points sets a parameter:
 
 .. list-table::
    :header-rows: 1
@@ -103,13 +124,28 @@ The whole macro on transistors is run in the deck of the trimmed bench (benches/
      - 255
      - 0.6 V
      - error_trim26_pct, error_trim7_pct
+   * - fit point, RANGE high
+     - 16
+     - 255
+     - 0.6 V
+     - electrode_fit_error_pct
+   * - RANGE high, the electrode load's level
+     - 16
+     - 255
+     - 1.0 V
+     - error_electrode_iout1v_pct
+   * - RANGE high, each case of the LED range above
+     - as above
+     - as above
+     - as above
+     - error_electrode_iout300mv_pct and so on
 
-The model deck holds one instance of the model for each case with static trim and code pins, and one more whose code is swept over every code at trim code 16. Each case's error is the model's IOUT current over the transistors' less one, with its sign. model.fs_error_pct is the largest |error| of the cases away from the fit point, and fs_error_signed_pct is that case's error with its sign. The fit point is printed apart, since it checks only that the bench's bias feed reproduces the macro. The bench also prints both full scales at the fit point (256/255 of the current at code 255), the model's largest |DNL| and |INL| over every code with an endpoint fit (model.dnl_lsb, model.inl_lsb), the unit's σ(I)/I, the shares and the parameters. It writes them, with the block currents, to model.json in its run folder, where the model records read them. Currents are echoed to six digits, so the case errors are resolved to about 0.001 %.
+IOUT at 1.0 V is a fit point only with RANGE low, where the conductance is taken, so with RANGE high it is a case. The model deck holds one instance of the model for each case with static trim, RANGE and code pins and EN high, and one more whose code is swept over every code at trim code 16 in the LED range. Each case's error is the model's IOUT current over the transistors' less one, with its sign. model.fs_error_pct is the largest |error| of the cases of both ranges away from the fit points, and fs_error_signed_pct is that case's error with its sign. The two fit points are printed apart, since they check only that the bench's bias feed reproduces the macro in each range. The bench also prints both full scales at each fit point (256/255 of the current at code 255), range_ratio, wake_us and off_us, the model's largest |DNL| and |INL| over every code with an endpoint fit (model.dnl_lsb, model.inl_lsb), the unit's σ(I)/I in both ranges, the shares and the parameters. It writes them, with the block currents, to model.json in its run folder, where the model records read them. Currents are echoed to six digits, so the case errors are resolved to about 0.001 %.
 
 Results
 -------
 
-``signoff sim signoff/baysteer.toml model --corner CORNER``, run by ``make model-records`` on 2026-12-26 at commit a4db69a (the circuit of the CI run behind the README's Results), with bias_amp, the switch drive, the dump cascode and the thermometer-coded trim bits in the macro. The transistor figures are from the schematic with source_array extracted (capacitance only), the parameters from the block runs of the same run. The errors below are the bench's, with their sign.
+These figures predate the electrode range, the power-down and the RANGE-high cases. ``signoff sim signoff/baysteer.toml model --corner CORNER``, run by ``make model-records`` on 2026-12-26 at commit a4db69a (the circuit of the CI run behind the README's Results), with bias_amp, the switch drive, the dump cascode and the thermometer-coded trim bits in the macro. The transistor figures are from the schematic with source_array extracted (capacitance only), the parameters from the block runs of the same run. The errors below are the bench's, with their sign.
 
 .. list-table::
    :header-rows: 1

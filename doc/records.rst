@@ -297,6 +297,11 @@ Each of 300 samples a corner draws the error of every group as the block run's o
 
 Every sample meets the specification's DNL and INL limits. The stretch limit of 0.35 LSB is met by every sample as well.
 
+Electrode range
+~~~~~~~~~~~~~~~
+
+At the slow corner 300 more samples are drawn in the same way in the electrode range, from a generator of their own with seed 4, with σ_u the unit's σ(I)/I that the model bench measures at the electrode range's I_T and I_CAS. The model runs with RANGE high, so every group is scaled by the bench's range_ratio, and each transfer is swept over every code with IOUT at 0.6 V. The model's groups scale alike with the IOUT voltage, so the DNL would be the same at the electrode load's 0.86 to 1.0 V. records.json holds the result under electrode_mismatch, and electrode-dnl-slow.csv the DNL of every code for each sample. No run has been made yet, since the range divider is not yet in the macro.
+
 Production trim over 1,000 parts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -10,14 +10,14 @@
     selected = selected + high*weight; \
     dumped = dumped + (1 - high)*weight;
 
-module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
+module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN, RANGE,
                 T14, T13, T12, T11, T10, T9, T8, T7,
                 T6, T5, T4, T3, T2, T1, T0, B3, B2, B1, B0);
     inout VDD, VSS, VREF, IOUT, IDUMP;
-    input TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+    input TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN, RANGE;
     input T14, T13, T12, T11, T10, T9, T8, T7;
     input T6, T5, T4, T3, T2, T1, T0, B3, B2, B1, B0;
-    electrical VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+    electrical VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN, RANGE;
     electrical T14, T13, T12, T11, T10, T9, T8, T7;
     electrical T6, T5, T4, T3, T2, T1, T0, B3, B2, B1, B0;
 
@@ -68,8 +68,19 @@ module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
     parameter real vref_out = 0.6;
     parameter real threshold_width = 0.02 from (0:inf);
 
+    // electrode range: every group current times range_ratio while RANGE is high
+    parameter real range_ratio = 0.125 from (0:inf);
+
+    // power-down: wake_time from EN rising until IOUT stays within 1 % of its final value, off_time
+    // from EN falling until IOUT at code 255 is below 1 % of full scale
+    parameter real wake_time = 5e-6 from (0:inf);
+    parameter real off_time = 0.5e-6 from (0:inf);
+
+    // wake state, 1 while operating and 0 in power-down
+    electrical awake;
+
     real i_ref, gain, offset, share, i_unit, selected, dumped, weight, high;
-    real trim4, trim3, trim2;
+    real trim4, trim3, trim2, enabled, tau_wake, tau_off;
 
     analog begin
         i_ref = transconductance*V(VREF, VSS);
@@ -88,7 +99,7 @@ module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
              + gain_segment6*trim4*trim3*trim2;
         offset = gain/gain_nominal - 1;
         share = unit*(1 + unit_slope*offset + unit_curvature*offset*offset);
-        i_unit = i_ref*gain*share;
+        i_unit = i_ref*gain*share*(1 + (range_ratio - 1)*`HIGH(RANGE));
 
         // group sum, with the dump unit always on IDUMP
         selected = 0;
@@ -113,7 +124,17 @@ module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
         `GROUP(2, error_b1, B1)
         `GROUP(1, error_b0, B0)
 
-        I(IOUT, VSS) <+ selected*(1 + relative_conductance*(V(IOUT, VSS) - vref_out));
-        I(IDUMP, VSS) <+ dumped*(1 + relative_conductance*(V(IDUMP, VSS) - vref_out));
+        // wake state, a first-order lag of EN with its own time constant each way:
+        // d(awake)/dt = enabled*(1 - awake)/tau_wake - (1 - enabled)*awake/tau_off.
+        // Code 255 sinks 255/256 of full scale, so it falls below 1 % of full scale after
+        // ln(100*255/256) time constants. The node's balance is scaled by 1 pF, which keeps its
+        // currents near the circuit's.
+        enabled = `HIGH(EN);
+        tau_wake = wake_time/ln(100);
+        tau_off = off_time/ln(100*255/256.0);
+        I(awake) <+ 1e-12*(ddt(V(awake)) - enabled*(1 - V(awake))/tau_wake + (1 - enabled)*V(awake)/tau_off);
+
+        I(IOUT, VSS) <+ V(awake)*selected*(1 + relative_conductance*(V(IOUT, VSS) - vref_out));
+        I(IDUMP, VSS) <+ V(awake)*dumped*(1 + relative_conductance*(V(IDUMP, VSS) - vref_out));
     end
 endmodule

@@ -3,6 +3,7 @@ import subprocess
 
 import pytest
 
+from baysteer.model_fit import mode_times
 from conftest import ROOT
 
 OSDI = ROOT / "build/model/baysteer.osdi"
@@ -17,10 +18,13 @@ vtrim1 trim1 0 {trim1}
 vtrim0 trim0 0 {trim0}
 vhigh high 0 1.2
 vlow low 0 0
-n1 vdd 0 vref iout dump trim4 trim3 trim2 trim1 trim0 {lines} fit
+ven en_source 0 {en}
+ren en_source en 1k
+vrange range 0 {range}
+n1 vdd 0 vref iout dump trim4 trim3 trim2 trim1 trim0 en range {lines} fit
 .model fit baysteer transconductance=32e-6 gain_fixed=0.6 gain_bit0=0.01 gain_segment0=0.05 gain_segment1=0.05
 + gain_segment2=0.05 gain_segment3=0.05 unit=0.0625
-+ error_b0=0.1 error_t14=-0.05 relative_conductance=0.01 vref_out=0.6 {curve}
++ error_b0=0.1 error_t14=-0.05 relative_conductance=0.01 vref_out=0.6 range_ratio=0.13 {curve}
 vout iout 0 {iout}
 vdump dump 0 1.2
 .control
@@ -35,12 +39,13 @@ echo "dump = $&dump"
 """
 
 
-def run(tmp_path, lines, trim4="1.2", trim0="0", iout=0.6, curve="", trim3="0", trim2="0", trim1="0"):
+def run(tmp_path, lines, trim4="1.2", trim0="0", iout=0.6, curve="", trim3="0", trim2="0", trim1="0", en="1.2",
+        electrode="0"):
     if not OSDI.is_file():
         pytest.fail(f"{OSDI} is not built: run make all")
     deck = tmp_path / "check.sp"
     deck.write_text(DECK.format(lines=" ".join(lines), trim4=trim4, trim3=trim3, trim2=trim2, trim1=trim1, trim0=trim0,
-                                iout=iout, osdi=OSDI, curve=curve))
+                                iout=iout, osdi=OSDI, curve=curve, en=en, range=electrode))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
     values = dict(re.findall(r"^(out|dump) = (\S+)$", result.stdout, re.MULTILINE))
     assert result.returncode == 0 and len(values) == 2, result.stdout + result.stderr
@@ -99,3 +104,52 @@ def test_trim_segments_follow_trim_4_to_2(tmp_path, trim, gain):
     levels = {f"trim{bit}": "1.2" if (trim >> bit) & 1 else "0" for bit in range(5)}
     out, _ = run(tmp_path, ["high"] * 19, curve=SEGMENTS, **levels)
     assert out == pytest.approx((255 - 0.8 + 0.1) * UNIT * gain / 0.8, rel=1e-5)
+
+
+def test_electrode_range_scales_every_group_and_the_dump(tmp_path):
+    code_one = ALL_OFF[:-1] + ["high"]
+    out, dump = run(tmp_path, code_one)
+    electrode_out, electrode_dump = run(tmp_path, code_one, electrode="1.2")
+    assert electrode_out == pytest.approx(0.13 * out, rel=1e-6)
+    assert electrode_dump == pytest.approx(0.13 * dump, rel=1e-6)
+
+
+def test_power_down_sinks_nothing(tmp_path):
+    out, dump = run(tmp_path, ["high"] * 19, en="0")
+    assert abs(out) < 1e-15 and abs(dump) < 1e-15
+
+
+WAKE = """model wake check
+vdd vdd 0 1.2
+vref vref 0 0.25
+vhigh high 0 1.2
+ven en_source 0 1.2
+ren en_source en 1k
+n1 vdd 0 vref iout dump high 0 0 0 0 en 0 {lines} fit
+.model fit baysteer wake_time=4u off_time=0.6u
+vout iout 0 0.6
+vdump dump 0 1.2
+.control
+pre_osdi {osdi}
+alter @ven[pwl] = [ 0 1.2 1u 1.2 1.001u 0 21u 0 21.001u 1.2 ]
+tran 10n 40u 0 20n
+let current = -i(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata {path} v(en) current
+.endc
+.end
+"""
+
+
+def test_wake_and_off_times_are_the_parameters(tmp_path):
+    if not OSDI.is_file():
+        pytest.fail(f"{OSDI} is not built: run make all")
+    deck = tmp_path / "wake.sp"
+    waveform = tmp_path / "wake.txt"
+    deck.write_text(WAKE.format(lines=" ".join(["high"] * 19), osdi=OSDI, path=waveform))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    times = mode_times(waveform, 1.2)
+    assert times["wake"] == pytest.approx(4e-6, rel=0.01)
+    assert times["off"] == pytest.approx(0.6e-6, rel=0.01)

@@ -1,11 +1,12 @@
 import math
 import subprocess
 
+import numpy as np
 import pytest
 
-from baysteer.model_fit import (ModelFitError, case_errors, code_lines, macro_control, read_currents,
-                                relative_conductance, share, share_curve, trim_bits, trim_gain, trim_gains,
-                                trim_lines, worst)
+from baysteer.model_fit import (ModelFitError, case_errors, code_lines, macro_control, mode_times, range_ratio,
+                                read_currents, relative_conductance, share, share_curve, trim_bits, trim_gain,
+                                trim_gains, trim_lines, worst)
 from conftest import ROOT
 
 CURVE = {"unit": 0.0625, "unit_slope": -0.05, "unit_curvature": 0.06, "gain_nominal": 0.8}
@@ -148,11 +149,12 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vrange range 0 0
 xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive tmask=32767 bmask=15
 * code times 1 uA, scaled by 1 + trim/32 and by the IOUT voltage
 bcode iout 0 i = 1e-6*v(iout)*(16*(v(t0)+v(t1)+v(t2)+v(t3)+v(t4)+v(t5)+v(t6)+v(t7)+v(t8)+v(t9)+v(t10)+v(t11)+v(t12)+v(t13)+v(t14))
 + + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0))/v(vdd)
-+ * (1 + (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0))/v(vdd)/32)
++ * (1 + (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0))/v(vdd)/32) * (1 - 0.875*v(range)/v(vdd))
 vout iout 0 0.6
 .control
 {control}
@@ -162,20 +164,28 @@ vout iout 0 0.6
 
 
 def test_control_steps_through_every_case(tmp_path):
-    cases = [("fit", 16, 255, 0.6), ("low", 16, 255, 0.3), ("half", 16, 128, 0.6), ("small", 7, 64, 0.6),
-             ("odd", 26, 5, 1.0)]
+    cases = [("fit", 16, 255, 0.6, 0), ("low", 16, 255, 0.3, 0), ("electrode", 16, 255, 0.6, 1),
+             ("half", 16, 128, 0.6, 0), ("small", 7, 64, 0.6, 1), ("odd", 26, 5, 1.0, 0)]
     deck = tmp_path / "control.sp"
-    deck.write_text(MACRO.format(root=ROOT, control=macro_control(cases)))
+    deck.write_text(MACRO.format(root=ROOT, control=macro_control(cases, 'echo "between = 1"')))
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
     currents = read_currents(run.stdout, [case[0] for case in cases])
-    for label, trim, code, iout in cases:
-        assert currents[label] == pytest.approx(code * 1e-6 * (1 + trim / 32) * iout, rel=1e-6), label
+    for label, trim, code, iout, electrode in cases:
+        expected = code * 1e-6 * (1 + trim / 32) * iout * (0.125 if electrode else 1)
+        assert currents[label] == pytest.approx(expected, rel=1e-6), label
+
+    # the transient block runs once, after the first case
+    lines = run.stdout.splitlines()
+    assert lines.count("between = 1") == 1
+    assert lines.index("iout_fit = " + lines[lines.index("between = 1") - 1].split(" = ")[1]) \
+        < lines.index("between = 1") < [index for index, line in enumerate(lines) if line.startswith("iout_low")][0]
 
 
-def test_control_needs_a_case():
+@pytest.mark.parametrize("cases", [[], [("electrode", 16, 255, 0.6, 1), ("fit", 16, 255, 0.6, 0)]])
+def test_control_needs_a_first_case_in_the_led_range(cases):
     with pytest.raises(ModelFitError):
-        macro_control([])
+        macro_control(cases)
 
 
 def test_read_currents():
@@ -216,3 +226,129 @@ def test_worst_takes_the_largest_magnitude(errors, expected):
 def test_worst_refuses_empty_or_not_a_number(errors):
     with pytest.raises(ModelFitError):
         worst(errors)
+
+
+def test_range_ratio_of_known_groups():
+    led = {"t0": 16e-6, "b0": 1e-6, "dump": 1.2e-6}
+    electrode = {"dump": 0.15e-6, "b0": 0.1e-6, "t0": 2e-6}
+    assert range_ratio(led, electrode) == pytest.approx(2.25 / 18.2, rel=1e-12)
+    # the electrode range divides, so the ranges in the wrong order give the inverse
+    assert range_ratio(electrode, led) == pytest.approx(18.2 / 2.25, rel=1e-12)
+
+
+@pytest.mark.parametrize("electrode", [
+    {"t0": 2e-6, "b0": 0.1e-6},
+    {"t0": 2e-6, "b0": 0.1e-6, "dump": 0.1e-6, "b1": 0.2e-6},
+    {"t0": 2e-6, "b0": 0.0, "dump": 0.1e-6},
+    {"t0": 2e-6, "b0": math.nan, "dump": 0.1e-6},
+])
+def test_range_ratio_refuses_other_groups_or_bad_currents(electrode):
+    with pytest.raises(ModelFitError):
+        range_ratio({"t0": 16e-6, "b0": 1e-6, "dump": 1e-6}, electrode)
+
+
+# a power-down from 1 us to 21 us at 1.2 V with 1 ns EN edges, IOUT a first-order lag of EN
+OPERATING = 102e-6
+TAU_OFF = 0.13e-6
+TAU_WAKE = 0.9e-6
+
+
+def power_down(tau_off=TAU_OFF, tau_wake=TAU_WAKE, fall=1e-6, rise=21e-6, end=36e-6, overshoot=0.0, floor=0.0):
+    """EN and IOUT of a power-down; the wake rises from zero, or with overshoot jumps above and decays."""
+    time = np.unique(np.round(np.concatenate([np.linspace(0, end, 3601), np.linspace(fall, fall + 2e-6, 2001),
+                                              np.linspace(rise, rise + 8e-6, 8001)]), 15))
+    enable = 1.2 * np.clip(1 - (time - fall) / 1e-9, 0, 1) + 1.2 * np.clip((time - rise) / 1e-9, 0, 1)
+    current = np.full_like(time, OPERATING)
+    off = (time > fall) & (time <= rise)
+    current[off] = OPERATING * np.exp(-(time[off] - fall) / tau_off) + floor
+    on = time > rise
+    decay = np.exp(-(time[on] - rise) / tau_wake)
+    current[on] = OPERATING * (1 + overshoot * decay) if overshoot else OPERATING * (1 - decay)
+    return time, enable, current
+
+
+def write(path, time, enable, current, header="time v(en) current"):
+    rows = "\n".join(f"{a:.12e} {b:.6e} {c:.9e}" for a, b, c in zip(time, enable, current))
+    path.write_text(f" {header}\n{rows}\n")
+    return path
+
+
+def test_mode_times_of_a_known_lag(tmp_path):
+    times = mode_times(write(tmp_path / "wake.txt", *power_down()), 1.2)
+    assert times["off"] == pytest.approx(TAU_OFF * math.log(100 * 255 / 256), rel=0.01)
+    assert times["fall"] == pytest.approx(1e-6 + 0.5e-9, rel=1e-6)
+    assert times["rise"] == pytest.approx(21e-6 + 0.5e-9, rel=1e-6)
+    assert times["operating"] == OPERATING
+
+
+def test_wake_from_below_and_from_above(tmp_path):
+    times = mode_times(write(tmp_path / "below.txt", *power_down()), 1.2)
+    assert times["wake"] == pytest.approx(TAU_WAKE * math.log(100), rel=0.01)
+
+    # an overshoot of 20 % that decays is within 1 % after ln(20) time constants
+    times = mode_times(write(tmp_path / "above.txt", *power_down(overshoot=0.2)), 1.2)
+    assert times["wake"] == pytest.approx(TAU_WAKE * math.log(20), rel=0.01)
+
+
+def test_edges_in_the_other_order_fail(tmp_path):
+    time, enable, current = power_down()
+    with pytest.raises(ModelFitError, match="EN does not fall once"):
+        mode_times(write(tmp_path / "swapped.txt", time, 1.2 - enable, current), 1.2)
+
+
+def test_a_macro_that_ignores_en_fails(tmp_path):
+    time, enable, _ = power_down()
+    with pytest.raises(ModelFitError, match="never stays below"):
+        mode_times(write(tmp_path / "deaf.txt", time, enable, np.full_like(time, OPERATING)), 1.2)
+
+
+def test_a_current_that_stays_above_one_percent_fails(tmp_path):
+    with pytest.raises(ModelFitError, match="never stays below"):
+        mode_times(write(tmp_path / "leaky.txt", *power_down(floor=0.02 * OPERATING)), 1.2)
+
+
+def test_a_run_that_ends_before_the_wake_settles_fails(tmp_path):
+    with pytest.raises(ModelFitError, match="does not settle"):
+        mode_times(write(tmp_path / "short.txt", *power_down(tau_wake=4e-6, end=29e-6)), 1.2)
+
+
+def test_a_current_that_moves_before_en_falls_fails(tmp_path):
+    time, enable, current = power_down()
+    current[(time > 0.2e-6) & (time < 0.5e-6)] *= 1.05
+    with pytest.raises(ModelFitError, match="not steady"):
+        mode_times(write(tmp_path / "unsteady.txt", time, enable, current), 1.2)
+
+
+@pytest.mark.parametrize("change", ["header", "garbled", "nan", "time", "columns", "missing"])
+def test_a_missing_or_garbled_waveform_fails(tmp_path, change):
+    time, enable, current = power_down()
+    path = write(tmp_path / "wake.txt", time, enable, current)
+    text = path.read_text().splitlines()
+    if change == "header":
+        path.write_text("\n".join(text[1:]) + "\n")
+    elif change == "garbled":
+        text[500] = text[500].replace("e-", "x-", 1)
+        path.write_text("\n".join(text) + "\n")
+    elif change == "nan":
+        text[500] = " ".join(text[500].split()[:2] + ["nan"])
+        path.write_text("\n".join(text) + "\n")
+    elif change == "time":
+        text[500], text[501] = text[501], text[500]
+        path.write_text("\n".join(text) + "\n")
+    elif change == "columns":
+        text[500] = " ".join(text[500].split()[:2])
+        path.write_text("\n".join(text) + "\n")
+    else:
+        path.unlink()
+    with pytest.raises(ModelFitError):
+        mode_times(path, 1.2)
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ({"trim7": 0.3, "electrode_iout300mv": -0.45}, ("electrode_iout300mv", -0.45)),
+    ({"electrode_iout300mv": -0.45, "trim7": 0.3}, ("electrode_iout300mv", -0.45)),
+    ({"electrode_trim7": 0.2, "iout300mv": 0.15}, ("electrode_trim7", 0.2)),
+    ({"iout300mv": 0.15, "electrode_trim7": 0.2}, ("electrode_trim7", 0.2)),
+])
+def test_worst_spans_both_ranges(errors, expected):
+    assert worst(errors) == expected

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from baysteer.model_records import (GROUPS, RecordError, draw_errors, linearity, model_deck, passing, read_bench,
-                                    read_output, within_band)
+from baysteer.model_records import (GROUPS, RecordError, draw_errors, electrode_sigma, linearity, model_deck, passing,
+                                    read_bench, read_output, within_band)
 from conftest import CASES
 
 LSB = 0.4e-6
@@ -111,3 +111,27 @@ def test_deck_gives_each_part_its_trim_code():
     assert "vtrim1_1 trim1_1 0 {vdd*0}" in deck
     assert "vcode code 0 255" in deck and "\nop\n" in deck
     assert math.isclose(float(deck.split("transconductance=")[1].split()[0]), 3.2e-5)
+
+
+def test_deck_holds_en_high_and_selects_the_range():
+    led = model_deck("title", {"temp": 27, "vdd": 1.2}, [(parameters(), 16)], "sweep", 0.6)
+    electrode = model_deck("title", {"temp": 27, "vdd": 1.2}, [(parameters(), 16)], "sweep", 0.6, electrode=True)
+    pins = "trim4_0 trim3_0 trim2_0 trim1_0 trim0_0"
+    assert f"n0 vdd 0 vref iout_0 dump {pins} vdd 0 t14 " in led
+    assert f"n0 vdd 0 vref iout_0 dump {pins} vdd vdd t14 " in electrode
+
+
+@pytest.mark.parametrize("record", [
+    {"unit_sigma_electrode": 0.018},
+    {"parameters": {"range_ratio": 0.125}},
+    {"parameters": {"range_ratio": 0.125}, "unit_sigma_electrode": "0.018"},
+    {"parameters": {"range_ratio": -0.125}, "unit_sigma_electrode": 0.018},
+    {"parameters": {"range_ratio": 0.125}, "unit_sigma_electrode": 0.0},
+])
+def test_electrode_record_needs_its_sigma_and_ratio(record):
+    with pytest.raises(RecordError):
+        electrode_sigma(record)
+
+
+def test_electrode_sigma_reads_back():
+    assert electrode_sigma({"parameters": {"range_ratio": 0.125}, "unit_sigma_electrode": 0.018}) == 0.018

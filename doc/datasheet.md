@@ -131,7 +131,7 @@ RST_N clears every decoder output asynchronously, which steers every group to ID
 
 ## Behavioural model
 
-model/baysteer.va is a static Verilog-A model of the macro for OpenVAF, with the pins of the SPICE level `baysteer`. It sinks into IOUT the sum of the groups whose lines are high, each group being its unit count times the unit current times its own error, where the unit current is I_REF times the trim gain of TRIM[4:0] times the unit's share of I_T. Both outputs carry an output conductance about the IOUT voltage at which the groups were measured. `make all` compiles it, and Behavioural model (doc/) gives its equations and parameters.
+model/baysteer.va is a Verilog-A model of the macro for OpenVAF, with the pins of the SPICE level `baysteer`. It sinks into IOUT the sum of the groups whose lines are high, each group being its unit count times the unit current times its own error, where the unit current is I_REF times the trim gain of TRIM[4:0] times the unit's share of I_T, times the measured range ratio while RANGE is high. Both outputs carry an output conductance about the IOUT voltage at which the groups were measured, and follow EN through a first-order lag whose wake and off times are those measured on the macro. `make all` compiles it, and Behavioural model (doc/) gives its equations and parameters.
 
 Its parameters come from block runs at the corner of use (`signoff sim signoff/baysteer.toml model --corner CORNER`): I_REF of the V-to-I, I_T and I_CAS of the trim mirror at all 32 trim codes, the group currents on the extracted array with the bias generator fed by bench currents at the trim mirror's outputs for trim codes 0, 16 and 31, and the output conductance from IOUT at 1.0 V and 0.6 V. The unit's share of I_T follows the trim gain as a quadratic through those three codes. The whole macro on transistors is then compared with the model where no parameter was taken: trim codes 7 and 26, codes 64, 128 and 192, and IOUT at 0.3 V.
 
