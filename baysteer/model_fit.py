@@ -224,9 +224,9 @@ def enable_edges(time, enable, supply):
     return fall, rise
 
 
-def operating_current(time, current, fall):
-    """IOUT before EN falls, which must be steady within BAND."""
-    before = time < fall
+def operating_current(time, current, leaves):
+    """IOUT before EN leaves its high level, which must be steady within BAND."""
+    before = time < leaves
     if np.count_nonzero(before) < 2:
         raise ModelFitError("the run holds no samples before EN falls")
     level = float(current[0])
@@ -278,7 +278,12 @@ def mode_times(path, supply):
     """Wake and off times of a run of the macro at code 255 in which EN falls and rises once."""
     time, enable, current = read_mode_waveform(path)
     fall, rise = enable_edges(time, enable, supply)
-    operating = operating_current(time, current, fall)
+
+    # the switch drive kicks IOUT while EN is still above half the supply, so the operating current is
+    # judged up to where EN leaves 95 % of the supply
+    below = np.flatnonzero(enable < 0.95 * supply)
+    leaves = min(fall, float(time[below[0]])) if below.size else fall
+    operating = operating_current(time, current, leaves)
     off = off_time(time, current, fall, rise, operating * 256 / 255)
     return {"wake": wake_time(time, current, rise, operating), "off": off,
             "operating": operating, "fall": fall, "rise": rise}

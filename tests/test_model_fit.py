@@ -319,6 +319,21 @@ def test_a_current_that_moves_before_en_falls_fails(tmp_path):
         mode_times(write(tmp_path / "unsteady.txt", time, enable, current), 1.2)
 
 
+def test_a_kick_while_en_falls_is_not_the_operating_current(tmp_path):
+    time, enable, current = power_down()
+
+    # samples inside the 1 ns edge, EN still above half the supply and IOUT 3 % high
+    inside = np.array([1e-6 + 0.1e-9, 1e-6 + 0.2e-9, 1e-6 + 0.4e-9])
+    order = np.argsort(np.concatenate([time, inside]))
+    time = np.concatenate([time, inside])[order]
+    enable = np.concatenate([enable, 1.2 * (1 - (inside - 1e-6) / 1e-9)])[order]
+    current = np.concatenate([current, np.full(3, 1.03 * OPERATING)])[order]
+
+    times = mode_times(write(tmp_path / "kick.txt", time, enable, current), 1.2)
+    assert times["operating"] == OPERATING
+    assert times["fall"] == pytest.approx(1e-6 + 0.5e-9, rel=1e-6)
+
+
 @pytest.mark.parametrize("change", ["header", "garbled", "nan", "time", "columns", "missing"])
 def test_a_missing_or_garbled_waveform_fails(tmp_path, change):
     time, enable, current = power_down()
