@@ -8,7 +8,7 @@ rrefsrc vrefs vref 10k
 xref vdd 0 vref vbp 0 vdd vtoi
 xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas vcas cas_diode vdd 0 trim_mirror
 xrange vdd 0 it icas stack_drain vcas range range_divider
-xamp vdd 0 vbp stack_drain vbn_amp 0 bias_amp
+xamp vdd 0 vbp stack_drain vbn_amp 0 range bias_amp
 
 * range=1 selects the electrode range, through 1 kOhm like the trim pins
 .param range=0

@@ -21,7 +21,7 @@ rtrim0 0 trim0 1k
 
 * next stage: the unit array with its regulated bias generator, group drains held where IOUT sits
 vdrain drain 0 0.6
-xbias_amp vdd 0 vbp it vbn 0 bias_amp
+xbias_amp vdd 0 vbp it vbn 0 0 bias_amp
 xarray vbn icas it 0 cas_diode drain drain drain drain drain drain drain drain drain drain drain drain drain drain drain
 + drain drain drain drain drain source_array
 

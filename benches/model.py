@@ -21,6 +21,7 @@ ROOT = Path.cwd()
 RUN = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
+SUPPLY = float(os.environ["SIGNOFF_VDD"])
 
 SEGMENTS = [f"t{k}" for k in range(15)]
 BITS = [f"b{k}" for k in range(4)]
@@ -41,7 +42,7 @@ TRIM_MIRROR = "xtrim vdd 0 vbp trim4 trim3 trim2 trim1 trim0 it icas vcas vcas v
 RANGE_DIVIDER = "xrange vdd 0 it icas divided_it divided_icas range range_divider"
 BIAS_PORTS = "vbn vcas stack_drain 0 vcas"
 IT_NODE = "stack_drain"
-BIAS_AMP = "xbias_amp vdd 0 vbp stack_drain vbn 0 bias_amp"
+BIAS_AMP = "xbias_amp vdd 0 vbp stack_drain vbn 0 range bias_amp"
 SWITCH = "xsw_{name} {select} d_{name} iout dump vh vdd 0 0 switch_cell"
 UNIT = "xunit_{index} d_{index} vbn vcas 0 unit_cell"
 BIAS_LINE = """.include {root}/spice/vtoi.spice
@@ -153,6 +154,7 @@ ARRAY = """model block run: group currents through their switches, bias_gen fed 
 vdd vdd 0 {{vdd}}
 vdump dump 0 {{vdd}}
 vout iout 0 {iout}
+vrange range 0 0
 
 * the trim mirror's currents of this corner, set for each run below
 iit vdd {it_node} {i_t}
@@ -177,6 +179,7 @@ SIGMA = """model block run: unit currents with the kit's mismatch
 vdd vdd 0 {{vdd}}
 iit vdd {it_node} {i_t}
 iicas vdd vcas {i_cas}
+vrange range 0 0
 xbias {bias_ports} bias_gen
 {bias_amp}
 {bias_line}
@@ -190,6 +193,7 @@ op
 * the same units at the electrode range's currents
 alter iit dc = {i_t_electrode}
 alter iicas dc = {i_cas_electrode}
+alter vrange dc = {supply}
 op
 {electrode_reads}
 .endc
@@ -306,8 +310,10 @@ def groups(i_t, i_cas, electrode):
     runs.append(("electrode", *electrode, IOUT_FIT))
     control = []
     for label, current, cascode_current, iout in runs:
+        # bias_amp's sense path follows RANGE, as in the macro
+        level = SUPPLY if label == "electrode" else 0
         control += [f"alter iit dc = {current:.9g}", f"alter iicas dc = {cascode_current:.9g}",
-                    f"alter vout dc = {iout}", "op"]
+                    f"alter vout dc = {iout}", f"alter vrange dc = {level}", "op"]
         control += [f"let i_{name}_{label} = -i(vd_{name})\necho \"i_{name}_{label} = $&i_{name}_{label}\""
                     for name in names]
         control.append(f"let i_out_{label} = -i(vout)\necho \"i_out_{label} = $&i_out_{label}\"")
@@ -338,7 +344,7 @@ def unit_sigma(i_t, i_cas, electrode):
     values = simulate("sigma", SIGMA.format(header=mismatch_header(), netlist=NETLIST, units=units,
                                             reads=reads["i"], electrode_reads=reads["i_electrode"],
                                             i_t=f"{i_t:.9g}", i_cas=f"{i_cas:.9g}",
-                                            i_t_electrode=f"{electrode[0]:.9g}", i_cas_electrode=f"{electrode[1]:.9g}",
+                                            i_t_electrode=f"{electrode[0]:.9g}", i_cas_electrode=f"{electrode[1]:.9g}", supply=SUPPLY,
                                             it_node=IT_NODE, bias_ports=BIAS_PORTS, bias_amp=BIAS_AMP,
                                             bias_line=bias_line(), nodeset=NODESET))
     spreads = []

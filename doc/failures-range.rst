@@ -22,3 +22,6 @@ The electrode range divides every unit current by 8 with the range divider betwe
    * - The first shared judging code of the steps benches printed t_ns = 0.
      - In a file that ngspice reads through .include, a bare variable after a blank is taken as the start of a comment, so the include writes its variables {$name}. An if line, though, read {$first} as a vector named {1}, so no step was judged and the worst time kept its starting value of 0.
      - The flags that if lines test are vectors, and the include prints no figure unless all four steps were judged.
+   * - Over 10 mismatch samples at tt the ratio of the two full scales spread by 1.7 % (sigma), from 3.5 % low to 1.4 % high, while the nominal ratio was 0.45 % off.
+     - The current that bias_amp's pair offset and the mismatch of its set-point and return diodes drive through the 50k sense resistor leaves the stack's current. It is the same current in both ranges, so in the electrode range it is an 8 times larger share of the stack's current, and the ratio carried 7 times the LED range's error.
+     - The sense path is 4 times longer with RANGE high (150k in series, bypassed by a 10 um by 0.13 um switch in the LED range), so the stolen share is twice the LED range's instead of 8 times. The spread fell to 0.56 % (sigma) and the nominal error to 0.32 % at tt, 0.30 % at slow and 0.08 % at fast. A path 8 times longer gave 0.34 % but took the electrode loop's phase margin to 54 degrees at slow, because the stack drain's pole falls with the resistance, while 4 times leaves 70.8 degrees at slow and 73.2 at tt, and the LED range's margin is 57.6 degrees at slow.

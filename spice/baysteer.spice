@@ -14,7 +14,7 @@ xtrim VDD VSS vbp TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 it icas vcas cas_diode en en_b t
 xrange VDD VSS it icas stack_drain vcas RANGE range_divider
 
 * unit array with its bias generator, whose reference stack is regulated by bias_amp
-xbias_amp VDD VSS vbp stack_drain vbn en_b bias_amp
+xbias_amp VDD VSS vbp stack_drain vbn en_b RANGE bias_amp
 xarray vbn vcas stack_drain VSS cas_diode d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14
 + d_b0 d_b1 d_b2 d_b3 d_dump source_array
 

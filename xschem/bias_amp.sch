@@ -62,7 +62,34 @@ C {lab_pin.sym} 670 -70 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 670 -100 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1050 -250 0 0 {name=RS w=0.5e-6 l=97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 -280 0 0 {name=l29 lab=STACK_DRAIN}
-C {lab_pin.sym} 1050 -220 0 0 {name=l30 lab=RETURN}
+C {lab_pin.sym} 1050 -220 0 0 {name=l30 lab=SPLIT}
+C {sg13g2_pr/rppd.sym} 1250 -250 0 0 {name=RX w=0.5e-6 l=291e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1250 -280 0 0 {name=l60 lab=SPLIT}
+C {lab_pin.sym} 1250 -220 0 0 {name=l61 lab=RETURN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -250 0 0 {name=MRB l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1470 -280 0 0 {name=l62 lab=SPLIT}
+C {lab_pin.sym} 1430 -250 0 0 {name=l63 lab=RANGE_B}
+C {lab_pin.sym} 1470 -220 0 0 {name=l64 lab=RETURN}
+C {lab_pin.sym} 1470 -250 0 0 {name=l65 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -300 0 0 {name=MRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1670 -330 0 0 {name=l66 lab=VDD}
+C {lab_pin.sym} 1630 -300 0 0 {name=l67 lab=RANGE}
+C {lab_pin.sym} 1670 -270 0 0 {name=l68 lab=RANGE_B}
+C {lab_pin.sym} 1670 -300 0 0 {name=l69 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -200 0 0 {name=MRN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 -230 0 0 {name=l70 lab=RANGE_B}
+C {lab_pin.sym} 1630 -200 0 0 {name=l71 lab=RANGE}
+C {lab_pin.sym} 1670 -170 0 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 1670 -200 0 0 {name=l73 lab=VSS}
+C {ipin.sym} -100 -290 0 0 {name=p8 lab=RANGE}
+T {range extension 150k, 3 times the sense resistor. the pair's offset and the set and return
+diodes' mismatch drive a current through the sense path, which steals a share of the stack's
+current. with RANGE high the stack carries an eighth of i_t, so the path is made 4 times longer
+and that share is only twice the led range's: the ratio of the two full scales spread 1.7 % (sigma)
+over 10 samples at tt with no extension and 0.56 % with it. 8 times (350k) gave 0.34 % but
+lowered the electrode loop's phase margin to 54 deg at slow, through the stack drain's pole}
+T {bypass in the led range, 10u/0.13u: about 0.3k, under 1 % of the sense path} 1400 -120 0 0 0.2 0.2 {}
+T {range inverter, static} 1600 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 -400 0 0 {name=MQ l=4u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 -430 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 830 -400 0 0 {name=l32 lab=VBP}

@@ -25,6 +25,9 @@ T {STACK_DRAIN} -55 13 0 0 0.15 0.15 {}
 T {VBN} 30 -7 0 0 0.15 0.15 {}
 T {@symname} -40 85 0 0 0.2 0.2 {}
 T {@name} -40 -100 0 0 0.2 0.2 {}
-L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=EN_B dir=in}
-T {EN_B} -55 53 0 0 0.15 0.15 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=EN_B dir=in}
+T {EN_B} -55 33 0 0 0.15 0.15 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=RANGE dir=in}
+T {RANGE} -55 -7 0 0 0.15 0.15 {}
