@@ -152,8 +152,9 @@ logic-routed: flow
 
 PLOT_VENV := build/plots/venv
 PLOT_PYTHON := $(PLOT_VENV)/bin/python
-PLOT_BENCHES := linearity trim compliance steps startup
+PLOT_BENCHES := linearity trim compliance steps startup wake
 PLOT_linearity := --corner slow --samples 2
+PLOT_wake := --corner tt --at gap=20u --at range=0,1
 PLOT_trim := --corner tt,slow,fast --samples 0
 PLOT_compliance := --corner tt,slow,fast
 PLOT_steps := --corner slow
@@ -161,7 +162,8 @@ PLOT_startup := --corner slow
 PLOT_CIRCUIT := $(NETLISTS) spice/source_array.spice build/gds/source_array.gds build/cosim/decoder $(STIMULI) \
   benches/macro.inc benches/load.inc
 
-plots: $(PLOT_BENCHES:%=build/plots/%.txt) build/model/records/records.json build/gds/source_array.gds \
+plots: $(PLOT_BENCHES:%=build/plots/%.txt) build/plots/linearity_electrode.txt build/model/records/records.json \
+  build/gds/source_array.gds \
   scripts/plots.py | $(PLOT_PYTHON)
 	PYTHONPATH=$(CURDIR) $(PLOT_PYTHON) scripts/plots.py build/plots doc
 
@@ -169,6 +171,15 @@ plots: $(PLOT_BENCHES:%=build/plots/%.txt) build/model/records/records.json buil
 $(PLOT_PYTHON):
 	$(PYTHON_EXE) -m venv --system-site-packages $(PLOT_VENV)
 	$@ -m pip install --quiet matplotlib
+
+# the first two lines of each record name the run for the plot's caption; the electrode range's
+# linearity is the linearity bench with RANGE high
+build/plots/linearity_electrode.txt: benches/linearity.sp $(PLOT_CIRCUIT)
+	@mkdir -p $(@D)
+	{ echo "command: signoff sim signoff/baysteer.toml linearity --corner slow --samples 2 --at range=1 -j 1 --out build/plots/linearity_electrode"; \
+	  date -u +"date: %F"; \
+	  signoff sim signoff/baysteer.toml linearity --corner slow --samples 2 --at range=1 -j 1 --out build/plots/linearity_electrode; } > $@.tmp
+	mv $@.tmp $@
 
 # the first two lines of each record name the run for the plot's caption
 build/plots/%.txt: benches/%.sp $(PLOT_CIRCUIT)

@@ -29,10 +29,10 @@ class PlotError(ValueError):
 class Run:
     """One signoff sim call that the plots target made: its command, date and run folders."""
 
-    def __init__(self, runs, bench):
+    def __init__(self, runs, bench, record=None):
         self.bench = bench
-        self.folder = runs / bench
-        record = runs / f"{bench}.txt"
+        self.folder = runs / (record or bench)
+        record = runs / f"{record or bench}.txt"
         try:
             lines = record.read_text().splitlines()
         except OSError as error:
@@ -136,8 +136,8 @@ def finish(figure, title, run, path):
     save(figure, path, run.folder)
 
 
-def plot_linearity(runs, path):
-    run = Run(runs, "linearity")
+def plot_linearity(runs, path, record="linearity", title="DNL and INL, endpoint fit, slow corner"):
+    run = Run(runs, "linearity", record)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
 
     for name in run.cases():
@@ -158,7 +158,7 @@ def plot_linearity(runs, path):
         axes.set_ylim(low - 0.1 * (high - low), high + 0.45 * (high - low))
         axes.grid(alpha=0.3)
         axes.legend(fontsize=7, loc="upper center", ncol=2)
-    finish(figure, "DNL and INL, endpoint fit, slow corner", run, path)
+    finish(figure, title, run, path)
 
 
 def plot_trim(runs, path):
@@ -253,6 +253,37 @@ def plot_startup(runs, path):
         axes.grid(alpha=0.3)
         axes.legend(fontsize=7, loc="lower right")
     finish(figure, "Start-up of IOUT at code 255 after a supply ramp from 0 V", run, path)
+
+
+def plot_electrode_linearity(runs, path):
+    plot_linearity(runs, path, "linearity_electrode", "DNL and INL with RANGE high (12.8 uA), endpoint fit, slow corner")
+
+
+def plot_wake(runs, path):
+    run = Run(runs, "wake")
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    colours = iter(("tab:blue", "tab:orange", "tab:red", "tab:purple"))
+    for name in run.cases():
+        folder = run.case(name)
+        time, current = read_columns(folder / "wake.dat", 2)
+        settings = read_settings(folder / "wake.txt", ("rise_s", "final_a", "range"))
+        rise, final = settings["rise_s"], settings["final_a"]
+        window = time > rise - 2e-6
+        if not np.any(window):
+            raise PlotError(f"{folder}/wake.dat holds no samples after EN rises at {rise * 1e6:.1f} us")
+        mode = "RANGE high" if settings["range"] > 0.5 else "RANGE low"
+        axes.plot((time[window] - rise) * 1e6, current[window] / final * 100, linewidth=0.9, color=next(colours),
+                  label=f"{name.split('_')[0]}, {mode}: final {final * 1e6:.2f} uA")
+    axes.axhspan(99, 101, color="tab:green", alpha=0.2, label="1 % band")
+    axes.axvline(0, color="black", linewidth=0.6, linestyle="--")
+    axes.axvline(10, color="dimgray", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("time from EN rising (us)")
+    axes.set_ylabel("IOUT, % of its value with EN high")
+    axes.set_xlim(-2, 20)
+    axes.set_ylim(-5, 115)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="lower right")
+    finish(figure, "Wake of IOUT at code 255 after 20 us of power-down", run, path)
 
 
 def pin_labels(layout):
@@ -363,6 +394,8 @@ def plot_dnl_histogram(runs, path):
 # each entry draws doc/NAME.png from the runs in build/plots
 PLOTS = {
     "dnl_inl": plot_linearity,
+    "dnl_inl_electrode": plot_electrode_linearity,
+    "wake": plot_wake,
     "dnl_histogram": plot_dnl_histogram,
     "trim_law": plot_trim,
     "compliance": plot_compliance,

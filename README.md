@@ -25,6 +25,8 @@ CODE[7:0], CLK, RST_N ─► decoder (registered) ─ T[14:0], B[3:0] ─► sg1
 | RST_N | digital input | active low | asynchronous reset of the decoder to code 0 |
 | CODE[7:0] | digital input | set up before CLK | DAC code |
 | TRIM[4:0] | digital input | static | trim code, 16 is nominal |
+| EN | digital input | asynchronous | high: operating; low: power-down, in which IOUT and IDUMP sink leakage alone and every bias current stops |
+| RANGE | digital input | static while EN is high | low: 102.4 µA full scale (LED); high: 12.8 µA full scale (electrode stimulation), 50 nA a step |
 
 The SPICE level `baysteer` (spice/baysteer.spice) takes the decoder's registered outputs T14 to T0 and B3 to B0 as its code pins, since the decoder is simulated from its RTL.
 

@@ -31,6 +31,8 @@ The decoder registers all 19 lines on the rising edge of CLK, so every line of a
 | RST_N | digital input | active low | asynchronous reset of the decoder to code 0 |
 | CODE[7:0] | digital input | set up before the rising edge of CLK | DAC code |
 | TRIM[4:0] | digital input | static | trim code, 16 is nominal |
+| EN | digital input | asynchronous | high: operating; low: power-down, in which IOUT and IDUMP sink leakage alone and every bias current stops |
+| RANGE | digital input | static while EN is high | low: full scale 102.4 µA, 0.4 µA a step (LED); high: full scale 12.8 µA, 50 nA a step (electrode stimulation) |
 
 IDUMP sinks current and must be fed from a node between 0.3 V and VDD outside the macro (the testbenches use a VDD-level source of its own), so the VDD pin carries no part of the full scale. It is best returned to VDD. The dump cascode then holds the dump switches near IOUT's level by itself, and the dump current falls by only 0.26 % as IDUMP goes from 1.2 V down to 0.3 V (code 0, tt, a DC sweep run by hand on the compliance bench's netlist on 2026-12-26). A return near IOUT's own potential (0.6 V in the steps bench) settles large steps at least as fast. The SPICE level of the macro (cell `baysteer`) has the registered decoder outputs T14 to T0 and B3 to B0 as its code pins, because the decoder is simulated from its SystemVerilog.
 
@@ -125,7 +127,7 @@ The procedure accepts full scales from about 84.1 to 133.4 µA at code 16. Befor
 
 The V-to-I converter is self-biased and has its own start-up circuit. A weak PMOS pull-up holds a node high while the loop is dead, which turns on a kick device that lifts the follower gate. Once the gate is up, a sense device pulls that node down and the kick device turns off, leaving 0.10 to 0.18 µA drawn by the pull-up. The trim mirror holds the reference stack's drain low until VCAS is near its working value, so bias_amp keeps VBN low, and releases it at one half to two thirds of that value. bias_amp's set point has its own diode, which keeps the amplifier's tail alive while the stack's drain runs up after the release. Without the hold, VBN charges faster than VCAS and IOUT overshoots to nearly twice its final value after a fast ramp.
 
-After a 1 µs supply ramp, IOUT is within 1 % of its final value 35.1 µs after the end of the ramp at the slow corner (the worst), and its peak lies 1.20 % above the final value. After a 1 ms ramp it is settled before the ramp ends. No power-on reset is built in. The start-up bench holds RST_N low until a quarter of the ramp and loads code 255 at half the ramp, and the decoder there is simulated from its SystemVerilog with input thresholds at half of the final VDD, so its flip-flops at low supply are not modelled. RST_N should therefore be held low until VDD is within its range, and the first code loaded after that.
+After a 1 µs supply ramp, IOUT is within 1 % of its final value 35.1 µs after the end of the ramp at the slow corner (the worst), and its peak lies 1.20 % above the final value. After a 1 ms ramp it is settled before the ramp ends. No power-on reset is built in. The start-up bench ties the 19 decoder lines to VDD through 1 kΩ, so code 255 is loaded throughout the ramp, and takes the final value from an operating point of the same circuit at the full supply. The decoder itself is left out of that bench (its co-simulation loses its inputs after an operating point), so its flip-flops at low supply are not modelled. RST_N should therefore be held low until VDD is within its range, and the first code loaded after that.
 
 RST_N clears every decoder output asynchronously, which steers every group to IDUMP, so IOUT sinks only leakage (0.3 pA at the slow corner in the linearity bench) while IDUMP carries the full scale. The reference and the bias generator are not reset and stay at their operating point. After RST_N is released, the next rising edge of CLK loads CODE[7:0].
 
