@@ -12,42 +12,59 @@ hsense sense 0 vpin 1
 * the rppd resistors are named one by one below: R_SET, the op-amp's nulling resistor, bias_amp's sense
 * resistor and switch_bias's level resistor
 .option sparse
+.csparam supply={vdd}
 
 .control
 * .noise needs an ac magnitude on its input source
 alter @vref_source[acmag]=1
 
-* density at 1 kHz, the tenth point of the first decade
-noise v(sense) vref_source dec 10 100 10k 1
-setplot noise1
-let f = frequency
-let total = onoise_spectrum^2
-let rppd = onoise_n.xdut.xvtoi.xstage.xrset.nr1^2 + onoise_n.xdut.xvtoi.xamp.xrz.nr1^2
-+ + onoise_n.xdut.xbias_amp.xrs.nr1^2 + onoise_n.xdut.xswbias.xrx.nr1^2
-if abs(f[10] - 1k) gt 1
-  echo "noise: no point at 1 kHz"
-  quit 1
+* the LED range, then the electrode range as a record; each noise analysis makes two plots
+set spectrum = 1
+foreach level 0 1
+  let range_volts = $level*supply
+  alter vrange dc = $&range_volts
+  set prefix = ""
+  if $level gt 0
+    set prefix = "electrode_"
+  end
+
+  * density at 1 kHz, the tenth point of the first decade
+  noise v(sense) vref_source dec 10 100 10k 1
+  setplot noise$spectrum
+  let f = frequency
+  let total = onoise_spectrum^2
+  let rppd = onoise_n.xdut.xvtoi.xstage.xrset.nr1^2 + onoise_n.xdut.xvtoi.xamp.xrz.nr1^2
+  + + onoise_n.xdut.xbias_amp.xrs.nr1^2 + onoise_n.xdut.xbias_amp.xrx.nr1^2 + onoise_n.xdut.xswbias.xrx.nr1^2
+  if abs(f[10] - 1k) gt 1
+    echo "noise: no point at 1 kHz"
+    quit 1
+  end
+  let density_1k_na = sqrt(total[10])*1e9
+  let rppd_1k_pct = rppd[10]/total[10]*100
+  set density_1k_na = "$&density_1k_na"
+  set rppd_1k_pct = "$&rppd_1k_pct"
+  let next = $spectrum + 2
+  set spectrum = "$&next"
+
+  * 0.1 to 10 Hz, 20 points a decade
+  * with equal log steps the band power goes as the mean of S(f) f
+  noise v(sense) vref_source dec 20 0.1 10 1
+  setplot noise$spectrum
+  let total = onoise_spectrum^2
+  let rppd = onoise_n.xdut.xvtoi.xstage.xrset.nr1^2 + onoise_n.xdut.xvtoi.xamp.xrz.nr1^2
+  + + onoise_n.xdut.xbias_amp.xrs.nr1^2 + onoise_n.xdut.xbias_amp.xrx.nr1^2 + onoise_n.xdut.xswbias.xrx.nr1^2
+  let rppd_lf_pct = mean(rppd*frequency)/mean(total*frequency)*100
+  set rppd_lf_pct = "$&rppd_lf_pct"
+  let next = $spectrum + 1
+  setplot noise$&next
+  let lf_rms_na = onoise_total*1e9
+  let next = $spectrum + 2
+  set spectrum = "$&next"
+
+  echo "{$prefix}density_1k_na = $density_1k_na"
+  echo "{$prefix}lf_rms_na = $&lf_rms_na"
+  echo "{$prefix}rppd_1k_pct = $rppd_1k_pct"
+  echo "{$prefix}rppd_lf_pct = $rppd_lf_pct"
 end
-let density_1k_na = sqrt(total[10])*1e9
-let rppd_1k_pct = rppd[10]/total[10]*100
-set density_1k_na = "$&density_1k_na"
-set rppd_1k_pct = "$&rppd_1k_pct"
-
-* 0.1 to 10 Hz, 20 points a decade
-* with equal log steps the band power goes as the mean of S(f) f
-noise v(sense) vref_source dec 20 0.1 10 1
-setplot noise3
-let total = onoise_spectrum^2
-let rppd = onoise_n.xdut.xvtoi.xstage.xrset.nr1^2 + onoise_n.xdut.xvtoi.xamp.xrz.nr1^2
-+ + onoise_n.xdut.xbias_amp.xrs.nr1^2 + onoise_n.xdut.xswbias.xrx.nr1^2
-let rppd_lf_pct = mean(rppd*frequency)/mean(total*frequency)*100
-set rppd_lf_pct = "$&rppd_lf_pct"
-setplot noise4
-let lf_rms_na = onoise_total*1e9
-
-echo "density_1k_na = $density_1k_na"
-echo "lf_rms_na = $&lf_rms_na"
-echo "rppd_1k_pct = $rppd_1k_pct"
-echo "rppd_lf_pct = $rppd_lf_pct"
 .endc
 .end
