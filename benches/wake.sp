@@ -12,6 +12,9 @@ baysteer wake: EN low for gap at code 255 with VDD present, IOUT against its val
 .csparam rise_time={en_rise}
 .csparam run_end={en_rise + wake_window}
 
+* full scale of the range in use: 102.4 uA, or an eighth of it with RANGE high
+.csparam full_scale={102.4u/(1 + 7*range)}
+
 * code 255 on the decoder's lines, which need no clock once loaded
 xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive tmask=32767 bmask=15
 
@@ -25,7 +28,6 @@ set final_value = "$&final_op"
 tran 20n $&run_end 0 $&gap_time
 let final = $final_value
 let run_us = run_end*1e6
-let full_scale = 102.4e-6
 let band = 0.01*final
 
 * a measure that finds nothing keeps its old value, so every result starts as a failure
@@ -56,10 +58,11 @@ end
 * off: the last time above 1 % of full scale, if IOUT is below it before EN rises
 let off_end = -1
 meas tran off_end find i(vpin) at=$&rise_time
+let off_band = 0.01*full_scale
 let last_on = -1
-meas tran last_on when i(vpin)=1.024u cross=LAST from=$&fall_time to=$&rise_time
-if off_end lt 1.024u
-  if off_end gt -1.024u
+meas tran last_on when i(vpin)=$&off_band cross=LAST from=$&fall_time to=$&rise_time
+if off_end lt off_band
+  if off_end gt -off_band
     if last_on gt fall_time
       let off_us = (last_on - fall_time)*1e6
     end

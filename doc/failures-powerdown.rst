@@ -36,25 +36,72 @@ were first run at tt on the schematic.
        about 250 pA at V_GS = 0 and 0.6 V across it at 27 C, and 20 of
        them are on IOUT. A longer switch leaks more, because the short
        device's threshold is raised by its halo implant (415 pA at 2 um).
-     - Turning the units off (VBN or VCAS at ground) would let each drain
-       rise until its switch is reverse biased, but a wake from a
-       discharged VBN or VCAS takes longer than 10 us (see below).
+     - Pulling VCAS to ground in power-down (an NMOS of 1 um by 0.5 um on
+       EN_B) left the figure at 8.1 nA at tt. With VBN held, the bottom
+       devices keep the cascodes' sources at ground, and 256 cascodes at
+       V_GS = 0 still leak more than the 20 switches, so the group drains
+       stay low. Both VBN and VCAS would have to go to ground, and then
+       every wake, after 20 us as after 40 ms, restarts VBN at the 0.5 uA
+       slew of bias_amp (10 to 15 us), so it was not kept.
+   * - In the electrode range the wake bench printed 40032 us for every
+       wake, however fast, and judged the off time against 1 % of the LED
+       full scale.
+     - The bench took 102.4 uA as the full scale in both ranges, and
+       counted a wake only where the final value exceeded half of it.
+     - The full scale follows RANGE. With that, the off time at fast
+       after 40 ms is no figure at all: 0.32 uA still flows with EN low,
+       above 1 % of the electrode full scale (0.128 uA), which is the
+       leakage of the row above at the fast corner.
    * - After 40 ms of power-down at 85 C the wake took 19.9 us at tt,
-       19.7 us at slow and 17.0 us at fast, against 10 us. Not fixed.
+       19.7 us at slow and 17.0 us at fast, against 10 us, and more than
+       30 us in the electrode range.
      - The held nodes lose their charge through gate tunnelling, not
        through the switches. The kit model gives about 1 pA/um2 for
        sg13_lv_nmos at 0.35 V and 27 C (1.6 at 85 C), and 1.9 pA/um2 for
        sg13_lv_pmos at 0.5 V. VBP carries about 18,000 um2 of PMOS gate
        (about 30 nA), VCAS about 11,000 um2 and VBN about 9,000 um2 of
-       NMOS gate. After 40 ms at 85 C VBP had risen to 1.03 V and VBN and
-       VCAS had fallen to 1 and 23 mV, so the wake was a full restart: the
-       V-to-I start-up took about 3 us, VCAS charged from I_CAS in about
-       5 us, and bias_amp's 0.5 uA tail slewed VBN (47 pF) in about 12 us.
-       A 20 us gap droops VBP by about 7 mV at 27 C, which the wake
-       absorbs.
-     - Needs a faster restart rather than a longer hold: VBN must be
-       driven by more than 0.5 uA while it is far from its value, and the
-       V-to-I start-up and I_CAS limit the rest.
+       NMOS gate. After 40 ms at 85 C VBP had risen to 1.12 V and VBN and
+       VCAS had fallen to 0 and 20 mV, so the wake is a full restart. In
+       the electrode range at tt it took 7 us for VBP (i_ref alone brings
+       about 90 pF of mirror gates down from the rail), 5 us for VCAS
+       (3/8 of i_cas, 0.75 uA, into about 26 pF) and 7 us for VBN (the
+       0.5 uA tail into 47 pF), one after the other.
+     - Partly fixed. A pull-down of about 20 uA on VBP (vi_stage) runs
+       until a sense on VBP carries more than a fixed sink, about 50 mV
+       above VBP's value, and a boost of about 5 uA into VCAS (trim_mirror)
+       runs until a sixth-size copy of the cascode gate diode carries more
+       than one trim unit. VBP is then back within 0.5 us and VCAS within
+       2 us. The wake takes 14.9, 14.8 and 13.9 us in the LED range and
+       11.8, 11.8 and 11.1 us in the electrode range (tt, slow, fast),
+       now set by bias_amp slewing VBN. Open, see the VBN rows below.
+   * - A boost of 3 uA into VBN, switched on while bias_amp's input
+       device on the stack drain carries less than about 0.18 uA (a copy
+       of a quarter of its load against a 45 nA pull-up), gave a wake of
+       8.0 us at tt in the LED range, but IOUT peaked 23 % over its value.
+       With 1.5 uA it was 7.9 us and 19.9 %. In the electrode range the
+       boost ended at 89 % and the loop took another 5 us.
+     - While the stack is starved, the stack drain sits at the return
+       diode plus i_t through the sense resistor (about 0.8 V), and the
+       range divider's NMOS bypass, with its source that high, no longer
+       passes i_t, so the trim mirror's output node rises to about 1.05 V.
+       That node must come back down before the stack drain can fall and
+       the amplifier can see VBN arrive, which takes 0.3 to 0.5 us. The
+       boost ran on for that time, about 11 mV past VBN's value with
+       1.5 uA. In the electrode range the stack drain rises only about
+       70 mV, so the same comparator ends the boost early, and the loop
+       itself settles with a time constant near 2 us there, 8 times its
+       gain in the LED range lower.
+     - Not kept. The overshoot grows only with the square root of the
+       boost current, so a slower boost does not help. A boost must see
+       VBN arrive before the stack drain does (a sense that does not pass
+       through the trim mirror's output node), and it must end nearer
+       VBN's value in the electrode range than in the LED range.
+   * - The bias_amp slew alone overshoots after 40 ms at ss and 85 C:
+       IOUT peaked 10.9 % above its value in the LED range.
+     - The same lag as in the row above: VBN slews at about 17 mV/us
+       there, and the trim mirror's output node comes down from 1.03 V
+       only once VBN has passed its value.
+     - Open.
    * - At ss, 1.08 V and -20 C the macro settled at 62.9 uA instead of
        113.9 uA with EN high.
      - The diode switch and the follower's drain switch were PMOS with

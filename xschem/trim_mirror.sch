@@ -378,3 +378,38 @@ C {lab_pin.sym} 2720 -200 0 0 {name=l265 lab=VCAS}
 C {lab_pin.sym} 2680 -170 0 0 {name=l266 lab=EN}
 C {lab_pin.sym} 2720 -140 0 0 {name=l267 lab=CAS_DIODE}
 C {lab_pin.sym} 2720 -170 0 0 {name=l268 lab=VSS}
+T {vcas boost, about 5 uA: vcas carries about 26 pF, which i_cas takes 8 us to charge in the electrode range} 2400 -1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -960 0 0 {name=MCB l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -990 0 0 {name=l269 lab=VDD}
+C {lab_pin.sym} 2380 -960 0 0 {name=l270 lab=VBP}
+C {lab_pin.sym} 2420 -930 0 0 {name=l271 lab=CB}
+C {lab_pin.sym} 2420 -960 0 0 {name=l272 lab=VDD}
+T {on while the sense finds vcas low, so the boost ends by itself} 2600 -1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -960 0 0 {name=SCB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -990 0 0 {name=l273 lab=CB}
+C {lab_pin.sym} 2580 -960 0 0 {name=l274 lab=VB}
+C {lab_pin.sym} 2620 -930 0 0 {name=l275 lab=CB2}
+C {lab_pin.sym} 2620 -960 0 0 {name=l276 lab=VSS}
+T {boost sense, a sixth of the cascode gate diode against one trim unit: the boost runs until the diode carries about 0.55 uA, below vcas's value in either range} 3000 -1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -960 0 0 {name=MVS l=5.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -990 0 0 {name=l277 lab=VB}
+C {lab_pin.sym} 2980 -960 0 0 {name=l278 lab=VCAS}
+C {lab_pin.sym} 3020 -930 0 0 {name=l279 lab=VSS}
+C {lab_pin.sym} 3020 -960 0 0 {name=l280 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -960 0 0 {name=MVU l=30u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -990 0 0 {name=l281 lab=VDD}
+C {lab_pin.sym} 3180 -960 0 0 {name=l282 lab=VBP}
+C {lab_pin.sym} 3220 -930 0 0 {name=l283 lab=VBS}
+C {lab_pin.sym} 3220 -960 0 0 {name=l284 lab=VDD}
+T {boost off in power-down} 3400 -1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -960 0 0 {name=SVE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 -990 0 0 {name=l285 lab=CB2}
+C {lab_pin.sym} 3380 -960 0 0 {name=l286 lab=EN}
+C {lab_pin.sym} 3420 -930 0 0 {name=l287 lab=VCAS}
+C {lab_pin.sym} 3420 -960 0 0 {name=l288 lab=VSS}
+T {sense branch cut in power-down} 3600 -1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -960 0 0 {name=SVU l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -990 0 0 {name=l289 lab=VBS}
+C {lab_pin.sym} 3580 -960 0 0 {name=l290 lab=EN_B}
+C {lab_pin.sym} 3620 -930 0 0 {name=l291 lab=VB}
+C {lab_pin.sym} 3620 -960 0 0 {name=l292 lab=VDD}

@@ -87,3 +87,39 @@ C {lab_pin.sym} 470 -830 0 0 {name=l47 lab=DD}
 C {lab_pin.sym} 430 -800 0 0 {name=l48 lab=EN}
 C {lab_pin.sym} 470 -770 0 0 {name=l49 lab=DF}
 C {lab_pin.sym} 470 -800 0 0 {name=l50 lab=VSS}
+T {vbp sense, 8 trim units at w/l 2.4 against the diode} 0 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1110 0 0 {name=MPS l=10u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1140 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} -20 -1110 0 0 {name=l52 lab=VBP}
+C {lab_pin.sym} 20 -1080 0 0 {name=l53 lab=PS}
+C {lab_pin.sym} 20 -1110 0 0 {name=l54 lab=VDD}
+T {long sink: ps stays low, and the pull-down on, until the sense carries more than it, 0.1 V above vbp's value at tt and ss (85 C)} 200 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1110 0 0 {name=MPK l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -1140 0 0 {name=l55 lab=PS}
+C {lab_pin.sym} 180 -1110 0 0 {name=l56 lab=EN}
+C {lab_pin.sym} 220 -1080 0 0 {name=l57 lab=VSS}
+C {lab_pin.sym} 220 -1110 0 0 {name=l58 lab=VSS}
+T {holds ps high in power-down, so the pull-down stays off} 400 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1110 0 0 {name=MPU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -1140 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 380 -1110 0 0 {name=l60 lab=EN}
+C {lab_pin.sym} 420 -1080 0 0 {name=l61 lab=PS}
+C {lab_pin.sym} 420 -1110 0 0 {name=l62 lab=VDD}
+T {inverter, minimum size, switches once a wake} 600 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1110 0 0 {name=MQP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -1140 0 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 580 -1110 0 0 {name=l64 lab=PS}
+C {lab_pin.sym} 620 -1080 0 0 {name=l65 lab=PQ}
+C {lab_pin.sym} 620 -1110 0 0 {name=l66 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1110 0 0 {name=MQN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -1140 0 0 {name=l67 lab=PQ}
+C {lab_pin.sym} 780 -1110 0 0 {name=l68 lab=PS}
+C {lab_pin.sym} 820 -1080 0 0 {name=l69 lab=VSS}
+C {lab_pin.sym} 820 -1110 0 0 {name=l70 lab=VSS}
+T {pull-down, about 20 uA: vbp back in 0.5 to 1 us} 1000 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1110 0 0 {name=MPD l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -1140 0 0 {name=l71 lab=VBP}
+C {lab_pin.sym} 980 -1110 0 0 {name=l72 lab=PQ}
+C {lab_pin.sym} 1020 -1080 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 1020 -1110 0 0 {name=l74 lab=VSS}
+T {vbp carries about 90 pF of mirror gates, which i_ref alone takes several us to bring down from vdd after a long power-down or a supply ramp. the pull-down ends by itself once the sense carries more than the sink.} 0 -1250 0 0 0.2 0.2 {}
