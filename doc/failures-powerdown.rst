@@ -8,7 +8,9 @@ opens (SWO), and every branch on VBP is cut by a switch in its drain path.
 The switch cells' gates are pulled to ground, dump_cascode's gate follows
 EN, and the op-amp output and the start-up node ST are pulled low. The
 failures below were met while the ``powerdown`` and ``wake`` testbenches
-were first run at tt on the schematic.
+were first run at tt on the schematic. On the wake a pull-down on VBP
+and a boost into VCAS, each with a sense that ends it, bring back the
+nodes that have lost their charge.
 
 .. list-table::
    :header-rows: 1
@@ -101,6 +103,15 @@ were first run at tt on the schematic.
      - The same lag as in the row above: VBN slews at about 17 mV/us
        there, and the trim mirror's output node comes down from 1.03 V
        only once VBN has passed its value.
+     - Open.
+   * - After 20 us of power-down at tt in the electrode range, IOUT
+       peaked 233 % over its value within 0.5 us of EN rising (218 % with
+       the VCAS boost), against 3.9 % in the LED range.
+     - Not found yet. The spike comes before bias_amp's output switch
+       closes, while VBN is still held, and the same deck with the boost
+       left out shows it too. The VCAS boost adds to it: VCAS, kicked down
+       by the group drains when EN fell, starts the boost, and the sense
+       ends it only after VCAS has run about 70 mV past its value at 27 C.
      - Open.
    * - At ss, 1.08 V and -20 C the macro settled at 62.9 uA instead of
        113.9 uA with EN high.

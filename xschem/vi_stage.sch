@@ -87,7 +87,7 @@ C {lab_pin.sym} 470 -830 0 0 {name=l47 lab=DD}
 C {lab_pin.sym} 430 -800 0 0 {name=l48 lab=EN}
 C {lab_pin.sym} 470 -770 0 0 {name=l49 lab=DF}
 C {lab_pin.sym} 470 -800 0 0 {name=l50 lab=VSS}
-T {vbp sense, 8 trim units at w/l 2.4 against the diode} 0 -1180 0 0 0.2 0.2 {}
+T {vbp sense, w/l 2.4 against the diode's 8.9, about 2 uA at vbp's value} 0 -1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1110 0 0 {name=MPS l=10u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -1140 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} -20 -1110 0 0 {name=l52 lab=VBP}
