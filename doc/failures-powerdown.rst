@@ -32,19 +32,20 @@ nodes that have lost their charge.
        and the wake to 4.3 us.
    * - IOUT and IDUMP together sink 8.4 nA with EN low at tt, against
        1 nA. Not fixed.
-     - Both switches of a group have their gate at ground and their
-       source on the group drain, which the units pull to ground because
-       VBN and VCAS are held. An sg13_lv_nmos of 2 um by 0.3 um leaks
+     - Both switches of a group have their gate at ground, and the group
+       drain sat at 2 mV with the units held on, so each output switch
+       has about 0.6 V across it. An sg13_lv_nmos of 2 um by 0.3 um leaks
        about 250 pA at V_GS = 0 and 0.6 V across it at 27 C, and 20 of
        them are on IOUT. A longer switch leaks more, because the short
        device's threshold is raised by its halo implant (415 pA at 2 um).
      - Pulling VCAS to ground in power-down (an NMOS of 1 um by 0.5 um on
-       EN_B) left the figure at 8.1 nA at tt. With VBN held, the bottom
-       devices keep the cascodes' sources at ground, and 256 cascodes at
-       V_GS = 0 still leak more than the 20 switches, so the group drains
-       stay low. Both VBN and VCAS would have to go to ground, and then
-       every wake, after 20 us as after 40 ms, restarts VBN at the 0.5 uA
-       slew of bias_amp (10 to 15 us), so it was not kept.
+       EN_B), to turn the cascodes off, left the figure at 8.1 nA at tt.
+       With VBN pulled to ground as well (a second NMOS of the
+       same size in bias_amp) the figure was still 7.6 nA, so the units
+       are not the path, and grounding them would only have cost the wake
+       (every wake would restart VBN at bias_amp's slew). Neither switch
+       was kept. The path is still to be found in the switch row (the
+       group drains, the dump bus and dump_cascode with EN low).
    * - In the electrode range the wake bench printed 40032 us for every
        wake, however fast, and judged the off time against 1 % of the LED
        full scale.
