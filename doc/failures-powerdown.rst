@@ -118,10 +118,11 @@ nodes that have lost their charge.
        1.08 V and -20 C peaked 16.8 % over its final value (startup_peak,
        at most 10 %), although it settled in 18.2 us instead of 35.1 us.
        At tt the peak was 4.3 % and at fast 0.5 %.
-     - Not the aids alone: the same deck with the VCAS boost left out
-       gave 16.84 %, and with the VBP pull-down left out 16.84 % as well.
-     - Open. The start with neither aid is being checked against the
-       1.2 % recorded before the power-down was added.
+     - Not the aids: the same deck with the VCAS boost left out gave
+       16.84 %, with the VBP pull-down left out 16.84 %, and with the
+       cells as they stood before the aids 16.88 %, against the 1.2 %
+       recorded before the power-down was added.
+     - Open. The power-down devices of the first cut raised it.
    * - At ss, 1.08 V and -20 C the macro settled at 62.9 uA instead of
        113.9 uA with EN high.
      - The diode switch and the follower's drain switch were PMOS with
