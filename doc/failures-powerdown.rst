@@ -122,7 +122,7 @@ nodes that have lost their charge.
        16.84 %, with the VBP pull-down left out 16.84 %, and with the
        cells as they stood before the aids 16.88 %, against the 1.2 %
        recorded before the power-down was added.
-     - Open. The power-down devices of the first cut raised it.
+     - Open. It came in between the 1.2 % record and the wake aids.
    * - At ss, 1.08 V and -20 C the macro settled at 62.9 uA instead of
        113.9 uA with EN high.
      - The diode switch and the follower's drain switch were PMOS with
