@@ -84,8 +84,14 @@ test: pytest signoff
 pytest: build/model/baysteer.osdi
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each printing its own log once done
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the main job: the clocked code sequence at the typical corner

@@ -74,5 +74,14 @@ echo "final_ua = $&final_ua"
 echo "t_us = $&t_us"
 echo "peak_pct = $&peak_pct"
 echo "off_us = $&off_us"
+
+* waveform kept for the datasheet plot
+let range_in_use = (102.4u/full_scale - 1)/7
+echo "rise_s $&rise_time" > wake.txt
+echo "final_a $&final" >> wake.txt
+echo "range $&range_in_use" >> wake.txt
+set wr_singlescale
+set wr_vecnames = false
+wrdata wake.dat i(vpin)
 .endc
 .end

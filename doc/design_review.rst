@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and calculation against the specification and its locked limits. A second reading of the plan added S1 and S2, a review of the drawn core, the model and the logic added R8 to R12, and a review of the margins and the modes, made once the specification's rows were met, added R13 to R20. Each finding below names the fix taken and the test or run that covers it. Severity is high where a row could pass with the circuit not doing its job, and medium where a budget was wrong.
+The plan was reviewed before any design work, by reading and calculation against the specification and its locked limits. A second reading of the plan added S1 and S2, a review of the drawn core, the model and the logic added R8 to R12, and a review of the margins and the modes, made once the specification's rows were met, added R13 to R20. The modes (power-down and the electrode range) are covered by R16 to R19. Each finding below names the fix taken and the test or run that covers it. Severity is high where a row could pass with the circuit not doing its job, and medium where a budget was wrong.
 
 .. list-table::
    :header-rows: 1
@@ -100,22 +100,22 @@ The plan was reviewed before any design work, by reading and calculation against
    * - R16
      - A wake from power-down that restarts the reference from zero takes as long as the start after a supply ramp.
      - high
-     - Open: the power-down mode is not built yet.
-     - listed in signoff/pending (power_down)
+     - In power-down every branch on VBP is cut in its drain path and the V-to-I diode, the cascode gate diode (its drain now leaves the array on the port CAS_DIODE) and bias_amp's output open, so VBP, VCAS and VBN keep their charge on their own gates. That holds through a 20 us power-down, and the wake takes about 4.4 us at tt. The kit's sg13_lv gates leak by tunnelling (about 1 pA/um2), so after 40 ms at 85 C the held nodes are lost and the wake is a full restart. A self-ending pull-down on VBP and a boost into VCAS bring that restart to 13.9 to 14.9 us in the LED range and 11.1 to 11.8 us in the electrode range, still over 10 us, because bias_amp slews VBN from its 0.5 uA tail. The attempts are in Design failures of the power-down and wake.
+     - wake bench in both ranges, after 20 us and after 40 ms at 85 C (wake, wake_long_gap); the long gap is listed in signoff/pending
    * - R17
      - bias_amp would overshoot on a wake, because its sense node runs to the rail while the hold is on.
      - high
-     - Open with the power-down mode. On the start after a supply ramp the hold keeps VBN low until VCAS is up, and the separate set-point diode keeps bias_amp's tail alive when it lets go.
-     - startup_peak row at both ramps (at most 1.2 % in the runs of this revision); the wake rows come with the power-down mode
+     - bias_amp's output switch closes about 1 us after EN rises (node LATE), once the group drains and VCAS are back, which took the wake's peak after 20 us from 8.7 % to about 1 to 4 % in the LED range. The clamp of the sense node was not built. After 40 ms at slow the peak is 10.9 %, after 20 us in the electrode range IOUT spikes in the first 0.5 us while VBN is still held, and the start after a 1 us supply ramp at slow peaks 17 to 18 % once bias_amp's mirror load was widened for the electrode range. These are listed in signoff/pending.
+     - wake_peak, wake_peak_long_gap and startup_peak rows
    * - R18
      - The power-down budget of 10 nA cannot hold, because the start-up pull-up and the powered decoder leak.
      - high
-     - Open: the power-down mode is not built yet.
-     - listed in signoff/pending (power_down)
+     - EN cuts the start-up pull-up and the trim mirror's hold pull-up, and the budget is 50 nA at typical. The powerdown bench includes the decoder as the kit cells of its Yosys netlist, typed out by scripts/gen_decoder_spice.py, which draw most of the VDD pin's leakage at the fast corner. IOUT and IDUMP still leak 8 nA at tt against 1 nA through the switch row, listed in signoff/pending.
+     - powerdown bench (powerdown_idd and powerdown_iout at tt and at every corner)
    * - R19
      - The new transient benches would break CI's time if each step had a deck of its own.
      - medium
-     - The four steps run back to back in one deck, driven from static codes through the kit buffers with 0.2 ns edges, with a 1 ns maximum step inside each 400 ns window and at most 20 ns between. One steps run takes about 3.5 to 4.5 minutes of one core on the extracted array.
+     - The four steps of each range run back to back in one deck (steps, and electrode_steps into the electrode load with 1.5 us windows), driven from static codes through the kit buffers with 0.2 ns edges, sharing one stimulus script and one include of judging code. The start-up bench takes its final value from an operating point of the same circuit, where a second macro used to be simulated over the whole 301 us, which halved its runs.
      - CI wall time (see the README). The bench time table (make times) was not measured again.
    * - R20
      - benches/refstart.sp compared with ``<`` in control-block ``if`` lines, which ngspice reads as redirection, so its dead-start branch could not act.

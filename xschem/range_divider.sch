@@ -286,3 +286,13 @@ C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=ICAS}
 C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=STACK_DRAIN}
 C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=VCAS}
 C {devices/ipin.sym} -400 -20 0 0 {name=p7 lab=RANGE}
+T {pmos half of the bypass, gate on RANGE. while the stack is starved at a start or a wake the stack
+drain runs up to about 0.8 V, where the nmos alone stops passing i_t, and the trim mirror's output
+then rose to about 1.05 V and came back only after vbn had run past its value: the peak after a 1 us
+supply ramp at slow was 18.3 %, 10.1 % with a 2 um pmos and 8.3 % with this 6 um one, which leaves the
+bias loop's margin at slow unchanged} 200 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -200 0 0 {name=MBP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 270 -230 0 0 {name=l90 lab=IT}
+C {devices/lab_pin.sym} 230 -200 0 0 {name=l91 lab=RANGE}
+C {devices/lab_pin.sym} 270 -170 0 0 {name=l92 lab=STACK_DRAIN}
+C {devices/lab_pin.sym} 270 -200 0 0 {name=l93 lab=VDD}

@@ -131,6 +131,34 @@ After a 1 µs supply ramp, IOUT is within 1 % of its final value 35.1 µs after 
 
 RST_N clears every decoder output asynchronously, which steers every group to IDUMP, so IOUT sinks only leakage (0.3 pA at the slow corner in the linearity bench) while IDUMP carries the full scale. The reference and the bias generator are not reset and stay at their operating point. After RST_N is released, the next rising edge of CLK loads CODE[7:0].
 
+## Power-down and wake
+
+EN low powers the macro down between LED pulses. Every bias branch on VBP is cut by a switch in its drain path, the start-up pull-ups of the V-to-I converter and of the trim mirror's hold are cut, both switches of every switch cell are pulled off, and the V-to-I diode, the cascode gate diode and bias_amp's output are opened, so that VBP, VCAS and VBN keep their charge on their own gates. The decoder and its 19 buffers stay powered and keep the code. After EN rises, bias_amp's output closes about 1 µs later, once the group drains and VCAS are back, which keeps VBN from running past its value. A pull-down on VBP and a boost into VCAS, each ended by its own sense, rebuild those nodes when they have lost their charge.
+
+The kit's thin-oxide gates leak by tunnelling (about 1 pA/µm² at 0.35 V), so the held nodes keep their charge for tens of microseconds but not for the 40 ms between pulses at 25 pulses a second. After a short power-down the wake is a few microseconds; after the longest gap it is a full restart of the bias, which takes longer than the 10 µs aimed at in the LED range.
+
+| Parameter | Condition | Limit | Result | Where |
+|---|---|---|---|---|
+@@POWERDOWN_TABLE@@
+
+The power-down currents are read from a transient with EN low at code 255 once the nodes have settled, with the decoder as the kit cells of its Yosys netlist (typed out by scripts/gen_decoder_spice.py), powered from VDD with the macro. Most of the VDD pin's current at the fast corner is the decoder's and the buffers' leakage. The wake time runs from EN rising until IOUT at code 255 stays within 1 % of its value with EN high, the off time from EN falling until IOUT is below 1 % of the full scale of the range in use. With RANGE high the pin current after a wake from a short power-down spikes in its first 0.5 µs, while the group drains charge from ground, which the peak figure counts. EN should rise at least the wake time before the first code of a pulse is needed.
+
+![Wake of IOUT](wake.png)
+
+IOUT at code 255 after 20 µs of power-down at tt, in both ranges, as a share of its value with EN high.
+
+## Electrode range
+
+RANGE high divides every unit current by 8 for electrode-impedance stimulation: a full scale of 12.8 µA in steps of 50 nA. A range divider between the trim mirror and the array splits I_T into 8 equal PMOS branches, of which one reaches the reference stack and seven return to a diode that sits at the stack drain's set point, and keeps 3 of 8 equal branches of I_CAS, which keeps the unit bottom devices' V_DS as in the LED range. In the LED range a bypass (an NMOS and a PMOS in parallel) passes I_T and I_CAS whole. The trim code chosen in the LED range serves both ranges, because the divider follows the trim mirror. bias_amp's sense path is 4 times longer with RANGE high, so that the current its offset drives through it takes a like share of the stack's current in both ranges. The electrode load in the testbenches is a Randles cell, 1 kΩ in series with 10 kΩ in parallel with 10 nF, returned to 1.0 V.
+
+| Parameter | Limit | Worst | Where |
+|---|---|---|---|
+@@ELECTRODE_TABLE@@
+
+![DNL and INL with RANGE high](dnl_inl_electrode.png)
+
+DNL and INL with RANGE high at the slow corner, for the two fixed-seed samples of the dnl_electrode and inl_electrode rows.
+
 ## Behavioural model
 
 model/baysteer.va is a Verilog-A model of the macro for OpenVAF, with the pins of the SPICE level `baysteer`. It sinks into IOUT the sum of the groups whose lines are high, each group being its unit count times the unit current times its own error, where the unit current is I_REF times the trim gain of TRIM[4:0] times the unit's share of I_T, times the measured range ratio while RANGE is high. Both outputs carry an output conductance about the IOUT voltage at which the groups were measured, and follow EN through a first-order lag whose wake and off times are those measured on the macro. `make all` compiles it, and Behavioural model (doc/) gives its equations and parameters.
