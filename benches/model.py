@@ -137,13 +137,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   echo "i_cas_$k = $&i_cas"
 end
 
-* the electrode range at the nominal trim code
+* the electrode range at each fit trim code
 {electrode}
-op
-let i_t = i(vit)
-let i_cas = i(vicas)
-echo "i_t_electrode = $&i_t"
-echo "i_cas_electrode = $&i_cas"
 .endc
 .end
 """
@@ -279,8 +274,11 @@ def mismatch_header():
 
 
 def reference():
-    electrode = [f"alter vtrim{bit} dc = {'$supply' if high else 0}" for bit, high in trim_bits(NOMINAL_TRIM).items()]
-    electrode.append("alter vrange dc = $supply")
+    electrode = ["alter vrange dc = $supply"]
+    for code in FIT_TRIMS:
+        electrode += [f"alter vtrim{bit} dc = {'$supply' if high else 0}" for bit, high in trim_bits(code).items()]
+        electrode += ["op", "let i_t = i(vit)", "let i_cas = i(vicas)",
+                      f'echo "i_t_electrode_{code} = $&i_t"', f'echo "i_cas_electrode_{code} = $&i_cas"']
     values = simulate("reference", REFERENCE.format(header=HEADER, netlist=NETLIST, root=ROOT, vref=VREF,
                                                     trim_pins=trim_pins(NOMINAL_TRIM), it_node=IT_NODE,
                                                     trim_mirror=TRIM_MIRROR, range_divider=RANGE_DIVIDER,
@@ -290,15 +288,16 @@ def reference():
     i_ref = need(values, [f"i_ref_{k}" for k in codes], "reference")
     i_t = np.array(need(values, [f"i_t_{k}" for k in codes], "reference"))
     i_cas = np.array(need(values, [f"i_cas_{k}" for k in codes], "reference"))
-    electrode = need(values, ["i_t_electrode", "i_cas_electrode"], "reference")
-    if not min(i_ref) > 0 or not min(i_t) > 0 or not min(i_cas) > 0 or not min(electrode) > 0:
+    electrode = {code: need(values, [f"i_t_electrode_{code}", f"i_cas_electrode_{code}"], "reference")
+                 for code in FIT_TRIMS}
+    if not min(i_ref) > 0 or not min(i_t) > 0 or not min(i_cas) > 0 or not min(map(min, electrode.values())) > 0:
         fail("the reference simulation gave a current that is not positive, see reference.log")
     return i_ref[NOMINAL_TRIM], i_t, i_cas, electrode
 
 
 def groups(i_t, i_cas, electrode):
     """Group currents at each fit trim code with IOUT at IOUT_FIT, IOUT at IOUT_HIGH at the nominal code,
-    and the groups at the electrode range's currents of the nominal code."""
+    and the groups at the electrode range's currents of each fit code."""
     names = GROUPS + ["dump"]
     switches = [f"vd_{name} a_{name} d_{name} 0\n" + SWITCH.format(name=name, select="vdd") for name in GROUPS]
     switches.append("vd_dump a_dump d_dump 0\n* the dump unit's switch is held low, as in the macro\n"
@@ -307,11 +306,11 @@ def groups(i_t, i_cas, electrode):
     runs = [(f"trim{NOMINAL_TRIM}", i_t[NOMINAL_TRIM], i_cas[NOMINAL_TRIM], IOUT_FIT),
             ("high", i_t[NOMINAL_TRIM], i_cas[NOMINAL_TRIM], IOUT_HIGH)]
     runs += [(f"trim{code}", i_t[code], i_cas[code], IOUT_FIT) for code in FIT_TRIMS if code != NOMINAL_TRIM]
-    runs.append(("electrode", *electrode, IOUT_FIT))
+    runs += [(f"electrode{code}", *electrode[code], IOUT_FIT) for code in FIT_TRIMS]
     control = []
     for label, current, cascode_current, iout in runs:
         # bias_amp's sense path follows RANGE, as in the macro
-        level = SUPPLY if label == "electrode" else 0
+        level = SUPPLY if label.startswith("electrode") else 0
         control += [f"alter iit dc = {current:.9g}", f"alter iicas dc = {cascode_current:.9g}",
                     f"alter vout dc = {iout}", f"alter vrange dc = {level}", "op"]
         control += [f"let i_{name}_{label} = -i(vd_{name})\necho \"i_{name}_{label} = $&i_{name}_{label}\""
@@ -333,7 +332,8 @@ def groups(i_t, i_cas, electrode):
     if not high_out > fit_out > 0:
         fail("the array simulation gave IOUT that does not rise from 0.6 V to 1.0 V, see array.log")
     currents = {code: found[f"trim{code}"] for code in FIT_TRIMS}
-    return currents, found["electrode"], fit_out, high_out
+    electrode_currents = {code: found[f"electrode{code}"] for code in FIT_TRIMS}
+    return currents, electrode_currents, fit_out, high_out
 
 
 def unit_sigma(i_t, i_cas, electrode):
@@ -374,7 +374,10 @@ def fit(i_ref, i_t, currents, electrode_currents, fit_out, high_out, times):
         parameters |= share_curve([modelled[code] for code in FIT_TRIMS], [shares[code] for code in FIT_TRIMS],
                                   FIT_TRIMS.index(NOMINAL_TRIM))
         conductance = relative_conductance(fit_out, IOUT_FIT, high_out, IOUT_HIGH)
-        ratio = range_ratio(currents[NOMINAL_TRIM], electrode_currents)
+        # the ratio moves with the trim code where bias_amp's offset current takes a share of the stack's
+        # current, so it follows the trim gain as the unit share does
+        ratios = [range_ratio(currents[code], electrode_currents[code]) for code in FIT_TRIMS]
+        ratio_curve = share_curve([modelled[code] for code in FIT_TRIMS], ratios, FIT_TRIMS.index(NOMINAL_TRIM))
     except ModelFitError as error:
         fail(str(error))
     unit = parameters["unit"]
@@ -382,7 +385,9 @@ def fit(i_ref, i_t, currents, electrode_currents, fit_out, high_out, times):
         parameters[f"error_{name}"] = current / (UNITS[name] * unit * i_t[NOMINAL_TRIM]) - 1
     parameters["relative_conductance"] = conductance
     parameters["vref_out"] = IOUT_FIT
-    parameters["range_ratio"] = ratio
+    parameters["range_ratio"] = ratio_curve["unit"]
+    parameters["range_slope"] = ratio_curve["unit_slope"]
+    parameters["range_curvature"] = ratio_curve["unit_curvature"]
     parameters["wake_time"] = times["wake"]
     parameters["off_time"] = times["off"]
     return parameters, float(np.max(np.abs(modelled / gain - 1))), shares
@@ -439,7 +444,7 @@ def model_run(name, parameters):
 def main():
     i_ref, i_t, i_cas, electrode = reference()
     currents, electrode_currents, fit_out, high_out = groups(i_t, i_cas, electrode)
-    sigma, electrode_sigma = unit_sigma(i_t[NOMINAL_TRIM], i_cas[NOMINAL_TRIM], electrode)
+    sigma, electrode_sigma = unit_sigma(i_t[NOMINAL_TRIM], i_cas[NOMINAL_TRIM], electrode[NOMINAL_TRIM])
     transistors, times = macro_runs()
     parameters, gain_residual, shares = fit(i_ref, i_t, currents, electrode_currents, fit_out, high_out, times)
 
@@ -458,16 +463,16 @@ def main():
     full_scales = {label: (transistors[label] * 256 / 255, modelled[label] * 256 / 255) for label in fit_points}
     transistor_fs, model_fs = full_scales[FIT_POINT[0]]
     electrode_transistor_fs, electrode_model_fs = full_scales[ELECTRODE_FIT_POINT[0]]
-    current_ratio = electrode[0] / i_t[NOMINAL_TRIM]
+    current_ratio = electrode[NOMINAL_TRIM][0] / i_t[NOMINAL_TRIM]
 
     record = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
               "temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
               "parameters": parameters, "unit_sigma": sigma, "unit_sigma_electrode": electrode_sigma,
               "sigma_units": SIGMA_UNITS, "i_t": list(i_t), "i_cas": list(i_cas), "i_ref": i_ref,
-              "i_t_electrode": electrode[0], "i_cas_electrode": electrode[1], "current_ratio": current_ratio,
+              "i_t_electrode": electrode[NOMINAL_TRIM][0], "i_cas_electrode": electrode[NOMINAL_TRIM][1], "current_ratio": current_ratio,
               "unit_shares": {str(code): share for code, share in shares.items()},
               "group_currents": {str(code): values for code, values in currents.items()},
-              "group_currents_electrode": electrode_currents,
+              "group_currents_electrode": electrode_currents[NOMINAL_TRIM],
               "iout_array": {str(IOUT_FIT): fit_out, str(IOUT_HIGH): high_out},
               "mode_times": times, "gain_residual": gain_residual,
               "transistor_fs": transistor_fs, "model_fs": model_fs,
@@ -497,8 +502,8 @@ def main():
         print(f"it{code}_ua = {i_t[code] * 1e6:.5f}")
         print(f"icas{code}_ua = {i_cas[code] * 1e6:.5f}")
         print(f"share{code} = {shares[code]:.6g}")
-    print(f"it_electrode_ua = {electrode[0] * 1e6:.5f}")
-    print(f"icas_electrode_ua = {electrode[1] * 1e6:.5f}")
+    print(f"it_electrode_ua = {electrode[NOMINAL_TRIM][0] * 1e6:.5f}")
+    print(f"icas_electrode_ua = {electrode[NOMINAL_TRIM][1] * 1e6:.5f}")
     print(f"current_ratio = {current_ratio:.6g}")
     print(f"wake_us = {times['wake'] * 1e6:.4f}")
     print(f"off_us = {times['off'] * 1e6:.4f}")

@@ -25,3 +25,9 @@ The electrode range divides every unit current by 8 with the range divider betwe
    * - Over 10 mismatch samples at tt the ratio of the two full scales spread by 1.7 % (sigma), from 3.5 % low to 1.4 % high, while the nominal ratio was 0.45 % off.
      - The current that bias_amp's pair offset and the mismatch of its set-point and return diodes drive through the 50k sense resistor leaves the stack's current. It is the same current in both ranges, so in the electrode range it is an 8 times larger share of the stack's current, and the ratio carried 7 times the LED range's error.
      - The sense path is 4 times longer with RANGE high (150k in series, bypassed by a 10 um by 0.13 um switch in the LED range), so the stolen share is twice the LED range's instead of 8 times. The spread fell to 0.56 % (sigma) and the nominal error to 0.32 % at tt, 0.30 % at slow and 0.08 % at fast. A path 8 times longer gave 0.34 % but took the electrode loop's phase margin to 54 degrees at slow, because the stack drain's pole falls with the resistance, while 4 times leaves 70.8 degrees at slow and 73.2 at tt, and the LED range's margin is 57.6 degrees at slow.
+   * - After a 1 us supply ramp at slow IOUT peaked 18.3 % over its final value once the range divider was in the macro, against 10 %. The old start-up bench, with the decoder loading code 255 at half the ramp, gave 18.4 %, and bias_amp's mirror load back at 4 um gave 17.2 %.
+     - While the reference stack is starved at a start, its drain runs up to about 0.8 V. The NMOS bypass of the LED range then has its source that high and stops passing I_T, so the trim mirror's output node rose to about 1.05 V, and it came back only after VBN had run past its value.
+     - The bypass is a transmission gate, with a PMOS half of 6 um by 0.13 um whose gate is on RANGE. The peak fell to 10.1 % with a 2 um PMOS and to 9.7 % with the 6 um one (signoff sim, slow, 1 us ramp), and bias_amp's loop keeps its margin.
+   * - With RANGE high and IDUMP at 0.6 V the slowest step of the electrode steps bench took 1392 ns at the fast corner against 1000 ns, where the first cut gave 740 ns. Not fixed.
+     - Not found yet. The step time moved when bias_amp's sense path was made 4 times longer with RANGE high and the bypass gained its PMOS half. The other corners and IDUMP at VDD settle within 372 ns.
+     - Listed in signoff/pending with its figure.

@@ -68,8 +68,11 @@ module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, 
     parameter real vref_out = 0.6;
     parameter real threshold_width = 0.02 from (0:inf);
 
-    // electrode range: every group current times range_ratio while RANGE is high
+    // electrode range: every group current times the range ratio while RANGE is high, a quadratic in the
+    // trim gain about gain_nominal as the unit share is
     parameter real range_ratio = 0.125 from (0:inf);
+    parameter real range_slope = 0;
+    parameter real range_curvature = 0;
 
     // power-down: wake_time from EN rising until IOUT stays within 1 % of its final value, off_time
     // from EN falling until IOUT at code 255 is below 1 % of full scale
@@ -79,7 +82,7 @@ module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, 
     // wake state, 1 while operating and 0 in power-down
     electrical awake;
 
-    real i_ref, gain, offset, share, i_unit, selected, dumped, weight, high;
+    real i_ref, gain, offset, share, ratio, i_unit, selected, dumped, weight, high;
     real trim4, trim3, trim2, enabled, tau_wake, tau_off;
 
     analog begin
@@ -99,7 +102,8 @@ module baysteer(VDD, VSS, VREF, IOUT, IDUMP, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, 
              + gain_segment6*trim4*trim3*trim2;
         offset = gain/gain_nominal - 1;
         share = unit*(1 + unit_slope*offset + unit_curvature*offset*offset);
-        i_unit = i_ref*gain*share*(1 + (range_ratio - 1)*`HIGH(RANGE));
+        ratio = range_ratio*(1 + range_slope*offset + range_curvature*offset*offset);
+        i_unit = i_ref*gain*share*(1 + (ratio - 1)*`HIGH(RANGE));
 
         // group sum, with the dump unit always on IDUMP
         selected = 0;
