@@ -5,7 +5,7 @@ model/baysteer.va is a Verilog-A model of the macro for OpenVAF. Its pins are th
 
 The reference current is the transconductance times V(VREF). The trim gain is a fixed part plus one weight for each switched group of the trim mirror that is on (TRIM1 and TRIM0, and the seven thermometer segments that TRIM[4:2] turns on, segment k while the value of TRIM[4:2] exceeds k), and the unit current is I_REF times that gain times the unit's share of I_T. The share is not constant over the trim codes, because the units and the reference stack do not track exactly as I_T changes, so it is taken as unit × (1 + unit_slope × x + unit_curvature × x²), with x = gain / gain_nominal − 1. Group k of n_k units (16 for T14 to T0, and 8, 4, 2 and 1 for B3 to B0) carries n_k times the unit current times (1 + error_k). IOUT sinks the sum of the groups whose lines are high, and IDUMP sinks the others and the dump unit. Both currents are scaled by 1 + relative_conductance × (V − vref_out), with V the voltage of the pin against VSS.
 
-With RANGE high every group current and the dump unit are multiplied by range_ratio, so the electrode range keeps the LED range's trim gain, unit share, group errors and output conductance.
+With RANGE high every group current and the dump unit are multiplied by the range ratio, range_ratio × (1 + range_slope·x + range_curvature·x²) with x the trim gain's offset from gain_nominal, so the electrode range keeps the LED range's trim gain, unit share, group errors and output conductance.
 
 EN acts through a wake state a, the voltage of an internal node, which is 1 while the macro operates and 0 in power-down, and both IOUT and IDUMP are multiplied by it. The state is a first-order lag of EN with its own time constant in each direction, da/dt = e × (1 − a) / τ_wake − (1 − e) × a / τ_off, where e is the logic level of EN, τ_wake = wake_time / ln 100 and τ_off = off_time / ln(100 × 255/256). After EN rises the current is within 1 % of its final value after ln 100 time constants, which is wake_time. After EN falls the current at code 255, 255/256 of full scale, is below 1 % of full scale after ln(100 × 255/256) time constants, which is off_time. The node's balance is scaled by 1 pF to keep its currents near those of the circuit. The lag is the same at every code and in both ranges, and the model shows neither an overshoot on wake, nor a wake that depends on how long the power-down lasted, nor the leakage in power-down.
 
@@ -66,6 +66,10 @@ A pin counts as high through a tanh about half of V(VDD) with a width of 20 mV, 
      -
      - full scale with RANGE high over that with RANGE low (nominally 1/8)
      - sum of the 20 group currents at the electrode range's I_T and I_CAS over their sum at the LED range's, at trim code 16
+   * - range_slope, range_curvature
+     -
+     - the range ratio's first and second order change with the trim gain's offset from gain_nominal
+     - the same sums at trim codes 0 and 31
    * - wake_time
      - s
      - from EN rising until IOUT stays within 1 % of its final value
@@ -87,7 +91,7 @@ The model bench (``signoff sim signoff/baysteer.toml model --corner CORNER``, be
 
 The share at a trim code is the sum of the 20 group currents over 256 times that code's I_T. The trim mirror at codes 0, 1, 2 and every multiple of 4, the unit share at codes 0, 16 and 31, the conductance between 1.0 V and 0.6 V, the array at trim code 16 in both ranges and the one transient are therefore the only points that set parameters. The bench current sources stand where the range divider's outputs meet bias_gen. Every leaf cell instance of the block runs (trim mirror, range divider, bias ports, amplifier, switch and unit) is kept together at the head of benches/model.py.
 
-range_ratio is taken from the array's group currents in both ranges rather than from the ratio of I_T alone. The units run near weak inversion with RANGE high, so their share of I_T and the groups' errors need not be those of the LED range, and the group sum carries both. The ratio of I_T is printed beside it (current_ratio). Each range's array is fed at its own I_T and I_CAS from the reference block run, so the electrode range keeps the separation between the block runs and the macro that model_agreement needs.
+range_ratio, range_slope and range_curvature are taken from the array's group currents in both ranges at trim codes 0, 16 and 31, rather than from the ratio of I_T alone, and placed on the trim gain as the unit share is. The ratio moves with the trim code because the current that bias_amp's offset drives through its sense path is a fixed current, whose share of the stack's current grows as I_T falls; with one ratio taken at trim code 16 the model was 1.19 % off at trim code 7 in the electrode range at the fast corner. The units run near weak inversion with RANGE high, so their share of I_T and the groups' errors need not be those of the LED range, and the group sum carries both. The ratio of I_T is printed beside it (current_ratio). Each range's array is fed at its own I_T and I_CAS from the reference block run, so the electrode range keeps the separation between the block runs and the macro that model_agreement needs.
 
 The wake and off times are taken with IOUT held by a source, so they describe the macro's own pin current. A load on IOUT (such as the next stage's diode and 2 pF) adds its own response, which a circuit using the model carries itself. The times are measured in the LED range only. With RANGE high the bias nodes recharge from currents 8 times smaller, so the model's wake is optimistic there. A run in which IOUT does not fall below 1 % of full scale, does not settle by the end, or whose EN does not fall and rise once, stops the bench with an error rather than giving a time.
 
