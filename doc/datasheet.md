@@ -137,9 +137,24 @@ EN low powers the macro down between LED pulses. Every bias branch on VBP is cut
 
 The kit's thin-oxide gates leak by tunnelling (about 1 pA/µm² at 0.35 V), so the held nodes keep their charge for tens of microseconds but not for the 40 ms between pulses at 25 pulses a second. After a short power-down the wake is a few microseconds; after the longest gap it is a full restart of the bias, which takes longer than the 10 µs aimed at in the LED range.
 
-| Parameter | Condition | Limit | Result | Where |
+| Parameter | Corners | Limit | Worst | Where |
 |---|---|---|---|---|
-@@POWERDOWN_TABLE@@
+| VDD pin current with EN low, code 255 | tt | at most 50 nA | 20.2 nA | tt |
+| Same | every corner | at most 1 µA | 895 nA | fast |
+| IOUT plus IDUMP with EN low, code 255 | tt | at most 1 nA | 8.46 nA, not met | tt |
+| Same | every corner | at most 200 nA | 455 nA, not met | fast |
+| Wake after 20 µs of power-down, LED range | every corner | at most 10 µs (aim 5 µs) | 5.41 µs | fast |
+| Same, electrode range | every corner | at most 10 µs (aim 5 µs) | 7.03 µs | fast |
+| Wake after 40 ms at 85 °C, LED range | every corner | at most 10 µs | 14.97 µs, not met | tt |
+| Same, electrode range | every corner | at most 10 µs | 9.45 µs | slow |
+| Peak above the final value after 20 µs, LED range | every corner | at most 10 % | 6.22 % | slow |
+| Same, electrode range | every corner | at most 10 % | 270 %, not met | slow |
+| Peak after 40 ms at 85 °C, LED range | every corner | at most 10 % | 11.70 %, not met | slow |
+| Same, electrode range | every corner | at most 10 % | 3.88 % | fast |
+| Off time, LED range | every corner | at most 1 µs | 0.011 µs | slow |
+| Same, electrode range | every corner | at most 1 µs | not reached, not met (0.35 µA of leakage stays above 1 % of 12.8 µA) | fast |
+
+These figures come from `signoff sim signoff/baysteer.toml powerdown --corner tt,slow,fast` and `signoff sim signoff/baysteer.toml wake --corner tt,slow,fast` on 2026-12-26, on the schematic with source_array extracted (capacitance only). The wake runs were made before the range bypass gained its PMOS half (see Design failures of the electrode range), which acts only while the reference stack is starved. The rows that are not met are listed in signoff/pending.
 
 The power-down currents are read from a transient with EN low at code 255 once the nodes have settled, with the decoder as the kit cells of its Yosys netlist (typed out by scripts/gen_decoder_spice.py), powered from VDD with the macro. Most of the VDD pin's current at the fast corner is the decoder's and the buffers' leakage. The wake time runs from EN rising until IOUT at code 255 stays within 1 % of its value with EN high, the off time from EN falling until IOUT is below 1 % of the full scale of the range in use. With RANGE high the pin current after a wake from a short power-down spikes in its first 0.5 µs, while the group drains charge from ground, which the peak figure counts. EN should rise at least the wake time before the first code of a pulse is needed.
 
@@ -153,7 +168,19 @@ RANGE high divides every unit current by 8 for electrode-impedance stimulation: 
 
 | Parameter | Limit | Worst | Where |
 |---|---|---|---|
-@@ELECTRODE_TABLE@@
+| Ratio of the full scales against 1/8, code 255, trim code 16 | at most 1 % | 0.318 % | tt |
+| Full scale with the trim code chosen in the LED range, over 1.08 to 1.32 V and -20 to 85 °C | 12.16 to 13.44 µA | 12.35 µA (lowest) | fast, 85 °C, 1.08 V |
+| DNL, endpoint fit (2 samples a corner) | at most 0.6 LSB | 0.240 LSB | slow |
+| INL, endpoint fit (2 samples a corner) | at most 1 LSB | 0.264 LSB | slow |
+| Linearity yield (30 samples) | at least 28 of 30 | 30 of 30 (DNL at most 0.318 LSB, INL at most 0.486 LSB) | slow |
+| Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.348 % | fast |
+| Steps 0 to 255, 255 to 0, 192 to 254 and 254 to 192 into the electrode load, to 0.5 LSB at the IOUT pin | at most 1 µs | 1.39 µs with IDUMP at 0.6 V, not met (0.98 µs at tt) | fast |
+| Phase margin of bias_amp's loop | at least 55° | 70.6° | slow |
+| Supply current, VDD pin alone | at most 80 µA | 41.3 µA | tt |
+| IOUT noise density at 1 kHz, code 255 (record) | | 0.033 nA/√Hz | tt |
+| IOUT rms noise from 0.1 to 10 Hz, code 255 (record) | | 2.08 nA | tt |
+
+All figures are from `signoff sim` runs on 2026-12-26, on the schematic with source_array extracted (capacitance only). The ratio, the bias loop, the noise and the trimmed full scale at the fast corner were run on the circuit as it stands. The linearity, compliance and supply figures, and the trimmed full scale at tt and slow (12.38 to 12.86 µA), come from runs of the first cut of the range divider, before bias_amp's sense path was lengthened for the electrode range and the bypass gained its PMOS half; neither change acts on the groups' ratios to one another, which make DNL and INL, and the compliance and supply figures were not run again by hand. The CI run checks every row. The steps with IDUMP at 0.6 V were run with a 2 µm PMOS in the bypass. The rows that are not met are listed in signoff/pending.
 
 ![DNL and INL with RANGE high](dnl_inl_electrode.png)
 
