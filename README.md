@@ -82,7 +82,7 @@ source_array passes the kit's DRC with no error and matches its netlist in LVS, 
 
 The macro simulates source_array extracted with capacitance only. With resistance, one trim run at tt took over 12 minutes instead of 24 s. The VSS resistance is covered by array_dnl on the resistive extraction and by the source_drop figure.
 
-Both runs end in SIGNOFF PASS, and every row of the locked limits is met at every corner it names. The four planted faults are caught. The square-law quarter-size cascode gate diode, planted in the schematic and in the layout alike, fails the compliance row (1.78 % at fast). The missing tie rows of one unit row fail the tie_distance row (26.85 µm). A binary cell of the array dealt to the wrong group (B0 with two units and B1 with one, in the netlist and the drawn map alike) fails the model_dnl row (2.0 LSB), while the full scale and model_agreement stay where they were. A thermometer boundary off by one in the decoder fails logic_bench (2,360 failures). The geometry rows sit in signoff/baysteer.toml rather than in the array's own configuration, because signoff takes no figure from a command bench of kind analog that never reads the netlist. That is listed in signoff/pending as a tool item, beside a second one: signoff labels the macro's figures as schematic in its values table and in its stretch-row note, while the run folders show that source_array was simulated as extracted. The power-down mode and the electrode range are not built yet and stand in signoff/pending too.
+Both runs end in SIGNOFF PASS, and every row of the locked limits is met at every corner it names. The four planted faults are caught. The square-law quarter-size cascode gate diode, planted in the schematic and in the layout alike, fails the compliance row (1.78 % at fast). The missing tie rows of one unit row fail the tie_distance row (26.85 µm). A binary cell of the array dealt to the wrong group (B0 with two units and B1 with one, in the netlist and the drawn map alike) fails the model_dnl row (2.0 LSB), while the full scale and model_agreement stay where they were. A thermometer boundary off by one in the decoder fails logic_bench (2,360 failures). The geometry rows sit in signoff/baysteer.toml rather than in the array's own configuration, because signoff takes no figure from a command bench of kind analog that never reads the netlist. That is listed in signoff/pending as a tool item, beside a second one: signoff labels the macro's figures as schematic in its values table and in its stretch-row note, while the run folders show that source_array was simulated as extracted. The power-down mode and the electrode range are built (see Modes below); the rows of theirs that are not met stand in signoff/pending with their figures.
 
 The large steps settle because a group's drain hardly moves when it changes sides. The switch drivers pull the gates up to VH, so the on switch runs saturated on either side, and the dump switches return through dump_cascode, which holds them near IOUT's level. The slowest step is 0 to 255 at the slow corner, 230.6 ns with IDUMP at VDD and 195.1 ns with IDUMP at 0.6 V, where 192 to 254 takes 165.4 and 154.9 ns and the two falling steps 20 to 45 ns. At tt every step settles within 33.9 ns and at fast within 32.5 ns. The steps are judged at the IOUT pin against the operating point at each final code, with 0.5 LSB taken as full scale / 512. After a step to code 0 the next stage's diode itself discharges its 2 pF in weak inversion and is still 0.6 LSB high 300 ns later, whatever the macro does, so the bench prints the diode's times beside the pin's without judging them.
 
@@ -91,6 +91,29 @@ The model is fitted at trim codes 0, 16 and 31 and between IOUT of 1.0 and 0.6 V
 The noise bench runs .noise on the macro at code 255 into the next stage's diode, with the sparse solver because KLU gives wrong .noise results, and prints the share of the rppd resistors in the output noise (about 0.6 to 0.9 % at 1 kHz and 0.12 % from 0.1 to 10 Hz), which shows that the kit's resistors make noise in the analysis. The op-amp's input pair and NMOS load were enlarged for flicker noise (Design failures of the reference side).
 
 The margin bench reads operating points of devices by their schematic names, which the extracted array renumbers, so it runs with `--schematic` and outside `signoff run`, because no row reads it. `signoff sim signoff/baysteer.toml margin --corner tt,slow,fast --schematic` on 2026-12-26 gave the stack cascode 172, 252 and 81 mV above its V_DSsat at trim code 16, the stack bottom within 5 mV of the probed unit's V_DS, and the unit bottom device 31, 34 and 30 mV above its V_DSsat with IOUT at 0.3 V. The unit cascode is then 14 mV above its V_DSsat at tt and 44 mV at slow, and 27 mV under it at fast, where the fall of full scale still stays at 0.24 %.
+
+## Modes
+
+EN low powers the macro down between LED pulses: every bias branch is cut in its drain path, the start-up pull-ups are cut, both switches of every group are off, and VBP, VCAS and VBN are left on their own gate capacitance, while the decoder and its buffers stay powered. RANGE high divides every unit current by 8 (12.8 µA full scale, 50 nA a step) through a range divider of 8 equal PMOS branches between the trim mirror and the array, so the trim code chosen in the LED range serves both ranges. The blocks, the figures and the runs behind them are given in the datasheet's sections Power-down and wake and Electrode range. In short, from `signoff sim` runs on 2026-12-26 (schematic, source_array extracted with capacitance only):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| powerdown_idd, VDD pin with EN low (tt, every corner) | 50 nA, 1 µA | 20.2 nA, 895 nA | tt, fast |
+| powerdown_iout, IOUT plus IDUMP with EN low (tt, every corner) | 1 nA, 200 nA | 8.46 nA, 455 nA (not met) | tt, fast |
+| wake, after 20 µs of power-down, both ranges | at most 10 µs | 7.03 µs | fast, RANGE high |
+| wake_long_gap, after 40 ms at 85 °C, both ranges | at most 10 µs | 14.97 µs (not met) | tt, RANGE low |
+| wake_peak and wake_peak_long_gap | at most 10 % | 270 % after 20 µs with RANGE high, 11.7 % after 40 ms (not met) | slow |
+| wake_off, both ranges | at most 1 µs | 0.011 µs with RANGE low; not reached with RANGE high at fast (not met) | fast |
+| electrode_ratio, full scales against 1/8 | at most 1 % | 0.318 % | tt |
+| trimmed_full_scale_electrode | 12.16 to 13.44 µA | 12.35 µA | fast, 85 °C, 1.08 V |
+| dnl_electrode, inl_electrode (2 samples) | 0.6 LSB, 1 LSB | 0.240 LSB, 0.264 LSB | slow |
+| linearity_yield_electrode (30 samples) | at least 28 of 30 | 30 of 30 | slow |
+| compliance_electrode | at most 1 % | 0.348 % | fast |
+| electrode_steps, into the Randles load | at most 1 µs | 1.39 µs with IDUMP at 0.6 V (not met) | fast |
+| bias_loop_phase_margin_electrode | at least 55° | 70.6° | slow |
+| supply_current_electrode | at most 80 µA | 41.3 µA | tt |
+
+The datasheet says which of these were run before the last changes of the range divider and bias_amp. The held nodes cannot keep their charge through the 40 ms between pulses at 25 pulses a second, because the kit's thin-oxide gates leak by tunnelling, so the long gap's wake is a full restart of the bias. The attempts made on it are in Design failures of the power-down and wake (doc/). The planted fault range_divide_by_seven (one branch of the range divider too few) fails electrode_ratio. The model has both pins, with the range ratio (fitted over the trim gain) and the wake and off times measured at each corner.
 
 ## Use
 
@@ -111,7 +134,7 @@ Records that are too long for CI are make targets: `make times` (CPU, wall and l
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: opamp, vi_stage, trim_mirror, bias_gen, bias_amp, unit_cell, switch_cell, switch_bias, dump_cascode |
+| xschem/ | leaf cells: opamp, vi_stage, trim_mirror, range_divider, bias_gen, bias_amp, unit_cell, switch_cell, switch_bias, dump_cascode |
 | spice/ | vtoi.spice, source_array.spice (typed out by scripts/gen_source_array.py) and baysteer.spice |
 | layout/ | the Magic script that draws source_array and the map of drawn positions that it reads |
 | rtl/ | the decoder |
@@ -119,7 +142,7 @@ Records that are too long for CI are make targets: `make times` (CPU, wall and l
 | model/ | the Verilog-A model for OpenVAF |
 | benches/ | ngspice decks, their fixtures, the d_cosim wrapper, the decoder's testbench, and the trimmed and model command benches |
 | baysteer/ | the production trim procedure, the linearity and start-up measurements, the layout rule and source-drop scripts, and the model records |
-| scripts/ | generators of the source array and its map, of the bench stimuli and of the layout picture, and the bench timer |
+| scripts/ | generators of the source array and its map, of the bench stimuli, of the decoder's kit-cell netlist for the power-down bench and of the layout picture, and the bench timer |
 | signoff/ | the configurations of the macro and of the drawn array, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | design review, design failures, records and the array layout |
