@@ -32,7 +32,7 @@ The SPICE level `baysteer` (spice/baysteer.spice) takes the decoder's registered
 
 ## Results
 
-The figures below were made before the power-down, the electrode range and the drain port of the cascode gate diode were added, and are kept as the record of the LED range; the modes added devices in series with or beside every bias branch, which leave the operating point as it was but move the figures slightly, and every row is judged again by each CI run. Every figure below comes from the whole run of `signoff run` on signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-26 (commit 5ac6186), over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The macro's figures are from the schematic with source_array extracted from its layout (capacitance only, see below). The array_dnl row is from source_array alone, extracted with resistance. The geometry rows are measured on the drawn GDS. The model rows compare the Verilog-A model with the macro on transistors, the logic rows come from the decoder's RTL in Icarus, and the flow rows from the decoder as routed by the kit's OpenROAD flow. The noise rows are estimates from .noise. The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
+The figures below were made before the power-down, the electrode range and the drain port of the cascode gate diode were added, and are kept as the record of the LED range; the modes added devices in series with or beside every bias branch, which leave the operating point as it was but move some figures: in `signoff sim` runs of this revision the start-up peak after a 1 µs ramp at slow is 9.69 % (1.20 % below), the phase margin of bias_amp's loop at slow 57.5° (67.9° below) and model_agreement 0.30 % at fast. Every row is judged again by each CI run. Every figure below comes from the whole run of `signoff run` on signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-26 (commit 5ac6186), over the tt, slow and fast corners (ss at 1.08 V and -20 °C with the lowest rppd sheet resistance, ff at 1.32 V and 85 °C with the highest). The macro's figures are from the schematic with source_array extracted from its layout (capacitance only, see below). The array_dnl row is from source_array alone, extracted with resistance. The geometry rows are measured on the drawn GDS. The model rows compare the Verilog-A model with the macro on transistors, the logic rows come from the decoder's RTL in Icarus, and the flow rows from the decoder as routed by the kit's OpenROAD flow. The noise rows are estimates from .noise. The worst value and the corner where it falls are given. Mismatch rows use fixed seeds.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
