@@ -10,7 +10,8 @@ baysteer function: a clocked code sequence through the decoder
 .control
 let last = edges - 1
 let stop = edge_$&last + 500n
-tran 0.1n $&stop 0 1n
+* each code is read as a mean over 40 ns, so 5 ns steps are fine between the decoder's own events
+tran 0.1n $&stop 0 5n
 
 * pin current over the last 40 ns of each code
 let currents = vector(edges)

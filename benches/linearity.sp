@@ -6,6 +6,10 @@ baysteer linearity: current of each segment and binary bit
 xcode t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 code_drive tmask={tmask} bmask={bmask}
 vout iout 0 0.6
 
+* the direct Newton iteration from zero fails at -20 C with NaN in the PSP devices, and every
+* mismatch sample runs there, so the operating points go straight to gmin stepping
+.option noopiter
+
 * Every group is read from the drain current of its output switch with all groups on, in one
 * operating point. The array sinks the same 256 units at every code and each drain sits where it
 * would alone, so this equals the current of each group alone (to about 1e-6 at slow), while the

@@ -16,9 +16,8 @@ SEQUENCES = {
 }
 RESET_RELEASE = {"settle": "1n"}
 
-# time-point grids: (start, spacing) repeated to the end, or a number of points across the ramp
-GRIDS = {"settle": ("1.5u", "0.1n")}
-RAMP_POINTS = 500
+# corners across the supply ramp of the startup bench
+RAMP_POINTS = 100
 
 
 def level(on):
@@ -60,12 +59,6 @@ def stimulus(name):
                 value = new
         lines.append(pwl(f"code{bit}", f"code{bit}", points))
 
-    # the simulator must land on every corner of a piecewise-linear source, so these set the step plan
-    if name in GRIDS:
-        start, spacing = GRIDS[name]
-        lines.append(f"vgrid grid 0 pwl(0 0 {spacing} 1 {{2*{spacing}}} 0) td={start} r=0")
-        lines.append("rgrid grid 0 1k")
-
     lines.append(f".csparam edges={len(sequence)}")
     for index, (time, code) in enumerate(sequence):
         lines.append(f".csparam edge_{index}={time} code_{index}={code}")
@@ -104,10 +97,11 @@ def decoder_drive():
 
 # large steps from code 0: edge times and window in ns, and the grid's spacing inside each window.
 # The step to 192 only sets up the two that follow it. The electrode range settles 8 times slower,
-# so its windows are longer and its grid coarser.
+# so its windows are longer and its grid coarser. ngspice cuts its step to a tenth after every corner
+# and doubles it from there, so the widest gap between time points is about 0.4 of the spacing.
 STEPS = {
-    "steps": {"times": [100, 1100, 2100, 3100, 4100], "window": 400, "spacing": 1},
-    "electrode_steps": {"times": [100, 2100, 4100, 6100, 8100], "window": 1500, "spacing": 4},
+    "steps": {"times": [100, 1100, 2100, 3100, 4100], "window": 400, "spacing": 2},
+    "electrode_steps": {"times": [100, 2100, 4100, 6100, 8100], "window": 1500, "spacing": 10},
 }
 STEP_CODES = [255, 0, 192, 254, 192]
 
@@ -162,7 +156,7 @@ def startup():
 
 
 # wake bench: corners after EN falls and after it rises, none in the gap between
-WAKE_WINDOWS = [("en_fall", "20n", 200), ("en_rise", "25n", 1200)]
+WAKE_WINDOWS = [("en_fall", "40n", 100), ("en_rise", "50n", 600)]
 
 
 def wake():
