@@ -401,8 +401,10 @@ def macro_runs():
     transient = WAKE.format(fall=EN_FALL, fall_end=EN_FALL + EDGE, rise=EN_RISE, rise_end=EN_RISE + EDGE,
                             end=RUN_END, path=waveform)
     _, trim, code, iout, _ = FIT_POINT
+    # at slow every operating point here fails the direct Newton iteration and goes on to gmin stepping,
+    # and at tt most do, so the deck starts there
     deck = macro_deck("model comparison: the whole macro at cases away from the fit", trim,
-                      macro_control(MACRO_RUNS, transient), code=code, iout=iout)
+                      macro_control(MACRO_RUNS, transient), conditions=".option noopiter", code=code, iout=iout)
     output = run_macro("macro", deck, caller="model")
     try:
         currents = read_currents(output, [case[0] for case in MACRO_RUNS])

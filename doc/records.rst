@@ -16,6 +16,61 @@ It has not been run again since every bench simulates the extracted array. Singl
 
 In all, one pass over every bench at the three corners took 41 minutes of wall time on 8 cores and 64 on 2 cores (95 and 96 CPU minutes). The longest bench is linearity at slow: 30 mismatch samples, each of which needs the operating point's gmin stepping at -20 C, at 37 CPU minutes (5.0 wall minutes on 8 cores, 19.0 on 2). The longest single run is the start-up bench's 1 us ramp at about 4 minutes.
 
+Time points and operating points
+--------------------------------
+
+The transient benches set their time points with the corners of a piecewise-linear source. ngspice cuts its step to a tenth after every corner and doubles it from there, so a grid of spacing s costs about 4.5 time points per s and leaves a widest gap of about 0.4 s. On 2026-12-26 the settle bench's 0.1 ns grid after the edge was dropped, because the transient's own maximum step of 1 ns bounds the gap there. The steps bench's grid went from 1 to 2 ns, the electrode steps bench's from 4 to 10 ns, the wake bench's from 20 and 25 ns to 40 and 50 ns, and the start-up ramp's from 500 to 100 corners. The function bench reads each code as a mean over 40 ns, and its maximum step went from 1 to 5 ns.
+
+The linearity bench skips the direct Newton iteration of its two operating points (``.option noopiter``). At -20 C, where every mismatch sample of the slow corner runs, the direct iteration from zero ends in NaN in the PSP devices after its 500 iterations, and gmin stepping then finds the point. The group currents are the same to 1e-6 either way.
+
+Single runs before and after, with ``signoff sim`` and source_array extracted (capacitance only), while other simulations shared the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, case
+     - Time points
+     - Run time (s)
+     - Figure before
+     - Figure after
+   * - settle, tt
+     - 17125 to 2068
+     - 654 to 117
+     - t_ns 7.077
+     - t_ns 7.494
+   * - steps, tt, IDUMP at VDD
+     - 9176 to 4776
+     - 509 to 389
+     - t_ns 34.092
+     - t_ns 34.060
+   * - function, tt
+     - not counted
+     - 548 to 279
+     - error_lsb 0.0454
+     - error_lsb 0.0452
+   * - wake, tt, 20 us, LED range
+     - 6440 to 3409
+     - 355 to 247
+     - t_us 4.4101, peak_pct 3.691
+     - t_us 4.4107, peak_pct 3.692
+   * - startup, tt, 1 us ramp
+     - 8363 to 6594
+     - 357 to 267
+     - t_us 14.478, peak_pct 2.659
+     - the same
+   * - linearity, slow
+     - operating points
+     - 78 to 48
+     - dnl_lsb 0.0095
+     - the same
+   * - linearity, fast
+     - operating points
+     - 61 to 48
+     - dnl_lsb 0.0115
+     - the same
+
+At tt the linearity bench's first operating point converges in the direct iteration, and skipping it cost 56 to 61 s there. A DC sweep of all code lines from one source, in place of the two cold operating points, gave the same group currents but took longer (86 s at slow), because the sweep fell back to gmin stepping at an intermediate level of the lines even in steps of 45 mV.
+
 Trim step over 30 mismatch samples
 ----------------------------------
 
