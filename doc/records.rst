@@ -21,7 +21,7 @@ Time points and operating points
 
 The transient benches set their time points with the corners of a piecewise-linear source. ngspice cuts its step to a tenth after every corner and doubles it from there, so a grid of spacing s costs about 4.5 time points per s and leaves a widest gap of about 0.4 s. On 2026-12-26 the settle bench's 0.1 ns grid after the edge was dropped, because the transient's own maximum step of 1 ns bounds the gap there. The steps bench's grid went from 1 to 2 ns, the electrode steps bench's from 4 to 10 ns, the wake bench's from 20 and 25 ns to 40 and 50 ns, and the start-up ramp's from 500 to 100 corners. The function bench reads each code as a mean over 40 ns, and its maximum step went from 1 to 5 ns.
 
-The linearity bench skips the direct Newton iteration of its two operating points (``.option noopiter``). At -20 C, where every mismatch sample of the slow corner runs, the direct iteration from zero ends in NaN in the PSP devices after its 500 iterations, and gmin stepping then finds the point. The group currents are the same to 1e-6 either way.
+The linearity bench and the model bench's macro deck skip the direct Newton iteration of their operating points (``.option noopiter``). At -20 C, where every mismatch sample of the slow corner runs, the direct iteration from zero ends in NaN in the PSP devices after its 500 iterations, and gmin stepping then finds the point. The currents are the same to 1e-6 either way.
 
 Single runs before and after, with ``signoff sim`` and source_array extracted (capacitance only), while other simulations shared the machine:
 
@@ -68,6 +68,11 @@ Single runs before and after, with ``signoff sim`` and source_array extracted (c
      - 61 to 48
      - dnl_lsb 0.0115
      - the same
+   * - model, slow, the macro deck's 15 operating points and transient
+     - operating points
+     - 526 to 344
+     - model_agreement 0.2327 %
+     - the same currents to 1e-6
 
 At tt the linearity bench's first operating point converges in the direct iteration, and skipping it cost 56 to 61 s there. A DC sweep of all code lines from one source, in place of the two cold operating points, gave the same group currents but took longer (86 s at slow), because the sweep fell back to gmin stepping at an intermediate level of the lines even in steps of 45 mV.
 
