@@ -142,3 +142,46 @@ C {lab_pin.sym} 1320 -130 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1280 -100 0 0 {name=l64 lab=LATE}
 C {lab_pin.sym} 1320 -70 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 1320 -100 0 0 {name=l66 lab=VSS}
+T {second tail and load, switched in with RANGE high. when IDUMP sits below IOUT the group drains
+sit about 20 mV lower on the dump side (the switches' dibl), so a large step kicks vbn by about 0.15 mV
+through the array's drain wires. at ff and 85 C vbn is 45 mV and the load runs in triode, and the loop
+took about 1 us to take the kick out. twice the gm halves that and leaves 60 deg at slow} 2000 -720 0 0 0.2 0.2 {}
+T {tail copy, cut in power-down and in the led range. 0.5 um long against leakage into the tail} 2000 -480 0 0 0.2 0.2 {}
+T {load copy at the density of m3 and m4, so n1 stays near vbn and the offset with it. its gates hang
+on its own diode, so in the led range n1 sees only the switch} 2000 -230 0 0 0.2 0.2 {}
+T {range switches, 2u/0.13u: under 1 mV at 0.25 uA} 2500 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -400 0 0 {name=MTE l=4u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -430 0 0 {name=l200 lab=VDD}
+C {lab_pin.sym} 2080 -400 0 0 {name=l201 lab=VBP}
+C {lab_pin.sym} 2120 -370 0 0 {name=l202 lab=TE}
+C {lab_pin.sym} 2120 -400 0 0 {name=l203 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -400 0 0 {name=SWTE l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -430 0 0 {name=l204 lab=TE}
+C {lab_pin.sym} 2280 -400 0 0 {name=l205 lab=EN_B}
+C {lab_pin.sym} 2320 -370 0 0 {name=l206 lab=TR}
+C {lab_pin.sym} 2320 -400 0 0 {name=l207 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -400 0 0 {name=SWTR l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -430 0 0 {name=l208 lab=TR}
+C {lab_pin.sym} 2480 -400 0 0 {name=l209 lab=RANGE_B}
+C {lab_pin.sym} 2520 -370 0 0 {name=l210 lab=TAIL}
+C {lab_pin.sym} 2520 -400 0 0 {name=l211 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=M3E l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -130 0 0 {name=l212 lab=N1E}
+C {lab_pin.sym} 2080 -100 0 0 {name=l213 lab=N1E}
+C {lab_pin.sym} 2120 -70 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 2120 -100 0 0 {name=l215 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -100 0 0 {name=M4E l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -130 0 0 {name=l216 lab=OUTE}
+C {lab_pin.sym} 2280 -100 0 0 {name=l217 lab=N1E}
+C {lab_pin.sym} 2320 -70 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 2320 -100 0 0 {name=l219 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -100 0 0 {name=SN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -130 0 0 {name=l220 lab=N1}
+C {lab_pin.sym} 2480 -100 0 0 {name=l221 lab=RANGE}
+C {lab_pin.sym} 2520 -70 0 0 {name=l222 lab=N1E}
+C {lab_pin.sym} 2520 -100 0 0 {name=l223 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=SN4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -130 0 0 {name=l224 lab=OUT}
+C {lab_pin.sym} 2680 -100 0 0 {name=l225 lab=RANGE}
+C {lab_pin.sym} 2720 -70 0 0 {name=l226 lab=OUTE}
+C {lab_pin.sym} 2720 -100 0 0 {name=l227 lab=VSS}
