@@ -28,6 +28,38 @@ The electrode range divides every unit current by 8 with the range divider betwe
    * - After a 1 us supply ramp at slow IOUT peaked 18.3 % over its final value once the range divider was in the macro, against 10 %. The old start-up bench, with the decoder loading code 255 at half the ramp, gave 18.4 %, and bias_amp's mirror load back at 4 um gave 17.2 %.
      - While the reference stack is starved at a start, its drain runs up to about 0.8 V. The NMOS bypass of the LED range then has its source that high and stops passing I_T, so the trim mirror's output node rose to about 1.05 V, and it came back only after VBN had run past its value.
      - The bypass is a transmission gate, with a PMOS half of 6 um by 0.13 um whose gate is on RANGE. The peak fell to 10.1 % with a 2 um PMOS and to 9.7 % with the 6 um one (signoff sim, slow, 1 us ramp), and bias_amp's loop keeps its margin.
-   * - With RANGE high and IDUMP at 0.6 V the slowest step of the electrode steps bench took 1392 ns at the fast corner against 1000 ns, where the first cut gave 740 ns. Not fixed.
-     - Not found yet. The step time moved when bias_amp's sense path was made 4 times longer with RANGE high and the bypass gained its PMOS half. The other corners and IDUMP at VDD settle within 372 ns.
-     - Listed in signoff/pending with its figure.
+   * - With RANGE high and IDUMP at 0.6 V the step from 0 to 255 of the electrode steps bench settled in 1392 ns at the fast corner against 1000 ns. The pin current stayed 1 to 2 LSB high for a microsecond while VBN stood 0.18 mV over its final value.
+     - With IDUMP below IOUT the dump switches run at about 0.2 V of V_DS against about 0.6 V for the IOUT switches, and the switches' drain-induced barrier lowering holds a segment's drain 26 mV lower on the dump side (0.472 V against 0.498 V at fast). A step of every group moves 255 drains by that much, and the 0.18 pF of drain wiring beside VBN in the drawn array puts about 4 fC on VBN, a kick of about 0.15 mV. At ff and 85 C VBN is 45 mV and bias_amp's load runs in triode, so the electrode loop has 20 dB of DC gain and a crossover of 154 kHz, and the kick decayed in about 1 us. A switch replica 8 times wider (VH 100 mV lower) still left 22 mV between the sides and 1299 ns, and switches 0.6 um long left 24 mV and 1500 ns, so the kick cannot be removed in the switch drive alone. With IDUMP at VDD the dump bus sits near IOUT and the kick is small.
+     - With RANGE high bias_amp gets a second tail of 0.5 uA and a second load at the density of M3 and M4, both switched by RANGE. The pair's g_m doubles while N1 stays near VBN, so the offset and the ratio of the full scales stay (0.34 % at tt, 0.32 % at slow, 0.18 % at fast). A second tail alone had settled in 960 ns but moved the electrode full scale by 3.6 %. The electrode loop's crossover rises to 264 kHz at fast and 570 kHz at slow, with 76.6 and 59.5 degrees of phase margin, and the LED range keeps 57.5 degrees at slow. Figures of the fix and before it are in the table below. What remains at tt and slow is the return of VH after the switch gates draw their charge (a time constant of about 600 ns), which the group drains follow while VBN stays within 0.03 mV.
+
+The slowest of the four electrode steps, in ns, from `signoff sim signoff/baysteer.toml electrode_steps` on the schematic with the array extracted. The figures before the fix at slow, and at tt with IDUMP at VDD, come from plain ngspice runs of the same decks with the earlier bias_amp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - bias_amp
+     - IDUMP
+     - tt
+     - slow
+     - fast
+   * - before the fix
+     - 0.6 V
+     - 976
+     - 758
+     - 1392
+   * - before the fix
+     - VDD
+     - 792
+     -
+     -
+   * - second tail and load with RANGE high
+     - 0.6 V
+     - 673
+     - 532
+     - 964
+   * - second tail and load with RANGE high
+     - VDD
+     - 648
+     - 534
+     - 46

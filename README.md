@@ -104,13 +104,13 @@ EN low powers the macro down between LED pulses: every bias branch is cut in its
 | wake_long_gap, after 40 ms at 85 °C, both ranges | at most 10 µs | 14.97 µs (not met) | tt, RANGE low |
 | wake_peak and wake_peak_long_gap | at most 10 % | 270 % after 20 µs with RANGE high, 11.7 % after 40 ms (not met) | slow |
 | wake_off, both ranges | at most 1 µs | 0.011 µs with RANGE low; not reached with RANGE high at fast (not met) | fast |
-| electrode_ratio, full scales against 1/8 | at most 1 % | 0.318 % | tt |
+| electrode_ratio, full scales against 1/8 | at most 1 % | 0.344 % | tt |
 | trimmed_full_scale_electrode | 12.16 to 13.44 µA | 12.35 µA | fast, 85 °C, 1.08 V |
 | dnl_electrode, inl_electrode (2 samples) | 0.6 LSB, 1 LSB | 0.240 LSB, 0.264 LSB | slow |
 | linearity_yield_electrode (30 samples) | at least 28 of 30 | 30 of 30 | slow |
-| compliance_electrode | at most 1 % | 0.348 % | fast |
-| electrode_steps, into the Randles load | at most 1 µs | 1.39 µs with IDUMP at 0.6 V (not met) | fast |
-| bias_loop_phase_margin_electrode | at least 55° | 70.6° | slow |
+| compliance_electrode | at most 1 % | 0.347 % | fast |
+| electrode_steps, into the Randles load | at most 1 µs | 0.964 µs with IDUMP at 0.6 V | fast |
+| bias_loop_phase_margin_electrode | at least 55° | 59.5° | slow |
 | supply_current_electrode | at most 80 µA | 41.3 µA | tt |
 
 The datasheet says which of these were run before the last changes of the range divider and bias_amp. The held nodes cannot keep their charge through the 40 ms between pulses at 25 pulses a second, because the kit's thin-oxide gates leak by tunnelling, so the long gap's wake is a full restart of the bias. The attempts made on it are in Design failures of the power-down and wake (doc/). The planted fault range_divide_by_seven (one branch of the range divider too few) fails electrode_ratio. The model has both pins, with the range ratio (fitted over the trim gain) and the wake and off times measured at each corner.

@@ -164,23 +164,23 @@ IOUT at code 255 after 20 µs of power-down at tt, in both ranges, as a share of
 
 ## Electrode range
 
-RANGE high divides every unit current by 8 for electrode-impedance stimulation: a full scale of 12.8 µA in steps of 50 nA. A range divider between the trim mirror and the array splits I_T into 8 equal PMOS branches, of which one reaches the reference stack and seven return to a diode that sits at the stack drain's set point, and keeps 3 of 8 equal branches of I_CAS, which keeps the unit bottom devices' V_DS as in the LED range. In the LED range a bypass (an NMOS and a PMOS in parallel) passes I_T and I_CAS whole. The trim code chosen in the LED range serves both ranges, because the divider follows the trim mirror. bias_amp's sense path is 4 times longer with RANGE high, so that the current its offset drives through it takes a like share of the stack's current in both ranges. The electrode load in the testbenches is a Randles cell, 1 kΩ in series with 10 kΩ in parallel with 10 nF, returned to 1.0 V.
+RANGE high divides every unit current by 8 for electrode-impedance stimulation: a full scale of 12.8 µA in steps of 50 nA. A range divider between the trim mirror and the array splits I_T into 8 equal PMOS branches, of which one reaches the reference stack and seven return to a diode that sits at the stack drain's set point, and keeps 3 of 8 equal branches of I_CAS, which keeps the unit bottom devices' V_DS as in the LED range. In the LED range a bypass (an NMOS and a PMOS in parallel) passes I_T and I_CAS whole. The trim code chosen in the LED range serves both ranges, because the divider follows the trim mirror. bias_amp's sense path is 4 times longer with RANGE high, so that the current its offset drives through it takes a like share of the stack's current in both ranges. With RANGE high bias_amp also switches in a second tail and a second load of the same density, which doubles its loop's speed without moving its offset. A large step with IDUMP below IOUT kicks VBN through the drain wiring, because the switches hold a group's drain about 25 mV lower on the dump side, and the faster loop takes that kick out within the step time. The electrode load in the testbenches is a Randles cell, 1 kΩ in series with 10 kΩ in parallel with 10 nF, returned to 1.0 V.
 
 | Parameter | Limit | Worst | Where |
 |---|---|---|---|
-| Ratio of the full scales against 1/8, code 255, trim code 16 | at most 1 % | 0.318 % | tt |
+| Ratio of the full scales against 1/8, code 255, trim code 16 | at most 1 % | 0.344 % | tt |
 | Full scale with the trim code chosen in the LED range, over 1.08 to 1.32 V and -20 to 85 °C | 12.16 to 13.44 µA | 12.35 µA (lowest) | fast, 85 °C, 1.08 V |
 | DNL, endpoint fit (2 samples a corner) | at most 0.6 LSB | 0.240 LSB | slow |
 | INL, endpoint fit (2 samples a corner) | at most 1 LSB | 0.264 LSB | slow |
 | Linearity yield (30 samples) | at least 28 of 30 | 30 of 30 (DNL at most 0.318 LSB, INL at most 0.486 LSB) | slow |
-| Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.348 % | fast |
-| Steps 0 to 255, 255 to 0, 192 to 254 and 254 to 192 into the electrode load, to 0.5 LSB at the IOUT pin | at most 1 µs | 1.39 µs with IDUMP at 0.6 V, not met (0.98 µs at tt) | fast |
-| Phase margin of bias_amp's loop | at least 55° | 70.6° | slow |
+| Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.347 % | fast |
+| Steps 0 to 255, 255 to 0, 192 to 254 and 254 to 192 into the electrode load, to 0.5 LSB at the IOUT pin | at most 1 µs | 0.964 µs with IDUMP at 0.6 V (0.673 µs at tt) | fast |
+| Phase margin of bias_amp's loop | at least 55° | 59.5° | slow |
 | Supply current, VDD pin alone | at most 80 µA | 41.3 µA | tt |
 | IOUT noise density at 1 kHz, code 255 (record) | | 0.033 nA/√Hz | tt |
 | IOUT rms noise from 0.1 to 10 Hz, code 255 (record) | | 2.08 nA | tt |
 
-All figures are from `signoff sim` runs on 2026-12-26, on the schematic with source_array extracted (capacitance only). The ratio, the bias loop, the noise and the trimmed full scale at the fast corner were run on the circuit as it stands. The linearity, compliance and supply figures, and the trimmed full scale at tt and slow (12.38 to 12.86 µA), come from runs of the first cut of the range divider, before bias_amp's sense path was lengthened for the electrode range and the bypass gained its PMOS half; neither change acts on the groups' ratios to one another, which make DNL and INL, and the compliance and supply figures were not run again by hand. The CI run checks every row. The steps with IDUMP at 0.6 V were run with a 2 µm PMOS in the bypass. The rows that are not met are listed in signoff/pending.
+All figures are from `signoff sim` runs on 2026-12-26, on the schematic with source_array extracted (capacitance only). The ratio, the bias loop, the compliance at fast and the steps were run on the circuit as it stands, the noise and the trimmed full scale at the fast corner before bias_amp gained its second tail and load. The linearity and supply figures, and the trimmed full scale at tt and slow (12.38 to 12.86 µA), come from runs of the first cut of the range divider, before bias_amp's sense path was lengthened for the electrode range and the bypass gained its PMOS half. Neither change acts on the groups' ratios to one another, which make DNL and INL, and the supply figure was not run again by hand. The CI run checks every row. The rows that are not met are listed in signoff/pending.
 
 ![DNL and INL with RANGE high](dnl_inl_electrode.png)
 
