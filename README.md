@@ -111,7 +111,7 @@ EN low powers the macro down between LED pulses: every bias branch is cut in its
 | compliance_electrode | at most 1 % | 0.347 % | fast |
 | electrode_steps, into the Randles load | at most 1 µs | 0.964 µs with IDUMP at 0.6 V | fast |
 | bias_loop_phase_margin_electrode | at least 55° | 59.5° | slow |
-| supply_current_electrode | at most 80 µA | 41.3 µA | tt |
+| supply_current_electrode | at most 80 µA | 42.5 µA | tt |
 
 The datasheet says which of these were run before the last changes of the range divider and bias_amp. The held nodes cannot keep their charge through the 40 ms between pulses at 25 pulses a second, because the kit's thin-oxide gates leak by tunnelling, so the long gap's wake is a full restart of the bias. The attempts made on it are in Design failures of the power-down and wake (doc/). The planted fault range_divide_by_seven (one branch of the range divider too few) fails electrode_ratio. The model has both pins, with the range ratio (fitted over the trim gain) and the wake and off times measured at each corner.
 

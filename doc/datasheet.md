@@ -176,11 +176,11 @@ RANGE high divides every unit current by 8 for electrode-impedance stimulation: 
 | Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.347 % | fast |
 | Steps 0 to 255, 255 to 0, 192 to 254 and 254 to 192 into the electrode load, to 0.5 LSB at the IOUT pin | at most 1 µs | 0.964 µs with IDUMP at 0.6 V (0.673 µs at tt) | fast |
 | Phase margin of bias_amp's loop | at least 55° | 59.5° | slow |
-| Supply current, VDD pin alone | at most 80 µA | 41.3 µA | tt |
+| Supply current, VDD pin alone | at most 80 µA | 42.5 µA | tt |
 | IOUT noise density at 1 kHz, code 255 (record) | | 0.033 nA/√Hz | tt |
 | IOUT rms noise from 0.1 to 10 Hz, code 255 (record) | | 2.08 nA | tt |
 
-All figures are from `signoff sim` runs on 2026-12-26, on the schematic with source_array extracted (capacitance only). The ratio, the bias loop, the compliance at fast and the steps were run on the circuit as it stands, the noise and the trimmed full scale at the fast corner before bias_amp gained its second tail and load. The linearity and supply figures, and the trimmed full scale at tt and slow (12.38 to 12.86 µA), come from runs of the first cut of the range divider, before bias_amp's sense path was lengthened for the electrode range and the bypass gained its PMOS half. Neither change acts on the groups' ratios to one another, which make DNL and INL, and the supply figure was not run again by hand. The CI run checks every row. The rows that are not met are listed in signoff/pending.
+All figures are from `signoff sim` runs on 2026-12-26, on the schematic with source_array extracted (capacitance only). The ratio, the bias loop, the compliance at fast, the supply current and the steps were run on the circuit as it stands, the noise and the trimmed full scale at the fast corner before bias_amp gained its second tail and load. The linearity figures, and the trimmed full scale at tt and slow (12.38 to 12.86 µA), come from runs of the first cut of the range divider, before bias_amp's sense path was lengthened for the electrode range and the bypass gained its PMOS half. Neither change acts on the groups' ratios to one another, which make DNL and INL. The CI run checks every row. The rows that are not met are listed in signoff/pending.
 
 ![DNL and INL with RANGE high](dnl_inl_electrode.png)
 
