@@ -65,3 +65,5 @@ The slowest of the four electrode steps, in ns, from `signoff sim signoff/bayste
      - 46
 
 The fix leaves its neighbours as they were. The wake after 20 us of power-down with RANGE high took 5.08 us at tt against 5.50 us before, with the same peak (218 %), the LED range's steps settle in 26 ns at fast with IDUMP at 0.6 V, the fall of the electrode full scale from IOUT = 1.0 V to 0.3 V is 0.35 % at fast and 0.28 % at slow, and the supply current with RANGE high is 42.5 uA at tt (signoff sim, schematic with the array extracted, and a plain ngspice run of the wake deck with the earlier bias_amp).
+
+The margin at fast with IDUMP at 0.6 V is 36 ns, and the return of VH is part of what remains there too. In plain ngspice runs of that deck a VH capacitor twice as large (19.2 pF) took the step to 822 ns, and twice the switch drive's current with half its level resistor to 912 ns. Neither is in the circuit, because both also change the LED range's steps and the wake, which have not been run with them.
