@@ -43,7 +43,7 @@ RANGE_DIVIDER = "xrange vdd 0 it icas divided_it divided_icas range range_divide
 BIAS_PORTS = "vbn vcas stack_drain 0 vcas"
 IT_NODE = "stack_drain"
 BIAS_AMP = "xbias_amp vdd 0 vbp stack_drain vbn 0 range bias_amp"
-SWITCH = "xsw_{name} {select} d_{name} iout dump vh vdd 0 0 switch_cell"
+SWITCH = "xsw_{name} {select} d_{name} iout dump vh vdd 0 0 vdd switch_cell"
 UNIT = "xunit_{index} d_{index} vbn vcas 0 unit_cell"
 BIAS_LINE = """.include {root}/spice/vtoi.spice
 vref_source vref_source 0 {vref}

@@ -21,7 +21,7 @@ xbuf sel in vdd 0 sg13g2_buf_2
 igroup d 0 6.4u
 xwire d 0 cparasitic C=190f
 
-xsw sel d out dump vh vdd 0 0 switch_cell
+xsw sel d out dump vh vdd 0 0 vdd switch_cell
 
 .control
 tran 1p 60n

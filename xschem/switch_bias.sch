@@ -35,7 +35,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p5 lab=VH}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p6 lab=VH}
-C {devices/lab_pin.sym} 20 30 0 1 {name=p7 lab=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=p7 lab=XF}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p8 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=RX w=1e-6 l=162e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 110 0 0 {name=p9 lab=X}
@@ -57,3 +57,9 @@ C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=VHS}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=EN_B}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=VH}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}
+T {foot replica, 1.5x the switch cell's foot, always on} 550 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MRF l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=XF}
+C {lab_pin.sym} 580 0 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 620 30 0 0 {name=l7 lab=X}
+C {lab_pin.sym} 620 0 0 0 {name=l8 lab=VSS}

@@ -96,7 +96,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -30 0 1 {name=p25 lab=IOUT}
 C {devices/lab_pin.sym} 580 0 0 0 {name=p26 lab=gate_out}
-C {devices/lab_pin.sym} 620 30 0 1 {name=p27 lab=D}
+C {devices/lab_pin.sym} 620 30 0 1 {name=p27 lab=steer}
 C {devices/lab_pin.sym} 620 0 0 1 {name=p28 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MU
 l=0.3u
@@ -108,7 +108,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -30 0 1 {name=p29 lab=IDUMP}
 C {devices/lab_pin.sym} 780 0 0 0 {name=p30 lab=gate_dump}
-C {devices/lab_pin.sym} 820 30 0 1 {name=p31 lab=D}
+C {devices/lab_pin.sym} 820 30 0 1 {name=p31 lab=steer}
 C {devices/lab_pin.sym} 820 0 0 1 {name=p32 lab=VSS}
 C {devices/ipin.sym} -250 -120 0 0 {name=p33 lab=SEL}
 C {devices/iopin.sym} -250 -90 0 0 {name=p34 lab=D}
@@ -129,3 +129,12 @@ C {lab_pin.sym} 1020 70 0 0 {name=l5 lab=gate_dump}
 C {lab_pin.sym} 980 100 0 0 {name=l6 lab=EN_B}
 C {lab_pin.sym} 1020 130 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 1020 100 0 0 {name=l8 lab=VSS}
+C {devices/ipin.sym} -250 120 0 0 {name=p41 lab=EN}
+T {power-down foot on en, under both switches: with EN low the steering pair's source rises
+about 90 mV above d, which takes each switch's subthreshold leakage down about tenfold.
+l 0.13 um for the halo's high threshold, 2u for 6 to 14 mV at 6.4 uA} 650 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=MF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 220 0 0 {name=l9 lab=steer}
+C {lab_pin.sym} 680 250 0 0 {name=l10 lab=EN}
+C {lab_pin.sym} 720 280 0 0 {name=l11 lab=D}
+C {lab_pin.sym} 720 250 0 0 {name=l12 lab=VSS}

@@ -37,3 +37,6 @@ T {@name} 65 -75 0 0 0.2 0.2 {}
 L 4 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=EN_B dir=in}
 T {EN_B} -55 33 0 0 0.15 0.15 {}
+L 4 -80 50 -60 50 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=EN dir=in}
+T {EN} -55 45 0 0 0.15 0.15 {}
