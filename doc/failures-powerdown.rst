@@ -31,7 +31,7 @@ nodes that have lost their charge.
        which time VCAS and the drains are back. The peak fell to 1.2 %
        and the wake to 4.3 us.
    * - IOUT and IDUMP together sink 8.4 nA with EN low at tt, against
-       1 nA. Not fixed.
+       1 nA.
      - Both switches of a group have their gate at ground, and the group
        drain sat at 2 mV with the units held on, so each output switch
        has about 0.6 V across it. An sg13_lv_nmos of 2 um by 0.3 um leaks
@@ -44,8 +44,43 @@ nodes that have lost their charge.
        same size in bias_amp) the figure was still 7.6 nA, so the units
        are not the path, and grounding them would only have cost the wake
        (every wake would restart VBN at bias_amp's slew). Neither switch
-       was kept. The path is still to be found in the switch row (the
-       group drains, the dump bus and dump_cascode with EN low).
+       was kept. The path is found in the next row.
+   * - The third attempt on the row above began from 8.46 nA at tt, 0.19 nA
+       at slow and 455 nA at fast.
+     - An operating point of the macro with EN low at code 255, run by
+       hand on the powerdown bench's netlist (tt, the buffer inputs held
+       at VDD in place of the decoder, 0 V probes on every terminal of
+       both switches and of dump_cascode), accounts for 7.7 nA. IOUT takes 6.32 nA, of which 6.15 nA is the channel current
+       of the 20 output switches (327 pA each, 200 pA in B0 and the dump
+       cell), 67 pA is tunnelling from their drains into the grounded
+       gates and 24 pA is drain junction. IDUMP takes 1.40 nA, the
+       subthreshold current of dump_cascode with its gate low, which
+       passes on through the 20 dump switches (75 pA each). IOUT sits at
+       1.03 V, not 0.6 V, since the load diode carries only nA, and the
+       group drains sit at 1.3 mV. The units cannot be the cut, because
+       16 unit cascodes of 5 um by 4 um at V_GS = 0 conduct far more than
+       one switch, so a group drain cannot rise even with VCAS and VBN at
+       ground. A switch of higher threshold (shorter, where the halo
+       raises it, or two in series) gains a factor e in leakage for about
+       30 mV more VH, and VH is already 0.89 V on a 1.08 V supply at slow.
+     - Each switch cell has a foot, an sg13_lv_nmos of 2 um by 0.13 um
+       with its gate on en, between the group drain and the common source
+       of its two switches. With EN low the foot and the off switches form
+       a stack, the common source rises about 90 mV above the group drain,
+       and both switches see a negative V_GS. switch_bias has a replica
+       foot of 3 um by 0.13 um under its switch replica, so the group
+       drain keeps its level. The figure is now 0.353 nA at tt, 0.142 nA
+       at slow and 22.1 nA at fast, and the VDD pin draws 20.3 and
+       896 nA at tt and fast as before (``signoff sim
+       signoff/baysteer.toml powerdown --corner tt,slow,fast``,
+       2026-12-26, schematic with source_array extracted). Met. The foot
+       adds 3 mV at tt and 5 mV at slow to the on switch's drop with IOUT
+       at 0.3 V (23.6 mV in the switch bench, against a budget of 30 mV)
+       and raises VH by 7 and 20 mV. The neighbouring rows barely moved
+       at tt: compliance 0.191 to 0.195 % (0.309 to 0.333 % at ss and
+       85 C), steps 34.1 ns with IDUMP at VDD, the wake after 20 us
+       4.41 us in the LED range and 5.49 us in the electrode range, and
+       the supply 42.0 uA.
    * - In the electrode range the wake bench printed 40032 us for every
        wake, however fast, and judged the off time against 1 % of the LED
        full scale.
@@ -54,7 +89,10 @@ nodes that have lost their charge.
      - The full scale follows RANGE. With that, the off time at fast
        after 40 ms is no figure at all: 0.32 uA still flows with EN low,
        above 1 % of the electrode full scale (0.128 uA), which is the
-       leakage of the row above at the fast corner.
+       leakage of the row above at the fast corner. With the foot of the
+       third attempt on that row, 18.8 nA flows at fast with RANGE high
+       and the off time after 20 us is 0.024 us (``signoff sim
+       signoff/baysteer.toml wake --corner fast``, 2026-12-26).
    * - After 40 ms of power-down at 85 C the wake took 19.9 us at tt,
        19.7 us at slow and 17.0 us at fast, against 10 us, and more than
        30 us in the electrode range.

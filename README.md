@@ -94,16 +94,16 @@ The margin bench reads operating points of devices by their schematic names, whi
 
 ## Modes
 
-EN low powers the macro down between LED pulses: every bias branch is cut in its drain path, the start-up pull-ups are cut, both switches of every group are off, and VBP, VCAS and VBN are left on their own gate capacitance, while the decoder and its buffers stay powered. RANGE high divides every unit current by 8 (12.8 µA full scale, 50 nA a step) through a range divider of 8 equal PMOS branches between the trim mirror and the array, so the trim code chosen in the LED range serves both ranges. The blocks, the figures and the runs behind them are given in the datasheet's sections Power-down and wake and Electrode range. In short, from `signoff sim` runs on 2026-12-26 (schematic, source_array extracted with capacitance only):
+EN low powers the macro down between LED pulses: every bias branch is cut in its drain path, the start-up pull-ups are cut, both switches of every group are off above a foot that opens their common source, and VBP, VCAS and VBN are left on their own gate capacitance, while the decoder and its buffers stay powered. RANGE high divides every unit current by 8 (12.8 µA full scale, 50 nA a step) through a range divider of 8 equal PMOS branches between the trim mirror and the array, so the trim code chosen in the LED range serves both ranges. The blocks, the figures and the runs behind them are given in the datasheet's sections Power-down and wake and Electrode range. In short, from `signoff sim` runs on 2026-12-26 (schematic, source_array extracted with capacitance only):
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| powerdown_idd, VDD pin with EN low (tt, every corner) | 50 nA, 1 µA | 20.2 nA, 895 nA | tt, fast |
-| powerdown_iout, IOUT plus IDUMP with EN low (tt, every corner) | 1 nA, 200 nA | 8.46 nA, 455 nA (not met) | tt, fast |
+| powerdown_idd, VDD pin with EN low (tt, every corner) | 50 nA, 1 µA | 20.3 nA, 896 nA | tt, fast |
+| powerdown_iout, IOUT plus IDUMP with EN low (tt, every corner) | 1 nA, 200 nA | 0.353 nA, 22.1 nA | tt, fast |
 | wake, after 20 µs of power-down, both ranges | at most 10 µs | 7.03 µs | fast, RANGE high |
 | wake_long_gap, after 40 ms at 85 °C, both ranges | at most 10 µs | 14.97 µs (not met) | tt, RANGE low |
 | wake_peak and wake_peak_long_gap | at most 10 % | 270 % after 20 µs with RANGE high, 11.7 % after 40 ms (not met) | slow |
-| wake_off, both ranges | at most 1 µs | 0.011 µs with RANGE low; not reached with RANGE high at fast (not met) | fast |
+| wake_off, both ranges | at most 1 µs | 0.011 µs with RANGE low; 0.025 µs with RANGE high (tt and fast, since the power-down foot) | slow, tt |
 | electrode_ratio, full scales against 1/8 | at most 1 % | 0.318 % | tt |
 | trimmed_full_scale_electrode | 12.16 to 13.44 µA | 12.35 µA | fast, 85 °C, 1.08 V |
 | dnl_electrode, inl_electrode (2 samples) | 0.6 LSB, 1 LSB | 0.240 LSB, 0.264 LSB | slow |

@@ -133,16 +133,16 @@ RST_N clears every decoder output asynchronously, which steers every group to ID
 
 ## Power-down and wake
 
-EN low powers the macro down between LED pulses. Every bias branch on VBP is cut by a switch in its drain path, the start-up pull-ups of the V-to-I converter and of the trim mirror's hold are cut, both switches of every switch cell are pulled off, and the V-to-I diode, the cascode gate diode and bias_amp's output are opened, so that VBP, VCAS and VBN keep their charge on their own gates. The decoder and its 19 buffers stay powered and keep the code. After EN rises, bias_amp's output closes about 1 µs later, once the group drains and VCAS are back, which keeps VBN from running past its value. A pull-down on VBP and a boost into VCAS, each ended by its own sense, rebuild those nodes when they have lost their charge.
+EN low powers the macro down between LED pulses. Every bias branch on VBP is cut by a switch in its drain path, the start-up pull-ups of the V-to-I converter and of the trim mirror's hold are cut, both switches of every switch cell are pulled off and their common source is opened from the group drain by a foot device, and the V-to-I diode, the cascode gate diode and bias_amp's output are opened, so that VBP, VCAS and VBN keep their charge on their own gates. The decoder and its 19 buffers stay powered and keep the code. After EN rises, bias_amp's output closes about 1 µs later, once the group drains and VCAS are back, which keeps VBN from running past its value. A pull-down on VBP and a boost into VCAS, each ended by its own sense, rebuild those nodes when they have lost their charge.
 
 The kit's thin-oxide gates leak by tunnelling (about 1 pA/µm² at 0.35 V), so the held nodes keep their charge for tens of microseconds but not for the 40 ms between pulses at 25 pulses a second. After a short power-down the wake is a few microseconds; after the longest gap it is a full restart of the bias, which takes longer than the 10 µs aimed at in the LED range.
 
 | Parameter | Corners | Limit | Worst | Where |
 |---|---|---|---|---|
-| VDD pin current with EN low, code 255 | tt | at most 50 nA | 20.2 nA | tt |
-| Same | every corner | at most 1 µA | 895 nA | fast |
-| IOUT plus IDUMP with EN low, code 255 | tt | at most 1 nA | 8.46 nA, not met | tt |
-| Same | every corner | at most 200 nA | 455 nA, not met | fast |
+| VDD pin current with EN low, code 255 | tt | at most 50 nA | 20.3 nA | tt |
+| Same | every corner | at most 1 µA | 896 nA | fast |
+| IOUT plus IDUMP with EN low, code 255 | tt | at most 1 nA | 0.353 nA | tt |
+| Same | every corner | at most 200 nA | 22.1 nA | fast |
 | Wake after 20 µs of power-down, LED range | every corner | at most 10 µs (aim 5 µs) | 5.41 µs | fast |
 | Same, electrode range | every corner | at most 10 µs (aim 5 µs) | 7.03 µs | fast |
 | Wake after 40 ms at 85 °C, LED range | every corner | at most 10 µs | 14.97 µs, not met | tt |
@@ -152,9 +152,9 @@ The kit's thin-oxide gates leak by tunnelling (about 1 pA/µm² at 0.35 V), so t
 | Peak after 40 ms at 85 °C, LED range | every corner | at most 10 % | 11.70 %, not met | slow |
 | Same, electrode range | every corner | at most 10 % | 3.88 % | fast |
 | Off time, LED range | every corner | at most 1 µs | 0.011 µs | slow |
-| Same, electrode range | every corner | at most 1 µs | not reached, not met (0.35 µA of leakage stays above 1 % of 12.8 µA) | fast |
+| Same, electrode range | every corner | at most 1 µs | 0.025 µs (0.024 µs at fast, slow not rerun since the power-down foot) | tt |
 
-These figures come from `signoff sim signoff/baysteer.toml powerdown --corner tt,slow,fast` and `signoff sim signoff/baysteer.toml wake --corner tt,slow,fast` on 2026-12-26, on the schematic with source_array extracted (capacitance only). The wake runs were made before the range bypass gained its PMOS half (see Design failures of the electrode range), which acts only while the reference stack is starved. The rows that are not met are listed in signoff/pending.
+These figures come from `signoff sim signoff/baysteer.toml powerdown --corner tt,slow,fast` and `signoff sim signoff/baysteer.toml wake --corner tt,slow,fast` on 2026-12-26, on the schematic with source_array extracted (capacitance only). The wake runs were made before the range bypass gained its PMOS half (see Design failures of the electrode range), which acts only while the reference stack is starved. The switch cells' power-down foot came after the wake runs. The powerdown figures above were taken with it, and so were the off times with RANGE high and a wake after 20 µs at tt (4.41 µs with RANGE low, 5.49 µs with RANGE high, each within 0.01 µs of the runs before it) and at fast with RANGE high (7.03 µs, IOUT 166 % over its value). The rows that are not met are listed in signoff/pending.
 
 The power-down currents are read from a transient with EN low at code 255 once the nodes have settled, with the decoder as the kit cells of its Yosys netlist (typed out by scripts/gen_decoder_spice.py), powered from VDD with the macro. Most of the VDD pin's current at the fast corner is the decoder's and the buffers' leakage. The wake time runs from EN rising until IOUT at code 255 stays within 1 % of its value with EN high, the off time from EN falling until IOUT is below 1 % of the full scale of the range in use. With RANGE high the pin current after a wake from a short power-down spikes in its first 0.5 µs, while the group drains charge from ground, which the peak figure counts. EN should rise at least the wake time before the first code of a pulse is needed.
 
