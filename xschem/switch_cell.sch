@@ -132,7 +132,7 @@ C {lab_pin.sym} 1020 100 0 0 {name=l8 lab=VSS}
 C {devices/ipin.sym} -250 120 0 0 {name=p41 lab=EN}
 T {power-down foot on en, under both switches: with EN low the steering pair's source rises
 about 90 mV above d, which takes each switch's subthreshold leakage down about tenfold.
-l 0.13 um for the halo's high threshold, 2u for 6 to 14 mV at 6.4 uA} 650 170 0 0 0.2 0.2 {}
+l 0.13 um for the halo's high threshold, 2u for 6 to 14 mV at 6.4 uA} 770 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 250 0 0 {name=MF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 220 0 0 {name=l9 lab=steer}
 C {lab_pin.sym} 680 250 0 0 {name=l10 lab=EN}
