@@ -6,6 +6,10 @@
 xinv_en_b en_b EN VDD VSS sg13g2_inv_1
 xinv_en en en_b VDD VSS sg13g2_inv_1
 
+* the switch cells' feet get an inverter of their own: SPICE names ignore case, so en above is the EN pin
+* itself, and a foot gate on it would take the pin's edge straight into every switch source
+xinv_foot en_foot en_b VDD VSS sg13g2_inv_1
+
 * reference and trim
 xvtoi VDD VSS VREF vbp en_b en vtoi
 xtrim VDD VSS vbp TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 it icas vcas cas_diode en en_b trim_mirror
@@ -43,28 +47,28 @@ xbuf_b3 sel_b3 B3 VDD VSS sg13g2_buf_2
 xswbias VDD VSS vbp vh en_b switch_bias
 
 * steering switches, one a group
-xsw_t0 sel_t0 d_t0 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t1 sel_t1 d_t1 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t2 sel_t2 d_t2 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t3 sel_t3 d_t3 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t4 sel_t4 d_t4 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t5 sel_t5 d_t5 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t6 sel_t6 d_t6 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t7 sel_t7 d_t7 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t8 sel_t8 d_t8 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t9 sel_t9 d_t9 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t10 sel_t10 d_t10 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t11 sel_t11 d_t11 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t12 sel_t12 d_t12 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t13 sel_t13 d_t13 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_t14 sel_t14 d_t14 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_b0 sel_b0 d_b0 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_b1 sel_b1 d_b1 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_b2 sel_b2 d_b2 IOUT dump vh VDD VSS en_b en switch_cell
-xsw_b3 sel_b3 d_b3 IOUT dump vh VDD VSS en_b en switch_cell
+xsw_t0 sel_t0 d_t0 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t1 sel_t1 d_t1 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t2 sel_t2 d_t2 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t3 sel_t3 d_t3 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t4 sel_t4 d_t4 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t5 sel_t5 d_t5 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t6 sel_t6 d_t6 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t7 sel_t7 d_t7 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t8 sel_t8 d_t8 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t9 sel_t9 d_t9 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t10 sel_t10 d_t10 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t11 sel_t11 d_t11 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t12 sel_t12 d_t12 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t13 sel_t13 d_t13 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_t14 sel_t14 d_t14 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_b0 sel_b0 d_b0 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_b1 sel_b1 d_b1 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_b2 sel_b2 d_b2 IOUT dump vh VDD VSS en_b en_foot switch_cell
+xsw_b3 sel_b3 d_b3 IOUT dump vh VDD VSS en_b en_foot switch_cell
 
 * the dump unit's switch is held low, so its drain sees the same node as every group
-xsw_dump VSS d_dump IOUT dump vh VDD VSS en_b en switch_cell
+xsw_dump VSS d_dump IOUT dump vh VDD VSS en_b en_foot switch_cell
 
 * the dump bus returns to IDUMP through a cascode, which holds it near IOUT's level
 xdump_cascode VDD VSS IDUMP dump en dump_cascode
