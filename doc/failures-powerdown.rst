@@ -64,14 +64,14 @@ nodes that have lost their charge.
        raises it, or two in series) gains a factor e in leakage for about
        30 mV more VH, and VH is already 0.89 V on a 1.08 V supply at slow.
      - Each switch cell has a foot, an sg13_lv_nmos of 2 um by 0.13 um
-       with its gate on en, between the group drain and the common source
-       of its two switches. With EN low the foot and the off switches form
+       with its gate on en_foot (see the next row), between the group
+       drain and the common source of its two switches. With EN low the foot and the off switches form
        a stack, the common source rises about 90 mV above the group drain,
        and both switches see a negative V_GS. switch_bias has a replica
        foot of 3 um by 0.13 um under its switch replica, so the group
        drain keeps its level. The figure is now 0.353 nA at tt, 0.142 nA
-       at slow and 22.1 nA at fast, and the VDD pin draws 20.3 and
-       896 nA at tt and fast as before (``signoff sim
+       at slow and 22.1 nA at fast, and the VDD pin draws 20.4 and
+       901 nA at tt and fast, against 20.2 and 895 nA before (``signoff sim
        signoff/baysteer.toml powerdown --corner tt,slow,fast``,
        2026-12-26, schematic with source_array extracted). Met. The foot
        adds 3 mV at tt and 5 mV at slow to the on switch's drop with IOUT
@@ -81,6 +81,19 @@ nodes that have lost their charge.
        85 C), steps 34.1 ns with IDUMP at VDD, the wake after 20 us
        4.41 us in the LED range and 5.49 us in the electrode range, and
        the supply 42.0 uA.
+   * - With the feet on en, the model bench stopped with "IOUT is not
+       steady within 1 % before EN falls".
+     - In baysteer.spice the net en is the EN pin itself, because SPICE
+       names ignore case, so the second inverter of the power-down drive
+       drives the pin. The bench's 1 ns EN edge then reached every switch
+       source through the feet's gate capacitance, and IOUT rose 1.01 %
+       in the first 0.1 ns, while EN was still above 95 % of the supply
+       (0.13 % before the feet).
+     - The feet have an inverter of their own from en_b (en_foot), so
+       they move only once EN crosses the inverter's threshold, and the
+       same step moves IOUT by 0.12 %. The inverter driving the EN pin is
+       left as it is for now: every bench drives EN through 1 kOhm, which
+       overrides it.
    * - In the electrode range the wake bench printed 40032 us for every
        wake, however fast, and judged the off time against 1 % of the LED
        full scale.

@@ -98,7 +98,7 @@ EN low powers the macro down between LED pulses: every bias branch is cut in its
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| powerdown_idd, VDD pin with EN low (tt, every corner) | 50 nA, 1 µA | 20.3 nA, 896 nA | tt, fast |
+| powerdown_idd, VDD pin with EN low (tt, every corner) | 50 nA, 1 µA | 20.4 nA, 901 nA | tt, fast |
 | powerdown_iout, IOUT plus IDUMP with EN low (tt, every corner) | 1 nA, 200 nA | 0.353 nA, 22.1 nA | tt, fast |
 | wake, after 20 µs of power-down, both ranges | at most 10 µs | 7.03 µs | fast, RANGE high |
 | wake_long_gap, after 40 ms at 85 °C, both ranges | at most 10 µs | 14.97 µs (not met) | tt, RANGE low |

@@ -139,8 +139,8 @@ The kit's thin-oxide gates leak by tunnelling (about 1 pA/µm² at 0.35 V), so t
 
 | Parameter | Corners | Limit | Worst | Where |
 |---|---|---|---|---|
-| VDD pin current with EN low, code 255 | tt | at most 50 nA | 20.3 nA | tt |
-| Same | every corner | at most 1 µA | 896 nA | fast |
+| VDD pin current with EN low, code 255 | tt | at most 50 nA | 20.4 nA | tt |
+| Same | every corner | at most 1 µA | 901 nA | fast |
 | IOUT plus IDUMP with EN low, code 255 | tt | at most 1 nA | 0.353 nA | tt |
 | Same | every corner | at most 200 nA | 22.1 nA | fast |
 | Wake after 20 µs of power-down, LED range | every corner | at most 10 µs (aim 5 µs) | 5.41 µs | fast |
