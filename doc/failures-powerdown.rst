@@ -69,7 +69,7 @@ nodes that have lost their charge.
        a stack, the common source rises about 90 mV above the group drain,
        and both switches see a negative V_GS. switch_bias has a replica
        foot of 3 um by 0.13 um under its switch replica, so the group
-       drain keeps its level. The figure is now 0.353 nA at tt, 0.142 nA
+       drain keeps its level. The figure is now 0.353 nA at tt, 0.157 nA
        at slow and 22.1 nA at fast, and the VDD pin draws 20.4 and
        901 nA at tt and fast, against 20.2 and 895 nA before (``signoff sim
        signoff/baysteer.toml powerdown --corner tt,slow,fast``,
@@ -80,7 +80,9 @@ nodes that have lost their charge.
        at tt: compliance 0.191 to 0.195 % (0.309 to 0.333 % at ss and
        85 C), steps 34.1 ns with IDUMP at VDD, the wake after 20 us
        4.41 us in the LED range and 5.49 us in the electrode range, and
-       the supply 42.0 uA.
+       the supply 42.0 uA. Linearity met its rows at tt (DNL 0.129 LSB,
+       INL 0.198 LSB, 0.249 LSB worst of 30 samples), and so did the
+       model bench (0.270 %).
    * - With the feet on en, the model bench stopped with "IOUT is not
        steady within 1 % before EN falls".
      - In baysteer.spice the net en is the EN pin itself, because SPICE

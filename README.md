@@ -103,7 +103,7 @@ EN low powers the macro down between LED pulses: every bias branch is cut in its
 | wake, after 20 µs of power-down, both ranges | at most 10 µs | 7.03 µs | fast, RANGE high |
 | wake_long_gap, after 40 ms at 85 °C, both ranges | at most 10 µs | 14.97 µs (not met) | tt, RANGE low |
 | wake_peak and wake_peak_long_gap | at most 10 % | 270 % after 20 µs with RANGE high, 11.7 % after 40 ms (not met) | slow |
-| wake_off, both ranges | at most 1 µs | 0.011 µs with RANGE low; 0.025 µs with RANGE high (tt and fast, since the power-down foot) | slow, tt |
+| wake_off, both ranges | at most 1 µs | 0.011 µs with RANGE low; 0.027 µs with RANGE high at tt and 0.024 µs at fast, since the power-down foot | slow, tt |
 | electrode_ratio, full scales against 1/8 | at most 1 % | 0.318 % | tt |
 | trimmed_full_scale_electrode | 12.16 to 13.44 µA | 12.35 µA | fast, 85 °C, 1.08 V |
 | dnl_electrode, inl_electrode (2 samples) | 0.6 LSB, 1 LSB | 0.240 LSB, 0.264 LSB | slow |

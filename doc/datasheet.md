@@ -152,9 +152,9 @@ The kit's thin-oxide gates leak by tunnelling (about 1 pA/µm² at 0.35 V), so t
 | Peak after 40 ms at 85 °C, LED range | every corner | at most 10 % | 11.70 %, not met | slow |
 | Same, electrode range | every corner | at most 10 % | 3.88 % | fast |
 | Off time, LED range | every corner | at most 1 µs | 0.011 µs | slow |
-| Same, electrode range | every corner | at most 1 µs | 0.025 µs (0.024 µs at fast, slow not rerun since the power-down foot) | tt |
+| Same, electrode range | every corner | at most 1 µs | 0.027 µs (0.024 µs at fast, slow not rerun since the power-down foot) | tt |
 
-These figures come from `signoff sim signoff/baysteer.toml powerdown --corner tt,slow,fast` and `signoff sim signoff/baysteer.toml wake --corner tt,slow,fast` on 2026-12-26, on the schematic with source_array extracted (capacitance only). The wake runs were made before the range bypass gained its PMOS half (see Design failures of the electrode range), which acts only while the reference stack is starved. The switch cells' power-down foot came after the wake runs. The powerdown figures above were taken with it, and so were the off times with RANGE high and a wake after 20 µs at tt (4.41 µs with RANGE low, 5.49 µs with RANGE high, each within 0.01 µs of the runs before it) and at fast with RANGE high (7.03 µs, IOUT 166 % over its value). The rows that are not met are listed in signoff/pending.
+These figures come from `signoff sim signoff/baysteer.toml powerdown --corner tt,slow,fast` and `signoff sim signoff/baysteer.toml wake --corner tt,slow,fast` on 2026-12-26, on the schematic with source_array extracted (capacitance only). The wake runs were made before the range bypass gained its PMOS half (see Design failures of the electrode range), which acts only while the reference stack is starved. The switch cells' power-down foot came after the wake runs. The powerdown figures above were taken with it, and so were the off times with RANGE high and a wake after 20 µs at tt (4.41 µs with RANGE low, 5.49 µs with RANGE high, each within 0.01 µs of the runs before it) and at fast with RANGE high (7.03 µs, IOUT 166 % over its value, run while the feet were still driven from the EN net). The rows that are not met are listed in signoff/pending.
 
 The power-down currents are read from a transient with EN low at code 255 once the nodes have settled, with the decoder as the kit cells of its Yosys netlist (typed out by scripts/gen_decoder_spice.py), powered from VDD with the macro. Most of the VDD pin's current at the fast corner is the decoder's and the buffers' leakage. The wake time runs from EN rising until IOUT at code 255 stays within 1 % of its value with EN high, the off time from EN falling until IOUT is below 1 % of the full scale of the range in use. With RANGE high the pin current after a wake from a short power-down spikes in its first 0.5 µs, while the group drains charge from ground, which the peak figure counts. EN should rise at least the wake time before the first code of a pulse is needed.
 
