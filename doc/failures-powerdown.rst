@@ -50,8 +50,9 @@ nodes that have lost their charge.
      - An operating point of the macro with EN low at code 255, run by
        hand on the powerdown bench's netlist (tt, the buffer inputs held
        at VDD in place of the decoder, 0 V probes on every terminal of
-       both switches and of dump_cascode), accounts for 7.7 nA. IOUT takes 6.32 nA, of which 6.15 nA is the channel current
-       of the 20 output switches (327 pA each, 200 pA in B0 and the dump
+       both switches and of dump_cascode), accounts for 7.7 nA. IOUT
+       takes 6.32 nA, of which 6.15 nA is the channel current of the 20
+       output switches (327 pA each, 200 pA in B0 and the dump
        cell), 67 pA is tunnelling from their drains into the grounded
        gates and 24 pA is drain junction. IDUMP takes 1.40 nA, the
        subthreshold current of dump_cascode with its gate low, which
@@ -65,14 +66,15 @@ nodes that have lost their charge.
        30 mV more VH, and VH is already 0.89 V on a 1.08 V supply at slow.
      - Each switch cell has a foot, an sg13_lv_nmos of 2 um by 0.13 um
        with its gate on en_foot (see the next row), between the group
-       drain and the common source of its two switches. With EN low the foot and the off switches form
-       a stack, the common source rises about 90 mV above the group drain,
-       and both switches see a negative V_GS. switch_bias has a replica
+       drain and the common source of its two switches. With EN low the
+       foot and the off switches form a stack, the common source rises
+       about 90 mV above the group drain, and both switches see a
+       negative V_GS. switch_bias has a replica
        foot of 3 um by 0.13 um under its switch replica, so the group
        drain keeps its level. The figure is now 0.353 nA at tt, 0.157 nA
        at slow and 22.1 nA at fast, and the VDD pin draws 20.4 and
-       901 nA at tt and fast, against 20.2 and 895 nA before (``signoff sim
-       signoff/baysteer.toml powerdown --corner tt,slow,fast``,
+       901 nA at tt and fast, against 20.2 and 895 nA before
+       (``signoff sim signoff/baysteer.toml powerdown --corner tt,slow,fast``,
        2026-12-26, schematic with source_array extracted). Met. The foot
        adds 3 mV at tt and 5 mV at slow to the on switch's drop with IOUT
        at 0.3 V (23.6 mV in the switch bench, against a budget of 30 mV)
@@ -93,9 +95,9 @@ nodes that have lost their charge.
        (0.13 % before the feet).
      - The feet have an inverter of their own from en_b (en_foot), so
        they move only once EN crosses the inverter's threshold, and the
-       same step moves IOUT by 0.12 %. The inverter driving the EN pin is
-       left as it is for now: every bench drives EN through 1 kOhm, which
-       overrides it.
+       same step moves IOUT by 0.12 %. The inverter that drives the EN
+       pin is left as it is, since every bench drives EN through 1 kOhm,
+       which overrides it. Open.
    * - In the electrode range the wake bench printed 40032 us for every
        wake, however fast, and judged the off time against 1 % of the LED
        full scale.
