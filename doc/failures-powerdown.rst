@@ -95,9 +95,10 @@ nodes that have lost their charge.
        (0.13 % before the feet).
      - The feet have an inverter of their own from en_b (en_foot), so
        they move only once EN crosses the inverter's threshold, and the
-       same step moves IOUT by 0.12 %. The inverter that drives the EN
-       pin is left as it is, since every bench drives EN through 1 kOhm,
-       which overrides it. Open.
+       same step moves IOUT by 0.12 %. The second inverter of the
+       power-down drive now drives an inner net of its own, en_buffered,
+       which feeds vi_stage, trim_mirror and dump_cascode, so no inverter
+       drives the EN pin.
    * - In the electrode range the wake bench printed 40032 us for every
        wake, however fast, and judged the off time against 1 % of the LED
        full scale.

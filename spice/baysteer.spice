@@ -2,17 +2,18 @@
 .subckt baysteer VDD VSS VREF IOUT IDUMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN RANGE
 + T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0
 
-* power-down drive: en_b and en from EN through two kit inverters
+* power-down drive: en_b and en_buffered from EN through two kit inverters. SPICE names ignore case,
+* so no inner net may be called en
 xinv_en_b en_b EN VDD VSS sg13g2_inv_1
-xinv_en en en_b VDD VSS sg13g2_inv_1
+xinv_en en_buffered en_b VDD VSS sg13g2_inv_1
 
-* the switch cells' feet get an inverter of their own: SPICE names ignore case, so en above is the EN pin
-* itself, and a foot gate on it would take the pin's edge straight into every switch source
+* the switch cells' feet get an inverter of their own, so that the feet's gate charge stays off the
+* bias blocks' power-down line
 xinv_foot en_foot en_b VDD VSS sg13g2_inv_1
 
 * reference and trim
-xvtoi VDD VSS VREF vbp en_b en vtoi
-xtrim VDD VSS vbp TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 it icas vcas cas_diode en en_b trim_mirror
+xvtoi VDD VSS VREF vbp en_b en_buffered vtoi
+xtrim VDD VSS vbp TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 it icas vcas cas_diode en_buffered en_b trim_mirror
 
 * electrode range: with RANGE high an eighth of i_t and 3/8 of i_cas reach the array
 xrange VDD VSS it icas stack_drain vcas RANGE range_divider
@@ -71,7 +72,7 @@ xsw_b3 sel_b3 d_b3 IOUT dump vh VDD VSS en_b en_foot switch_cell
 xsw_dump VSS d_dump IOUT dump vh VDD VSS en_b en_foot switch_cell
 
 * the dump bus returns to IDUMP through a cascode, which holds it near IOUT's level
-xdump_cascode VDD VSS IDUMP dump en dump_cascode
+xdump_cascode VDD VSS IDUMP dump en_buffered dump_cascode
 
 * wire loads, about 400 um of Metal3 from the switch row to each pin and along the row
 xwire_iout IOUT VSS cparasitic C=40f
