@@ -110,7 +110,7 @@ The plan was reviewed before any design work, by reading and calculation against
    * - R18
      - The power-down budget of 10 nA cannot hold, because the start-up pull-up and the powered decoder leak.
      - high
-     - EN cuts the start-up pull-up and the trim mirror's hold pull-up, and the budget is 50 nA at typical. The powerdown bench includes the decoder as the kit cells of its Yosys netlist, typed out by scripts/gen_decoder_spice.py, which draw most of the VDD pin's leakage at the fast corner. IOUT and IDUMP still leak 8 nA at tt against 1 nA through the switch row, listed in signoff/pending.
+     - EN cuts the start-up pull-up and the trim mirror's hold pull-up, and the budget is 50 nA at typical. The powerdown bench includes the decoder as the kit cells of its Yosys netlist, typed out by scripts/gen_decoder_spice.py, which draw most of the VDD pin's leakage at the fast corner. IOUT and IDUMP leaked 8.5 nA at tt through the output and dump switches, whose common source the units held at ground. Each switch cell now has a foot under its steering pair, off in power-down, so the pair's source rises about 90 mV and both switches see a negative V_GS: 0.353 nA at tt and 22.1 nA at fast.
      - powerdown bench (powerdown_idd and powerdown_iout at tt and at every corner)
    * - R19
      - The new transient benches would break CI's time if each step had a deck of its own.
