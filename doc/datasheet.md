@@ -60,47 +60,47 @@ The testbenches load IOUT with a sg13_lv_pmos diode (w = 20 µm, l = 0.5 µm, ng
 
 ## Electrical characteristics
 
-The figures below are those of the README's Results. They come from the whole `signoff run` of signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-26 (commit 5ac6186) at the tt, slow and fast corners. In the macro's rows, source_array is extracted from its layout with capacitance only and the other blocks are schematics with estimated wire loads. The worst value over the corners is given with the corner where it falls, and mismatch rows use fixed seeds.
+The figures below are those of the README's Results. They come from the whole `signoff run` of signoff/baysteer.toml and signoff/source_array.toml that `.ci/run` made on a clean clone on 2026-12-26 (commit 64a31c4, with the power-down and the electrode range in the macro) at the tt, slow and fast corners. In the macro's rows, source_array is extracted from its layout with capacitance only and the other blocks are schematics with estimated wire loads. The worst value over the corners is given with the corner where it falls, and mismatch rows use fixed seeds.
 
 | Parameter | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Full scale at trim code 0, against code 16 | at most 80 % | 77.50 % | fast | schematic, array extracted (C) |
-| Full scale at trim code 31, against code 16 | at least 120 % | 121.11 % | slow | schematic, array extracted (C) |
-| Same at ff, 85 °C and 1.08 V | at least 120 % | 121.11 % | fast at 1.08 V | schematic, array extracted (C) |
-| Largest trim step (2 samples) | at most 1.5 % | 1.432 % | slow, sample 2 | schematic, array extracted (C) |
-| Trimmed full scale over 1.08 to 1.32 V and -20 to 85 °C, trimmed at 27 °C and 1.2 V | 97.28 to 107.52 µA | 100.82 to 103.33 µA | fast, 85 °C, 1.08 V (lowest) | schematic, array extracted (C) |
-| DNL, endpoint fit (2 samples a corner) | at most 0.6 LSB | 0.210 LSB | slow, sample 2 | schematic, array extracted (C) |
-| INL, endpoint fit (2 samples a corner) | at most 1 LSB | 0.263 LSB | slow, sample 2 | schematic, array extracted (C) |
+| Full scale at trim code 0, against code 16 | at most 80 % | 77.46 % | slow | schematic, array extracted (C) |
+| Full scale at trim code 31, against code 16 | at least 120 % | 121.12 % | slow | schematic, array extracted (C) |
+| Same at ff, 85 °C and 1.08 V | at least 120 % | 121.45 % | fast at 1.08 V | schematic, array extracted (C) |
+| Largest trim step (2 samples) | at most 1.5 % | 1.455 % | fast, sample 1 | schematic, array extracted (C) |
+| Trimmed full scale over 1.08 to 1.32 V and -20 to 85 °C, trimmed at 27 °C and 1.2 V | 97.28 to 107.52 µA | 99.23 to 103.11 µA | fast, 85 °C, 1.08 V (lowest) | schematic, array extracted (C) |
+| DNL, endpoint fit (2 samples a corner) | at most 0.6 LSB | 0.159 LSB | slow, sample 2 | schematic, array extracted (C) |
+| INL, endpoint fit (2 samples a corner) | at most 1 LSB | 0.262 LSB | slow, sample 2 | schematic, array extracted (C) |
 | Linearity yield (30 samples) | at least 28 of 30 | 30 of 30 | slow | schematic, array extracted (C) |
-| DNL over 30 samples (stretch) | at most 0.35 LSB | 0.284 LSB | slow, sample 25 | schematic, array extracted (C) |
+| DNL over 30 samples (stretch) | at most 0.35 LSB | 0.243 LSB | slow, sample 9 | schematic, array extracted (C) |
 | DNL of source_array alone, drains at 0.28 V (2 samples) | at most 0.6 LSB | 0.124 LSB | tt, sample 2 | source_array alone, extracted with resistance |
-| Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.24 % | fast | schematic, array extracted (C) |
-| Same at ss, 85 °C and 1.08 V | at most 1 % | 0.31 % | slow at 85 °C | schematic, array extracted (C) |
-| Settling of code 127 to 128 to within 0.5 LSB | at most 300 ns | 9.0 ns | slow | schematic, array extracted (C) |
-| Settling of 0 to 255, 255 to 0, 192 to 254 and 254 to 192 to within 0.5 LSB, at the IOUT pin | at most 300 ns | 230.6 ns | slow, IDUMP at VDD | schematic, array extracted (C) |
-| Phase margin of the V-to-I loop | at least 55° | 67.1° | fast | schematic, array extracted (C) |
-| Phase margin of bias_amp's loop | at least 55° | 67.9° | slow | schematic, array extracted (C) |
-| Start-up after a 1 µs and a 1 ms supply ramp | at most 100 µs | 35.1 µs | slow, 1 µs ramp | schematic, array extracted (C) |
-| Peak of IOUT above its final value after the ramp | at most 10 % | 1.20 % | slow, 1 µs ramp | schematic, array extracted (C) |
-| Supply current, VDD pin alone | at most 80 µA | 41.3 µA | tt | schematic, array extracted (C) |
-| Full scale through the decoder at trim code 16 | 99.33 to 105.47 µA | 102.40 µA | tt | schematic, array extracted (C) |
-| Largest error over the clocked code sequence | at most 1 LSB | 0.056 LSB | slow | schematic, array extracted (C) |
-| IOUT noise density at 1 kHz, code 255 | at most 0.4 nA/√Hz | 0.131 nA/√Hz | slow | .noise estimate, schematic, array extracted (C) |
-| IOUT rms noise from 0.1 to 10 Hz, code 255 | at most 10 nA | 8.42 nA | slow | .noise estimate, schematic, array extracted (C) |
+| Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.25 % | fast | schematic, array extracted (C) |
+| Same at ss, 85 °C and 1.08 V | at most 1 % | 0.33 % | slow at 85 °C | schematic, array extracted (C) |
+| Settling of code 127 to 128 to within 0.5 LSB | at most 300 ns | 10.3 ns | slow | schematic, array extracted (C) |
+| Settling of 0 to 255, 255 to 0, 192 to 254 and 254 to 192 to within 0.5 LSB, at the IOUT pin | at most 300 ns | 285.8 ns | slow, IDUMP at VDD | schematic, array extracted (C) |
+| Phase margin of the V-to-I loop | at least 55° | 66.1° | fast | schematic, array extracted (C) |
+| Phase margin of bias_amp's loop | at least 55° | 57.5° | slow | schematic, array extracted (C) |
+| Start-up after a 1 µs and a 1 ms supply ramp | at most 100 µs | 17.5 µs | slow, 1 µs ramp | schematic, array extracted (C) |
+| Peak of IOUT above its final value after the ramp | at most 10 % | 9.68 % | slow, 1 µs ramp | schematic, array extracted (C) |
+| Supply current, VDD pin alone | at most 80 µA | 42.0 µA | tt | schematic, array extracted (C) |
+| Full scale through the decoder at trim code 16 | 99.33 to 105.47 µA | 102.16 µA | tt | schematic, array extracted (C) |
+| Largest error over the clocked code sequence | at most 1 LSB | 0.120 LSB | slow | schematic, array extracted (C) |
+| IOUT noise density at 1 kHz, code 255 | at most 0.4 nA/√Hz | 0.130 nA/√Hz | slow | .noise estimate, schematic, array extracted (C) |
+| IOUT rms noise from 0.1 to 10 Hz, code 255 | at most 10 nA | 8.33 nA | slow | .noise estimate, schematic, array extracted (C) |
 
 The limits of the rows at 1.08 V and at 85 °C, of the peak, of the large steps, of bias_amp's loop and of the noise are the project's own, and the stretch row gates nothing. The supply current excludes the full scale, which IOUT and IDUMP carry, and was taken with a 1 MHz clock toggling the code between 127 and 128.
 
-At 85 °C the unit cascode runs below saturation with IOUT at 0.3 V. At the fast corner its V_DS lies 27 mV under its V_DSsat at trim code 16 (margin bench, schematic, 2026-12-26), while the fall of full scale stays at 0.24 %. The unit bottom device keeps 30 to 34 mV above its V_DSsat at the three corners, and the reference stack's cascode at least 81 mV (fast).
+At 85 °C the unit cascode runs below saturation with IOUT at 0.3 V. At the fast corner its V_DS lies 27 mV under its V_DSsat at trim code 16 (margin bench, schematic, 2026-12-26), while the fall of full scale stays at 0.25 % (CI run). The unit bottom device keeps 30 to 34 mV above its V_DSsat at the three corners, and the reference stack's cascode at least 81 mV (fast).
 
 ## Noise
 
-The output noise is set mostly by the V-to-I converter, whose op-amp input pair and NMOS load pass their flicker noise to every unit through R_SET, and by the array. At code 255 into the next stage's diode, .noise gives the figures below (`signoff sim signoff/baysteer.toml noise`, 2026-12-26, schematic with source_array extracted). They are estimates, since ngspice has no periodic noise analysis and the decoder is static here.
+The output noise is set mostly by the V-to-I converter, whose op-amp input pair and NMOS load pass their flicker noise to every unit through R_SET, and by the array. At code 255 into the next stage's diode, .noise gives the figures below (the noise bench of the CI run on commit 64a31c4, schematic with source_array extracted). They are estimates, since ngspice has no periodic noise analysis and the decoder is static here.
 
 | Corner | Density at 1 kHz | rms from 0.1 to 10 Hz | rppd share at 1 kHz | rppd share from 0.1 to 10 Hz |
 |---|---|---|---|---|
-| tt | 0.122 nA/√Hz | 7.74 nA | 0.73 % | 0.12 % |
-| slow | 0.131 nA/√Hz | 8.42 nA | 0.62 % | 0.12 % |
-| fast | 0.113 nA/√Hz | 7.11 nA | 0.87 % | 0.11 % |
+| tt | 0.121 nA/√Hz | 7.68 nA | 0.74 % | 0.12 % |
+| slow | 0.130 nA/√Hz | 8.33 nA | 0.63 % | 0.12 % |
+| fast | 0.114 nA/√Hz | 7.14 nA | 0.88 % | 0.11 % |
 
 The rppd resistors (R_SET, the op-amp's nulling resistor, bias_amp's sense resistor and the switch drive's level resistor) are named one by one in the bench, and their share shows that the kit's resistor model makes thermal and flicker noise in the analysis. The bench runs with the sparse solver, because KLU gives wrong .noise results.
 
@@ -127,7 +127,7 @@ The procedure accepts full scales from about 84.1 to 133.4 µA at code 16. Befor
 
 The V-to-I converter is self-biased and has its own start-up circuit. A weak PMOS pull-up holds a node high while the loop is dead, which turns on a kick device that lifts the follower gate. Once the gate is up, a sense device pulls that node down and the kick device turns off, leaving 0.10 to 0.18 µA drawn by the pull-up. The trim mirror holds the reference stack's drain low until VCAS is near its working value, so bias_amp keeps VBN low, and releases it at one half to two thirds of that value. bias_amp's set point has its own diode, which keeps the amplifier's tail alive while the stack's drain runs up after the release. Without the hold, VBN charges faster than VCAS and IOUT overshoots to nearly twice its final value after a fast ramp.
 
-After a 1 µs supply ramp, IOUT is within 1 % of its final value 35.1 µs after the end of the ramp at the slow corner (the worst), and its peak lies 1.20 % above the final value. After a 1 ms ramp it is settled before the ramp ends. No power-on reset is built in. The start-up bench ties the 19 decoder lines to VDD through 1 kΩ, so code 255 is loaded throughout the ramp, and takes the final value from an operating point of the same circuit at the full supply. The decoder itself is left out of that bench (its co-simulation loses its inputs after an operating point), so its flip-flops at low supply are not modelled. RST_N should therefore be held low until VDD is within its range, and the first code loaded after that.
+After a 1 µs supply ramp, IOUT is within 1 % of its final value 17.5 µs after the end of the ramp at the slow corner (the worst), and its peak lies 9.68 % above the final value. After a 1 ms ramp it is settled before the ramp ends. No power-on reset is built in. The start-up bench ties the 19 decoder lines to VDD through 1 kΩ, so code 255 is loaded throughout the ramp, and takes the final value from an operating point of the same circuit at the full supply. The decoder itself is left out of that bench (its co-simulation loses its inputs after an operating point), so its flip-flops at low supply are not modelled. RST_N should therefore be held low until VDD is within its range, and the first code loaded after that.
 
 RST_N clears every decoder output asynchronously, which steers every group to IDUMP, so IOUT sinks only leakage (0.3 pA at the slow corner in the linearity bench) while IDUMP carries the full scale. The reference and the bias generator are not reset and stay at their operating point. After RST_N is released, the next rising edge of CLK loads CODE[7:0].
 
@@ -143,18 +143,18 @@ The kit's thin-oxide gates leak by tunnelling (about 1 pA/µm² at 0.35 V), so t
 | Same | every corner | at most 1 µA | 901 nA | fast |
 | IOUT plus IDUMP with EN low, code 255 | tt | at most 1 nA | 0.353 nA | tt |
 | Same | every corner | at most 200 nA | 22.1 nA | fast |
-| Wake after 20 µs of power-down, LED range | every corner | at most 10 µs (aim 5 µs) | 5.41 µs | fast |
-| Same, electrode range | every corner | at most 10 µs (aim 5 µs) | 7.03 µs | fast |
-| Wake after 40 ms at 85 °C, LED range | every corner | at most 10 µs | 14.97 µs, not met | tt |
-| Same, electrode range | every corner | at most 10 µs | 9.45 µs | slow |
-| Peak above the final value after 20 µs, LED range | every corner | at most 10 % | 6.22 % | slow |
-| Same, electrode range | every corner | at most 10 % | 270 %, not met | slow |
-| Peak after 40 ms at 85 °C, LED range | every corner | at most 10 % | 11.70 %, not met | slow |
-| Same, electrode range | every corner | at most 10 % | 3.88 % | fast |
-| Off time, LED range | every corner | at most 1 µs | 0.011 µs | slow |
-| Same, electrode range | every corner | at most 1 µs | 0.027 µs (0.024 µs at fast, slow not rerun since the power-down foot) | tt |
+| Wake after 20 µs of power-down, LED range | every corner | at most 10 µs (aim 5 µs) | 5.42 µs | fast |
+| Same, electrode range | every corner | at most 10 µs (aim 5 µs) | 6.14 µs | fast |
+| Wake after 40 ms at 85 °C, LED range | every corner | at most 10 µs | 14.54 µs, not met | tt |
+| Same, electrode range | every corner | at most 10 µs | 9.06 µs | slow |
+| Peak above the final value after 20 µs, LED range | every corner | at most 10 % | 5.93 % | slow |
+| Same, electrode range | every corner | at most 10 % | 275.7 %, not met | slow |
+| Peak after 40 ms at 85 °C, LED range | every corner | at most 10 % | 6.06 % | slow |
+| Same, electrode range | every corner | at most 10 % | 5.44 % | fast |
+| Off time, LED range | every corner | at most 1 µs | 0.010 µs | slow |
+| Same, electrode range | every corner | at most 1 µs | 0.028 µs | slow |
 
-These figures come from `signoff sim signoff/baysteer.toml powerdown --corner tt,slow,fast` and `signoff sim signoff/baysteer.toml wake --corner tt,slow,fast` on 2026-12-26, on the schematic with source_array extracted (capacitance only). The wake runs were made before the range bypass gained its PMOS half (see Design failures of the electrode range), which acts only while the reference stack is starved. The switch cells' power-down foot came after the wake runs. The powerdown figures above were taken with it, and so were the off times with RANGE high and a wake after 20 µs at tt (4.41 µs with RANGE low, 5.49 µs with RANGE high, each within 0.01 µs of the runs before it) and at fast with RANGE high (7.03 µs, IOUT 166 % over its value, run while the feet were still driven from the EN net). The rows that are not met are listed in signoff/pending.
+These figures come from the `signoff run` of the CI run on a clean clone on 2026-12-26 (commit 64a31c4), on the schematic with source_array extracted (capacitance only). The wake times with the aim of 5 µs are 4.42, 3.68 and 5.42 µs at tt, slow and fast in the LED range, and 5.08, 4.25 and 6.14 µs in the electrode range. The rows that are not met are listed in signoff/pending.
 
 The power-down currents are read from a transient with EN low at code 255 once the nodes have settled, with the decoder as the kit cells of its Yosys netlist (typed out by scripts/gen_decoder_spice.py), powered from VDD with the macro. Most of the VDD pin's current at the fast corner is the decoder's and the buffers' leakage. The wake time runs from EN rising until IOUT at code 255 stays within 1 % of its value with EN high, the off time from EN falling until IOUT is below 1 % of the full scale of the range in use. With RANGE high the pin current after a wake from a short power-down spikes in its first 0.5 µs, while the group drains charge from ground, which the peak figure counts. EN should rise at least the wake time before the first code of a pulse is needed.
 
@@ -168,23 +168,23 @@ RANGE high divides every unit current by 8 for electrode-impedance stimulation: 
 
 | Parameter | Limit | Worst | Where |
 |---|---|---|---|
-| Ratio of the full scales against 1/8, code 255, trim code 16 | at most 1 % | 0.344 % | tt |
-| Full scale with the trim code chosen in the LED range, over 1.08 to 1.32 V and -20 to 85 °C | 12.16 to 13.44 µA | 12.35 µA (lowest) | fast, 85 °C, 1.08 V |
-| DNL, endpoint fit (2 samples a corner) | at most 0.6 LSB | 0.240 LSB | slow |
-| INL, endpoint fit (2 samples a corner) | at most 1 LSB | 0.264 LSB | slow |
-| Linearity yield (30 samples) | at least 28 of 30 | 30 of 30 (DNL at most 0.318 LSB, INL at most 0.486 LSB) | slow |
-| Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.347 % | fast |
-| Steps 0 to 255, 255 to 0, 192 to 254 and 254 to 192 into the electrode load, to 0.5 LSB at the IOUT pin | at most 1 µs | 0.964 µs with IDUMP at 0.6 V (0.673 µs at tt) | fast |
+| Ratio of the full scales against 1/8, code 255, trim code 16 | at most 1 % | 0.338 % | tt |
+| Full scale with the trim code chosen in the LED range, over 1.08 to 1.32 V and -20 to 85 °C | 12.16 to 13.44 µA | 12.32 µA (lowest; highest 12.87 µA) | fast, 85 °C, 1.08 V |
+| DNL, endpoint fit (2 samples a corner) | at most 0.6 LSB | 0.222 LSB | slow, sample 2 |
+| INL, endpoint fit (2 samples a corner) | at most 1 LSB | 0.378 LSB | slow, sample 2 |
+| Linearity yield (30 samples) | at least 28 of 30 | 30 of 30 (DNL at most 0.354 LSB, INL at most 0.448 LSB) | slow |
+| Fall of full scale from IOUT = 1.0 V to 0.3 V | at most 1 % | 0.368 % | fast |
+| Steps 0 to 255, 255 to 0, 192 to 254 and 254 to 192 into the electrode load, to 0.5 LSB at the IOUT pin | at most 1 µs | 0.974 µs with IDUMP at 0.6 V (0.680 µs at tt) | fast |
 | Phase margin of bias_amp's loop | at least 55° | 59.5° | slow |
 | Supply current, VDD pin alone | at most 80 µA | 42.5 µA | tt |
 | IOUT noise density at 1 kHz, code 255 (record) | | 0.033 nA/√Hz | tt |
-| IOUT rms noise from 0.1 to 10 Hz, code 255 (record) | | 2.08 nA | tt |
+| IOUT rms noise from 0.1 to 10 Hz, code 255 (record) | | 2.07 nA | tt |
 
-All figures are from `signoff sim` runs on 2026-12-26, on the schematic with source_array extracted (capacitance only). The ratio, the bias loop, the compliance at fast, the supply current and the steps were run on the circuit as it stands, the noise and the trimmed full scale at the fast corner before bias_amp gained its second tail and load. The linearity figures, and the trimmed full scale at tt and slow (12.38 to 12.86 µA), come from runs of the first cut of the range divider, before bias_amp's sense path was lengthened for the electrode range and the bypass gained its PMOS half. Neither change acts on the groups' ratios to one another, which make DNL and INL. The CI run checks every row. The rows that are not met are listed in signoff/pending.
+The figures come from the `signoff run` of the same CI run (commit 64a31c4), on the schematic with source_array extracted (capacitance only). The two noise records come from the noise bench of that run at tt. The rows that are not met are listed in signoff/pending.
 
 ![DNL and INL with RANGE high](dnl_inl_electrode.png)
 
-DNL and INL with RANGE high at the slow corner, for the two fixed-seed samples of the dnl_electrode and inl_electrode rows.
+DNL and INL with RANGE high at the slow corner, for the two fixed-seed samples of the dnl_electrode and inl_electrode rows (`signoff sim` on 2026-12-26, on the circuit of the CI run, commit 64a31c4).
 
 ## Behavioural model
 
