@@ -388,8 +388,10 @@ def fit(i_ref, i_t, currents, electrode_currents, fit_out, high_out, times):
     parameters["range_ratio"] = ratio_curve["unit"]
     parameters["range_slope"] = ratio_curve["unit_slope"]
     parameters["range_curvature"] = ratio_curve["unit_curvature"]
-    parameters["wake_time"] = times["wake"]
-    parameters["off_time"] = times["off"]
+    # the DNL needs no mode times, and the model's own defaults stand in for them there
+    if times is not None:
+        parameters["wake_time"] = times["wake"]
+        parameters["off_time"] = times["off"]
     return parameters, float(np.max(np.abs(modelled / gain - 1))), shares
 
 
@@ -443,7 +445,24 @@ def model_run(name, parameters):
     return currents, rows[:, 1]
 
 
+def linearity():
+    """The model's DNL and INL over every code from the block runs alone, without the macro's operating points."""
+    i_ref, i_t, i_cas, electrode = reference()
+    currents, electrode_currents, fit_out, high_out = groups(i_t, i_cas, electrode)
+    parameters, _, _ = fit(i_ref, i_t, currents, electrode_currents, fit_out, high_out, None)
+    _, transfer = model_run("model", parameters)
+    dnl, inl = endpoint_fit(transfer)
+    print(f"dnl_lsb = {float(np.max(np.abs(dnl))):.4f}")
+    print(f"inl_lsb = {float(np.max(np.abs(inl))):.4f}")
+
+
 def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--linearity"]):
+        fail(f"unknown arguments: {' '.join(arguments)}")
+    if arguments:
+        linearity()
+        return
     i_ref, i_t, i_cas, electrode = reference()
     currents, electrode_currents, fit_out, high_out = groups(i_t, i_cas, electrode)
     sigma, electrode_sigma = unit_sigma(i_t[NOMINAL_TRIM], i_cas[NOMINAL_TRIM], electrode[NOMINAL_TRIM])

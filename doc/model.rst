@@ -91,6 +91,8 @@ The model bench (``signoff sim signoff/baysteer.toml model --corner CORNER``, be
 
 The share at a trim code is the sum of the 20 group currents over 256 times that code's I_T. The trim mirror at codes 0, 1, 2 and every multiple of 4, the unit share at codes 0, 16 and 31, the conductance between 1.0 V and 0.6 V, the array at trim code 16 in both ranges and the one transient are therefore the only points that set parameters. The bench current sources stand where the range divider's outputs meet bias_gen. Every leaf cell instance of the block runs (trim mirror, range divider, bias ports, amplifier, switch and unit) is kept together at the head of benches/model.py.
 
+The model_linearity bench (``python3 -m benches.model --linearity``) runs only the first two of these, fits the model and prints its DNL and INL over every code, with the model's default wake and off times, which do not act on a static transfer. The model_dnl row reads that bench. A fault on that row (binary_unit_swap) then runs neither the 256 units nor the whole macro, which matters because signoff runs a fault's rows with one job, at one corner after another.
+
 range_ratio, range_slope and range_curvature are taken from the array's group currents in both ranges at trim codes 0, 16 and 31, rather than from the ratio of I_T alone, and placed on the trim gain as the unit share is. The ratio moves with the trim code because the current that bias_amp's offset drives through its sense path is a fixed current, whose share of the stack's current grows as I_T falls; with one ratio taken at trim code 16 the model was 1.19 % off at trim code 7 in the electrode range at the fast corner. The units run near weak inversion with RANGE high, so their share of I_T and the groups' errors need not be those of the LED range, and the group sum carries both. The ratio of I_T is printed beside it (current_ratio). Each range's array is fed at its own I_T and I_CAS from the reference block run, so the electrode range keeps the separation between the block runs and the macro that model_agreement needs.
 
 The wake and off times are taken with IOUT held by a source, so they describe the macro's own pin current. A load on IOUT (such as the next stage's diode and 2 pF) adds its own response, which a circuit using the model carries itself. The times are measured in the LED range only. With RANGE high the bias nodes recharge from currents 8 times smaller, so the model's wake is optimistic there. A run in which IOUT does not fall below 1 % of full scale, does not settle by the end, or whose EN does not fall and rise once, stops the bench with an error rather than giving a time.
@@ -186,7 +188,7 @@ These figures predate the electrode range, the power-down and the RANGE-high cas
      - 0.139 %
      - 0.124 %
      - 0.189 %
-   * - model.dnl_lsb (model_dnl, at most 0.6 LSB)
+   * - model.dnl_lsb (model_linearity.dnl_lsb gives the model_dnl row)
      - 0.0104 LSB
      - 0.0095 LSB
      - 0.0115 LSB
