@@ -187,10 +187,13 @@ build/plots/linearity_electrode.txt: benches/linearity.sp $(PLOT_CIRCUIT)
 	  signoff sim signoff/baysteer.toml linearity --corner slow --samples 2 --at range=1 -j 1 --out build/plots/linearity_electrode; } > $@.tmp
 	mv $@.tmp $@
 
-# the first two lines of each record name the run for the plot's caption
+# the first two lines of each record name the run for the plot's caption. signoff sim exits with 1
+# for a missed row as for a failed run, so 1 is let through here (the wake bench has rows in
+# signoff/pending) and the plot script refuses a run that left no data
 build/plots/%.txt: benches/%.sp $(PLOT_CIRCUIT)
 	@mkdir -p $(@D)
 	{ echo "command: signoff sim signoff/baysteer.toml $* $(PLOT_$*) -j 1 --out build/plots/$*"; \
 	  date -u +"date: %F"; \
-	  signoff sim signoff/baysteer.toml $* $(PLOT_$*) -j 1 --out build/plots/$*; } > $@.tmp
+	  signoff sim signoff/baysteer.toml $* $(PLOT_$*) -j 1 --out build/plots/$*; \
+	  status=$$?; test $$status -le 1; } > $@.tmp
 	mv $@.tmp $@

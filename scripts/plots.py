@@ -2,6 +2,7 @@ import datetime
 import io
 import json
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -272,8 +273,10 @@ def plot_wake(runs, path):
         if not np.any(window):
             raise PlotError(f"{folder}/wake.dat holds no samples after EN rises at {rise * 1e6:.1f} us")
         mode = "RANGE high" if settings["range"] > 0.5 else "RANGE low"
+        heated = re.search(r"_temp_(-?[0-9.]+)", name)
+        temperature = f", {float(heated.group(1)):g} C" if heated else ""
         axes.plot((time[window] - rise) * 1e6, current[window] / final * 100, linewidth=0.9, color=next(colours),
-                  label=f"{name.split('_')[0]}, {mode}: final {final * 1e6:.2f} uA")
+                  label=f"{name.split('_')[0]}{temperature}, {mode}: final {final * 1e6:.2f} uA")
     axes.axhspan(99, 101, color="tab:green", alpha=0.2, label="1 % band")
     axes.axvline(0, color="black", linewidth=0.6, linestyle="--")
     axes.axvline(10, color="dimgray", linewidth=0.6, linestyle=":")

@@ -160,7 +160,7 @@ The power-down currents are read from a transient with EN low at code 255 once t
 
 ![Wake of IOUT](wake.png)
 
-IOUT at code 255 after 20 µs of power-down at tt, in both ranges, as a share of its value with EN high.
+IOUT at code 255 after 20 µs of power-down at tt, in both ranges at 27 °C and at 85 °C, as a share of its value with EN high (`signoff sim` on 2026-12-26, on the circuit of the CI run, commit 64a31c4). With RANGE high the pin current spikes above the plot's top in the first 0.5 µs, which is the wake_peak figure.
 
 ## Electrode range
 
