@@ -84,7 +84,11 @@ nodes that have lost their charge.
        4.41 us in the LED range and 5.49 us in the electrode range, and
        the supply 42.0 uA. Linearity met its rows at tt (DNL 0.129 LSB,
        INL 0.198 LSB, 0.249 LSB worst of 30 samples), and so did the
-       model bench (0.270 %).
+       model bench (0.270 %). At slow the foot costs the LED range's
+       large steps more: in the CI run on commit 64a31c4 the step from
+       0 to 255 with IDUMP at VDD took 285.8 ns against 300 ns, where
+       257.5 ns was measured before the foot (signoff sim), and 254 to
+       192 took 143.9 ns. The row is met with 14 ns to spare.
    * - With the feet on en, the model bench stopped with "IOUT is not
        steady within 1 % before EN falls".
      - In baysteer.spice the net en is the EN pin itself, because SPICE
