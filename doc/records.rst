@@ -368,7 +368,27 @@ Every sample meets the specification's DNL and INL limits. The stretch limit of 
 Electrode range
 ~~~~~~~~~~~~~~~
 
-At the slow corner 300 more samples are drawn in the same way in the electrode range, from a generator of their own with seed 4, with σ_u the unit's σ(I)/I that the model bench measures at the electrode range's I_T and I_CAS. The model runs with RANGE high, so every group is scaled by the bench's range_ratio, and each transfer is swept over every code with IOUT at 0.6 V. The model's groups scale alike with the IOUT voltage, so the DNL would be the same at the electrode load's 0.86 to 1.0 V. records.json holds the result under electrode_mismatch, and electrode-dnl-slow.csv the DNL of every code for each sample. No run has been made yet, since the range divider is not yet in the macro.
+At the slow corner 300 more samples are drawn in the same way in the electrode range, from a generator of their own with seed 4, with σ_u the unit's σ(I)/I that the model bench measures at the electrode range's I_T and I_CAS. The model runs with RANGE high, so every group is scaled by the bench's range_ratio, and each transfer is swept over every code with IOUT at 0.6 V. The model's groups scale alike with the IOUT voltage, so the DNL would be the same at the electrode load's 0.86 to 1.0 V. records.json holds the result under electrode_mismatch, and electrode-dnl-slow.csv the DNL of every code for each sample.
+
+``python3 -m baysteer.model_records --corners slow --out build/model/records-slow`` on 2026-12-26, on the circuit of the CI run on commit 64a31c4 (model estimates, parameters from the model bench at slow with source_array extracted), gave σ_u of 2.24 % with RANGE high, a range ratio of 0.12462 and a full scale of 14.23 µA (σ 0.020 µA) before trim:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - |DNL| mean, σ, worst
+     - |INL| mean, σ, worst
+     - Meeting 0.6 LSB and 1 LSB
+   * - electrode (seed 4)
+     - 0.229, 0.068, 0.429 LSB
+     - 0.318, 0.092, 0.588 LSB
+     - 300 of 300
+   * - LED (seed 2), same run
+     - worst 0.308 LSB
+     - worst 0.520 LSB
+     - 300 of 300
+
+The LED range's records at tt and fast, and the tables above, were not run again. In the same run the production trim at slow picked code 9 for every one of 1,000 parts, and the trimmed full scale lay between 102.60 and 103.29 µA.
 
 Production trim over 1,000 parts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
