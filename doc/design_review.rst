@@ -116,7 +116,7 @@ The plan was reviewed before any design work, by reading and calculation against
      - The new transient benches would break CI's time if each step had a deck of its own.
      - medium
      - The four steps of each range run back to back in one deck (steps, and electrode_steps into the electrode load with 1.5 us windows), driven from static codes through the kit buffers with 0.2 ns edges, sharing one stimulus script and one include of judging code. The start-up bench takes its final value from an operating point of the same circuit, where a second macro used to be simulated over the whole 301 us, which halved its runs.
-     - CI wall time: 3739 s on 8 cores (README, and CI run times in Records kept outside CI), against the aim of 30 minutes. The transient benches' forced time points were thinned and two benches skip the failing direct Newton iteration (Time points and operating points, in the same document), and model_dnl got a bench of its own after that run. The bench time table (make times) was not measured again.
+     - CI wall time: 3739 s on 8 cores (README, and CI run times in Records kept outside CI), against the aim of 30 minutes. The transient benches' forced time points were thinned and two benches skip the failing direct Newton iteration (Time points and operating points, in the same document), and model_dnl got a bench of its own after that run, which took the next clean-clone run (commit 29dc3c4) to 2939 s. The bench time table (make times) was not measured again.
    * - R20
      - benches/refstart.sp compared with ``<`` in control-block ``if`` lines, which ngspice reads as redirection, so its dead-start branch could not act.
      - low

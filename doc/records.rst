@@ -80,7 +80,7 @@ At tt the linearity bench's first operating point converges in the direct iterat
 CI run times
 ------------
 
-``make times`` was not run again for this revision, because one pass on 8 and 2 cores would take several hours. The table below is read instead from the run folders of the ``.ci/run`` on a clean clone on 2026-12-26 (commit 64a31c4, 3739 s of wall time on 8 cores), with ``python3 scripts/bench_times.py runs build/signoff/baysteer doc/ci_run_times_table.rst``. A run's time is the span between the first and the last file written in its folder, and each run is one ngspice or Python process on one core, so the summed time stands for CPU time. The spec check took 2452 s of wall time for 311 minutes of runs, close to the 39 minutes that 8 cores need for them. The five faults took 1246 s after it, nearly all in binary_unit_swap, whose model_dnl row runs the model bench at slow, tt and fast one after the other (about 8.5, 7.5 and 4.6 minutes, read from the times its files were written), since signoff runs a fault's rows with one job. After this run model_dnl got a bench of its own (model_linearity), which needs only the block runs and not the fifteen operating points of the macro, and binary_unit_swap then took 364 s instead of 1242 s in a run of the faults alone. The whole of CI was not run again.
+``make times`` was not run again for this revision, because one pass on 8 and 2 cores would take several hours. The table below is read instead from the run folders of the ``.ci/run`` on a clean clone on 2026-12-26 (commit 64a31c4, 3739 s of wall time on 8 cores), with ``python3 scripts/bench_times.py runs build/signoff/baysteer doc/ci_run_times_table.rst``. A run's time is the span between the first and the last file written in its folder, and each run is one ngspice or Python process on one core, so the summed time stands for CPU time. The spec check took 2452 s of wall time for 311 minutes of runs, close to the 39 minutes that 8 cores need for them. The five faults took 1246 s after it, nearly all in binary_unit_swap, whose model_dnl row runs the model bench at slow, tt and fast one after the other (about 8.5, 7.5 and 4.6 minutes, read from the times its files were written), since signoff runs a fault's rows with one job. After this run model_dnl got a bench of its own (model_linearity), which needs only the block runs and not the fifteen operating points of the macro, and binary_unit_swap then took 364 s instead of 1242 s in a run of the faults alone. ``.ci/run`` on a clean clone of commit 29dc3c4, with that bench and the same figures, took 2939 s of wall time: 2418 s for the spec check and 480 s for the faults.
 
 .. include:: ci_run_times_table.rst
 

@@ -127,7 +127,7 @@ Two commands do all the set-up on a fresh machine:
 | `make function` | builds the netlists, the stimuli and the decoder for d_cosim, then runs the function bench at the typical corner, which prints IOUT for each code of the clocked sequence |
 | `bash .ci/run` | installs what CI uses, builds everything from source, runs the Python tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending (its test command is `make test`) |
 
-`.ci/run` on a clean clone beside shared/ with an empty HOME took 3739 s (62.3 minutes) of wall time on 8 cores on 2026-12-26 (commit 64a31c4, the run behind Results), against an aim of 30 minutes, which it misses. The machine was otherwise idle, except for three other simulations in its last 10 minutes, when only the fault runs' single thread was left. The macro's spec check took 2452 s and its five faults 1246 s after it. The spec check's 175 runs add up to 311 minutes of run time, so on 8 cores it cannot take much less than 39 minutes. Most of the fault time is binary_unit_swap, whose model_dnl row runs the whole model bench again, with its fifteen operating points of the macro, at the three corners one after the other, since signoff runs a fault's rows with one job. After that run model_dnl got a bench of its own, model_linearity, which leaves out the macro's operating points, and the same fault then took 364 s instead of 1242 s in a run of the faults alone (`signoff run signoff/baysteer.toml --only faults`, stopped once the five faults had ended). The whole of CI has not been run again since. The run time of every bench is in Records kept outside CI (doc/), under CI run times. The run on f5490a6, before the power-down and the electrode range, took 1565 s, and the run on 3bc9f87, before bias_amp, 877 s. It has not been run on 2 cores.
+`.ci/run` on a clean clone beside shared/ with an empty HOME took 3739 s (62.3 minutes) of wall time on 8 cores on 2026-12-26 (commit 64a31c4, the run behind Results), against an aim of 30 minutes, which it misses. The machine was otherwise idle, except for three other simulations in its last 10 minutes, when only the fault runs' single thread was left. The macro's spec check took 2452 s and its five faults 1246 s after it. The spec check's 175 runs add up to 311 minutes of run time, so on 8 cores it cannot take much less than 39 minutes. Most of the fault time is binary_unit_swap, whose model_dnl row runs the whole model bench again, with its fifteen operating points of the macro, at the three corners one after the other, since signoff runs a fault's rows with one job. After that run model_dnl got a bench of its own, model_linearity, which leaves out the macro's operating points, and the same fault then took 364 s instead of 1242 s in a run of the faults alone (`signoff run signoff/baysteer.toml --only faults`, stopped once the five faults had ended). `.ci/run` on a clean clone of commit 29dc3c4, with that bench and the same figures, then took 2939 s (49.0 minutes): 2418 s for the spec check and 480 s for the faults. The run time of every bench is in Records kept outside CI (doc/), under CI run times. The run on f5490a6, before the power-down and the electrode range, took 1565 s, and the run on 3bc9f87, before bias_amp, 877 s. It has not been run on 2 cores.
 
 Records that are too long for CI are make targets: `make times` (CPU, wall and longest-run time of every bench at each corner on 8 and 2 cores, under Records kept outside CI), `make trim-samples` (the trim bench on 30 mismatch samples), `make crossings` (the short block benches at the crossings of the supply, temperature, process and resistor ranges that the three corners leave out), `make model-records` (every code, 300 mismatch samples and the production trim over 1,000 parts, on the Verilog-A model), `make plots` (the datasheet's curves, which installs matplotlib with pip), `make logic-routed` (the decoder's testbench on its routed netlist, without cell delays), and `make layout-png` (the picture of the drawn array in doc/, drawn with KLayout's Python module in $PYTHON_EXE).
 
