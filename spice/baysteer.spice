@@ -7,8 +7,7 @@
 xinv_en_b en_b EN VDD VSS sg13g2_inv_1
 xinv_en en_buffered en_b VDD VSS sg13g2_inv_1
 
-* the switch cells' feet get an inverter of their own, so that the feet's gate charge stays off the
-* bias blocks' power-down line
+* the switch cells' feet have an inverter of their own, apart from the bias blocks' power-down line
 xinv_foot en_foot en_b VDD VSS sg13g2_inv_1
 
 * reference and trim
