@@ -122,3 +122,8 @@ The plan was reviewed before any design work, by reading and calculation against
      - low
      - The comparisons use ``lt``. With the start-up kick device taken out of vi_stage in a copy of the bench's netlist (run by hand at tt), the 1 us ramp left I_REF at 0.01 uA and the bench printed the whole run, 300 us, as the start-up time.
      - refstart bench
+   * - R26
+     - With IDUMP at 0.3 V dump_cascode runs in triode, the group drains swing, and large steps miss 300 ns.
+     - medium
+     - The 3.3 MHz code rate is given for IDUMP at 0.6 V or above.
+     - pin tables; no row runs IDUMP at 0.3 V

@@ -70,7 +70,8 @@ xsw_b3 sel_b3 d_b3 IOUT dump vh VDD VSS en_b en_foot switch_cell
 * the dump unit's switch is held low, so its drain sees the same node as every group
 xsw_dump VSS d_dump IOUT dump vh VDD VSS en_b en_foot switch_cell
 
-* the dump bus returns to IDUMP through a cascode, which holds it near IOUT's level
+* the dump bus returns to IDUMP through a cascode, which holds it near IOUT's level with IDUMP at 0.6 V
+* or above (with IDUMP at 0.3 V the cascode runs in triode and the bus follows IDUMP)
 xdump_cascode VDD VSS IDUMP dump en_buffered dump_cascode
 
 * wire loads, about 400 um of Metal3 from the switch row to each pin and along the row

@@ -142,7 +142,7 @@ C {lab_pin.sym} 1320 -130 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1280 -100 0 0 {name=l64 lab=LATE}
 C {lab_pin.sym} 1320 -70 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 1320 -100 0 0 {name=l66 lab=VSS}
-T {second tail and load, switched in with RANGE high. when IDUMP sits below IOUT the group drains
+T {second tail and load, switched in with RANGE high. when IDUMP sits at 0.6 V, below IOUT, the group drains
 sit about 20 mV lower on the dump side (the switches' dibl), so a large step kicks vbn by about 0.15 mV
 through the array's drain wires. at ff and 85 C vbn is 45 mV and the load runs in triode, and the loop
 took about 1 us to take the kick out. twice the gm halves that and leaves 60 deg at slow} 2000 -720 0 0 0.2 0.2 {}

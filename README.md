@@ -2,7 +2,7 @@
 
 baysteer is a trimmed 8-bit current-steering DAC hard macro on IHP SG13G2. It sets the LED pulse current of a heart-rate patch, sinking code × 0.4 µA into IOUT with a full scale of 102.4 µA (256 LSB), from one 1.08 to 1.32 V rail over -20 to 85 °C. It is built from sg13_lv devices only. Leaf cells are xschem schematics, the levels above them are SPICE, and the decoder is synthesisable SystemVerilog. The source array (the 256 units, the bias generator's reference stack, cascode gate diode and VCAS capacitor, and a ring of dummies) is drawn in common centroid by a Magic Tcl script, and every testbench of the macro simulates it as extracted from that layout. The other blocks are simulated from their schematics with estimated wire loads. A Verilog-A model, whose parameters come from block runs at each corner, serves the records that are too long for transistors, and the decoder is routed on its own by the kit's OpenROAD flow. The baysteer datasheet (in doc/) gives the pins, operating conditions, results, trim procedure and main curves.
 
-A V-to-I converter forces the external reference VREF (0.25 V) across an rppd resistor and mirrors the resulting 8 µA into a 5-bit trim mirror. The trimmed current I_T feeds the reference stack of a high-swing cascode bias generator, whose VBN and VCAS drive 256 unit sinks. A small amplifier (bias_amp) holds the stack's drain near the units' own drain potential and drives VBN, so that the stack stays an exact copy of a unit at every corner. Fifteen thermometer segments of 16 units carry CODE[7:4], groups of 8, 4, 2 and 1 units carry CODE[3:0], and one dump unit is always steered to IDUMP, so IOUT plus IDUMP is the full scale at every code. The switch drivers pull the switch gates up to VH (switch_bias), one switch V_GS above 0.4 V, so the on switch runs saturated and its group's drain sits near 0.4 V on either side, and the dump switches return to IDUMP through one cascode (dump_cascode) that holds them near IOUT's level. A group's drain therefore hardly moves when it changes sides, and every large code step settles within 300 ns. The cascode gate diode of the bias generator is sized for the moderate inversion where the units run, which keeps the unit's bottom device in saturation at the slow, cold corner where a square-law quarter-size diode does not.
+A V-to-I converter forces the external reference VREF (0.25 V) across an rppd resistor and mirrors the resulting 8 µA into a 5-bit trim mirror. The trimmed current I_T feeds the reference stack of a high-swing cascode bias generator, whose VBN and VCAS drive 256 unit sinks. A small amplifier (bias_amp) holds the stack's drain near the units' own drain potential and drives VBN, so that the stack stays an exact copy of a unit at every corner. Fifteen thermometer segments of 16 units carry CODE[7:4], groups of 8, 4, 2 and 1 units carry CODE[3:0], and one dump unit is always steered to IDUMP, so IOUT plus IDUMP is the full scale at every code. The switch drivers pull the switch gates up to VH (switch_bias), one switch V_GS above 0.4 V, so the on switch runs saturated and its group's drain sits near 0.4 V on either side, and the dump switches return to IDUMP through one cascode (dump_cascode) that holds them near IOUT's level. With IDUMP at 0.6 V or above, a group's drain therefore hardly moves when it changes sides, and every large code step settles within 300 ns. The cascode gate diode of the bias generator is sized for the moderate inversion where the units run, which keeps the unit's bottom device in saturation at the slow, cold corner where a square-law quarter-size diode does not.
 
 ```
 VREF ─► opamp ─► vi_stage ─ VBP ─► trim_mirror ─ I_T ─► bias_amp ─ VBN ─┐
@@ -21,7 +21,7 @@ CODE[7:0], CLK, RST_N ─► decoder (registered) ─ T[14:0], B[3:0] ─► sg1
 | VREF | analog input | 0.25 V, from up to 10 kΩ | reference voltage |
 | IOUT | analog output | 0.3 to 1.0 V | sinks the code current |
 | IDUMP | analog | 0.3 V to VDD | sinks the current of the units that are off, returned to VDD outside the macro |
-| CLK | digital input | up to 3.3 MHz | decoder clock, rising edge |
+| CLK | digital input | up to 3.3 MHz with IDUMP at 0.6 V or above | decoder clock, rising edge |
 | RST_N | digital input | active low | asynchronous reset of the decoder to code 0 |
 | CODE[7:0] | digital input | set up before CLK | DAC code |
 | TRIM[4:0] | digital input | static | trim code, 16 is nominal |
@@ -84,7 +84,7 @@ The macro simulates source_array extracted with capacitance only. With resistanc
 
 The array's run ends in SIGNOFF PASS. The macro's run ends in SIGNOFF OPEN: every row of the locked limits is met at every corner it names, and the two project rows that miss, wake_long_gap and wake_peak, stand in signoff/pending with their figures after three recorded attempts. The five planted faults are caught. The square-law quarter-size cascode gate diode, planted in the schematic and in the layout alike, fails the compliance row (1.51 % at fast). The missing tie rows of one unit row fail the tie_distance row (26.85 µm). A binary cell of the array dealt to the wrong group (B0 with two units and B1 with one, in the netlist and the drawn map alike) fails the model_dnl row (2.0 LSB), while the full scale and model_agreement stay where they were. A thermometer boundary off by one in the decoder fails logic_bench (2,360 failures). A range divider with one branch too few, dividing by 7, fails electrode_ratio (13.8 % at slow). The geometry rows sit in signoff/baysteer.toml rather than in the array's own configuration, because signoff takes no figure from a command bench of kind analog that never reads the netlist. That is listed in signoff/pending as a tool item, beside a second one: signoff labels the macro's figures as schematic in its values table and in its stretch-row note, while the run folders show that source_array was simulated as extracted.
 
-The large steps settle because a group's drain hardly moves when it changes sides. The switch drivers pull the gates up to VH, so the on switch runs saturated on either side, and the dump switches return through dump_cascode, which holds them near IOUT's level. The slowest step is 0 to 255 at the slow corner, 285.8 ns with IDUMP at VDD and 245.9 ns with IDUMP at 0.6 V, where 192 to 254 takes 223.9 and 217.0 ns, 254 to 192 143.9 and 124.1 ns and 255 to 0 about 20 ns. At tt every step settles within 34.0 ns and at fast within 33.2 ns. Before the switch cells' power-down foot, which sits in series with the steering pair, and before the steps bench's coarser time grid, the slowest step at slow was 257.5 ns (signoff sim); the grid alone moved the tt figure by 0.03 ns, so most of the rise is the foot's. The steps are judged at the IOUT pin against the operating point at each final code, with 0.5 LSB taken as full scale / 512. After a step to code 0 the next stage's diode itself discharges its 2 pF in weak inversion and is still 0.6 LSB high 300 ns later, whatever the macro does, so the bench prints the diode's times beside the pin's without judging them.
+With IDUMP at 0.6 V or above the large steps settle because a group's drain hardly moves when it changes sides. The switch drivers pull the gates up to VH, so the on switch runs saturated on either side, and the dump switches return through dump_cascode, which holds them near IOUT's level. The slowest step is 0 to 255 at the slow corner, 285.8 ns with IDUMP at VDD and 245.9 ns with IDUMP at 0.6 V, where 192 to 254 takes 223.9 and 217.0 ns, 254 to 192 143.9 and 124.1 ns and 255 to 0 about 20 ns. At tt every step settles within 34.0 ns and at fast within 33.2 ns. Before the switch cells' power-down foot, which sits in series with the steering pair, and before the steps bench's coarser time grid, the slowest step at slow was 257.5 ns (signoff sim); the grid alone moved the tt figure by 0.03 ns, so most of the rise is the foot's. The steps are judged at the IOUT pin against the operating point at each final code, with 0.5 LSB taken as full scale / 512. After a step to code 0 the next stage's diode itself discharges its 2 pF in weak inversion and is still 0.6 LSB high 300 ns later, whatever the macro does, so the bench prints the diode's times beside the pin's without judging them.
 
 The model is fitted at trim codes 0, 16 and 31 and between IOUT of 1.0 and 0.6 V, and compared with the macro on transistors at trim codes 7 and 26, at codes 64, 128 and 192 and with IOUT at 0.3 V, in runs that set no parameter. The worst case is IOUT at 0.3 V at every corner, where the model's linear output conductance misses the array's steeper fall. A slip in the V-to-I converter or the trim mirror moves the block runs and the macro together, and the function_typical row (full scale at trim code 16 within 3 % of 102.4 µA) catches it. The model, its parameters and its block runs are described in Behavioural model, and the decoder's testbench and flow in Decoder verification and place and route (both in doc/).
 

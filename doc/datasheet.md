@@ -16,7 +16,7 @@ CODE[7:0], CLK, RST_N ─► decoder (registered) ─ T[14:0], B[3:0] ─► sg1
                                                                                     └► dump_cascode ─► IDUMP
 ```
 
-The decoder registers all 19 lines on the rising edge of CLK, so every line of a new code changes on the same edge. Each switch cell steers its group's drain to IOUT or IDUMP, and its driver crosses the two gates above mid-rail so that both switches are never off together. The drivers pull the gates up to VH rather than to VDD. VH is one switch V_GS above 0.4 V (a fixed multiple of VREF through the ratio of two rppd resistors), so the on switch runs saturated and holds its group's drain near 0.4 V whether it steers to IOUT or to IDUMP. The dump switches return to IDUMP through one shared cascode (dump_cascode, gate on VDD), which holds them near 0.67 V at full-scale dump current, close to IOUT's level with the next stage's diode, so the switch's own drain-induced shift is nearly the same on both sides. A group's drain then hardly moves when the group changes sides, which keeps the kicks on VCAS and VBN small after a large code step.
+The decoder registers all 19 lines on the rising edge of CLK, so every line of a new code changes on the same edge. Each switch cell steers its group's drain to IOUT or IDUMP, and its driver crosses the two gates above mid-rail so that both switches are never off together. The drivers pull the gates up to VH rather than to VDD. VH is one switch V_GS above 0.4 V (a fixed multiple of VREF through the ratio of two rppd resistors), so the on switch runs saturated and holds its group's drain near 0.4 V whether it steers to IOUT or to IDUMP. The dump switches return to IDUMP through one shared cascode (dump_cascode, gate on VDD), which, with IDUMP returned to VDD, holds them near 0.67 V at full-scale dump current, close to IOUT's level with the next stage's diode, so the switch's own drain-induced shift is nearly the same on both sides. With IDUMP at 0.6 V or above a group's drain then hardly moves when the group changes sides, which keeps the kicks on VCAS and VBN small after a large code step.
 
 ## Pins
 
@@ -27,14 +27,14 @@ The decoder registers all 19 lines on the rising edge of CLK, so every line of a
 | VREF | analog input | 0.25 V, source resistance up to 10 kΩ | reference voltage |
 | IOUT | analog output | 0.3 to 1.0 V | sinks CODE × 0.4 µA |
 | IDUMP | analog | 0.3 V to VDD | sinks (256 − CODE) × 0.4 µA, best returned to VDD |
-| CLK | digital input | up to 3.3 MHz | decoder clock, rising edge |
+| CLK | digital input | up to 3.3 MHz with IDUMP at 0.6 V or above | decoder clock, rising edge |
 | RST_N | digital input | active low | asynchronous reset of the decoder to code 0 |
 | CODE[7:0] | digital input | set up before the rising edge of CLK | DAC code |
 | TRIM[4:0] | digital input | static | trim code, 16 is nominal |
 | EN | digital input | asynchronous | high: operating; low: power-down, in which IOUT and IDUMP sink leakage alone and every bias current stops |
 | RANGE | digital input | static while EN is high | low: full scale 102.4 µA, 0.4 µA a step (LED); high: full scale 12.8 µA, 50 nA a step (electrode stimulation) |
 
-IDUMP sinks current and must be fed from a node between 0.3 V and VDD outside the macro (the testbenches use a VDD-level source of its own), so the VDD pin carries no part of the full scale. It is best returned to VDD. The dump cascode then holds the dump switches near IOUT's level by itself, and the dump current falls by only 0.26 % as IDUMP goes from 1.2 V down to 0.3 V (code 0, tt, a DC sweep run by hand on the compliance bench's netlist on 2026-12-26). A return near IOUT's own potential (0.6 V in the steps bench) settles large steps at least as fast. The SPICE level of the macro (cell `baysteer`) has the registered decoder outputs T14 to T0 and B3 to B0 as its code pins, because the decoder is simulated from its SystemVerilog.
+IDUMP sinks current and must be fed from a node between 0.3 V and VDD outside the macro (the testbenches use a VDD-level source of its own), so the VDD pin carries no part of the full scale. It is best returned to VDD. The dump cascode then holds the dump switches near IOUT's level by itself, and the dump current falls by only 0.26 % as IDUMP goes from 1.2 V down to 0.3 V (code 0, tt, a DC sweep run by hand on the compliance bench's netlist on 2026-12-26). A return at 0.6 V settles large steps at least as fast, and a return at 0.3 V fails to settle them within 300 ns. The SPICE level of the macro (cell `baysteer`) has the registered decoder outputs T14 to T0 and B3 to B0 as its code pins, because the decoder is simulated from its SystemVerilog.
 
 ## Operating conditions
 
@@ -46,7 +46,7 @@ IDUMP sinks current and must be fed from a node between 0.3 V and VDD outside th
 | VREF source resistance | | | 10 | kΩ |
 | IOUT voltage | 0.3 | | 1.0 | V |
 | IDUMP voltage | 0.3 | | VDD | V |
-| Code update rate | | | 3.3 | MHz |
+| Code update rate, with IDUMP at 0.6 V or above | | | 3.3 | MHz |
 
 The figures of this datasheet were simulated at the corners below, which combine process, supply, temperature and rppd sheet resistance.
 
@@ -56,7 +56,7 @@ The figures of this datasheet were simulated at the corners below, which combine
 | slow | ss | 1.08 V | -20 °C | lowest (highest untrimmed current) |
 | fast | ff | 1.32 V | 85 °C | highest |
 
-The testbenches load IOUT with a sg13_lv_pmos diode (w = 20 µm, l = 0.5 µm, ng = 4) from its own VDD-level source and 2 pF, drive VREF through 10 kΩ and the trim pins through 1 kΩ, and feed IDUMP from its own VDD-level source. The highest code rate follows from the slowest of the large steps (0 to 255, 255 to 0, 192 to 254 and 254 to 192, in the steps bench), which settle to 0.5 LSB within 300 ns at every corner with IDUMP at VDD and at 0.6 V. A new code can therefore be loaded every 300 ns (3.3 MHz). The function bench loads a new code every 500 ns.
+The testbenches load IOUT with a sg13_lv_pmos diode (w = 20 µm, l = 0.5 µm, ng = 4) from its own VDD-level source and 2 pF, drive VREF through 10 kΩ and the trim pins through 1 kΩ, and feed IDUMP from its own VDD-level source. The highest code rate follows from the slowest of the large steps (0 to 255, 255 to 0, 192 to 254 and 254 to 192, in the steps bench), which settle to 0.5 LSB within 300 ns at every corner with IDUMP at VDD and at 0.6 V. A new code can therefore be loaded every 300 ns (3.3 MHz). With IDUMP at 0.3 V the large steps fail to settle within 300 ns. The function bench loads a new code every 500 ns.
 
 ## Electrical characteristics
 
@@ -164,7 +164,7 @@ IOUT at code 255 after 20 µs of power-down at tt, in both ranges at 27 °C and 
 
 ## Electrode range
 
-RANGE high divides every unit current by 8 for electrode-impedance stimulation: a full scale of 12.8 µA in steps of 50 nA. A range divider between the trim mirror and the array splits I_T into 8 equal PMOS branches, of which one reaches the reference stack and seven return to a diode that sits at the stack drain's set point, and keeps 3 of 8 equal branches of I_CAS, which keeps the unit bottom devices' V_DS as in the LED range. In the LED range a bypass (an NMOS and a PMOS in parallel) passes I_T and I_CAS whole. The trim code chosen in the LED range serves both ranges, because the divider follows the trim mirror. bias_amp's sense path is 4 times longer with RANGE high, so that the current its offset drives through it takes a like share of the stack's current in both ranges. With RANGE high bias_amp also switches in a second tail and a second load of the same density, which doubles its loop's speed without moving its offset. A large step with IDUMP below IOUT kicks VBN through the drain wiring, because the switches hold a group's drain about 25 mV lower on the dump side, and the faster loop takes that kick out within the step time. The electrode load in the testbenches is a Randles cell, 1 kΩ in series with 10 kΩ in parallel with 10 nF, returned to 1.0 V.
+RANGE high divides every unit current by 8 for electrode-impedance stimulation: a full scale of 12.8 µA in steps of 50 nA. A range divider between the trim mirror and the array splits I_T into 8 equal PMOS branches, of which one reaches the reference stack and seven return to a diode that sits at the stack drain's set point, and keeps 3 of 8 equal branches of I_CAS, which keeps the unit bottom devices' V_DS as in the LED range. In the LED range a bypass (an NMOS and a PMOS in parallel) passes I_T and I_CAS whole. The trim code chosen in the LED range serves both ranges, because the divider follows the trim mirror. bias_amp's sense path is 4 times longer with RANGE high, so that the current its offset drives through it takes a like share of the stack's current in both ranges. With RANGE high bias_amp also switches in a second tail and a second load of the same density, which doubles its loop's speed without moving its offset. A large step with IDUMP at 0.6 V, below IOUT, kicks VBN through the drain wiring, because the switches hold a group's drain about 25 mV lower on the dump side, and the faster loop takes that kick out within the step time. With IDUMP at 0.3 V the steps into the electrode load fail the 1 µs row at the fast corner. The electrode load in the testbenches is a Randles cell, 1 kΩ in series with 10 kΩ in parallel with 10 nF, returned to 1.0 V.
 
 | Parameter | Limit | Worst | Where |
 |---|---|---|---|
@@ -274,7 +274,7 @@ The source drop uses the largest sheet and via resistances at 85 °C. The method
 
 ## Curves
 
-The plots are drawn by `make plots`, which runs the benches below with `signoff sim` and the model records with `make model-records`, keeps their data in build/, and writes the pictures into doc/. The caption of every curve names the command and date of its run and states whether it comes from the model or from the schematic with source_array extracted with capacitance only. Every curve was drawn on 2026-12-26 from runs at commit a4db69a, the circuit of the CI run behind the table above, and the table at the end of this section gives the figures of those runs.
+The plots are drawn by `make plots`, which runs the benches below with `signoff sim` and the model records with `make model-records`, keeps their data in build/, and writes the pictures into doc/. Every curve of this section was drawn on 2026-12-26 from runs at commit a4db69a, so the curves and the table at the end of this section show the circuit as it was before the power-down and the electrode range, and their figures differ from the tables above. The DNL histogram is a model estimate, and the other curves come from the schematic with source_array extracted with capacitance only.
 
 ![DNL and INL against code](dnl_inl.png)
 
@@ -304,7 +304,7 @@ IOUT at code 255 as VDD ramps from 0 V in 1 µs and in 1 ms at the slow corner, 
 
 The drawn source array with the positions of its pins, rendered with KLayout from the GDS.
 
-The runs behind the curves gave these figures:
+The runs behind the curves, on the circuit before the power-down and the electrode range, gave these figures:
 
 | Run | Figures |
 |---|---|
