@@ -274,7 +274,7 @@ The source drop uses the largest sheet and via resistances at 85 °C. The method
 
 ## Curves
 
-The plots are drawn by `make plots`, which runs the benches below with `signoff sim` and the model records with `make model-records`, keeps their data in build/, and writes the pictures into doc/. Every curve of this section was drawn on 2026-12-26 from runs at commit a4db69a, so the curves and the table at the end of this section show the circuit as it was before the power-down and the electrode range, and their figures differ from the tables above. The DNL histogram is a model estimate, and the other curves come from the schematic with source_array extracted with capacitance only.
+The plots are drawn by `make plots`, which runs the benches below with `signoff sim` and the model records with `make model-records`, keeps their data in build/, and writes the pictures into doc/. Every curve of this section was drawn on 2026-12-26 from runs at commit a4db69a, so the curves and the table at the end of this section show the circuit as it was before the power-down and the electrode range, and their figures differ from the tables above. The DNL histogram is a model estimate, the picture of the array is rendered from its GDS, and the other curves come from the schematic with source_array extracted with capacitance only.
 
 ![DNL and INL against code](dnl_inl.png)
 
